@@ -1,0 +1,1 @@
+"""Sizing of active capacitance multipliers on IHP SG13G2."""
