@@ -1,0 +1,120 @@
+Central cells
+=============
+
+The multiplier's two largest parts are drawn first, because their size and matching set the
+floorplan of the whole block. Both are generated from ``designs/capmult_m9.toml``. The kit's
+PCells are placed by ``dowse.layout.place`` inside KLayout, ``dowse.layout.route`` adds the
+wiring and port labels with gdstk, and ``dowse.netlist`` writes the schematic that LVS holds
+the layout to. The transistor sizes are still picked by hand in the design file's ``[hand]``
+table, until the sizing stage writes them.
+
+capmult_caps
+------------
+
+C and C' are each two 5 pF cmim units (57.735 um square, 1.5 fF/um2) in a 2 by 2 array, with C
+on one diagonal and C' on the other, so a gradient in the MIM thickness moves both alike. The
+bottom plates share one Metal5 plane on VSS, because the bottom plate carries the larger
+parasitic to the substrate. The top plates are joined on TopMetal1 in the 6 um gaps between the
+units. vc takes the lower and right gaps, and vr takes the left gap and crosses over vc on
+TopMetal2 to reach its second unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - vc
+     - TopMetal1
+     - top plate of C (M1's source node)
+   * - vr
+     - TopMetal1
+     - top plate of C' (MR's source node)
+   * - VSS
+     - Metal5
+     - bottom plates
+
+capmult_followers
+-----------------
+
+M1, MR and the nine M2 units are one row of sg13_lv_nmos devices (W = 10 um in two fingers,
+L = 4 um each), with a shorted dummy at each end. M1 sits in the middle and MR beside it, and
+the M2 units fill the rest of the row. The M2 centroid therefore lies 1/9 of a unit pitch
+(1.1 um) from M1, because one of the eleven places goes to MR. Each unit's gate fingers are
+joined by a poly bar under the row and reach the gate line g on Metal2. Sources and drains rise
+on Metal1 to five Metal2 tracks above the row (s2, vc, vr, x, xr), each running the full
+length of the row so the block's wiring can reach it from either end.
+
+The row sits in an isolated p-well drawn with the kit's isolbox PCell, so the followers' bulk
+can sit on its own port bw and follow vc, which removes their body effect. A p+ tap strip on bw
+runs under the whole row inside the well, and the isolbox's n+ ring carries VDD. A p+ tap on
+VSS runs under the well outside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - g
+     - Metal2
+     - common gate line
+   * - x
+     - Metal2
+     - drains of M1 and M2
+   * - xr
+     - Metal2
+     - drain of MR, to the mirror input
+   * - vc, s2, vr
+     - Metal2
+     - sources of M1, M2 and MR
+   * - bw
+     - Metal1
+     - isolated p-well
+   * - VDD
+     - Metal1
+     - isolbox ring (n-well and n buried layer)
+   * - VSS
+     - Metal1
+     - substrate tap
+
+Sign-off of the cells
+---------------------
+
+``signoff run signoff/capmult.toml`` on the commit that added this page passed DRC, LVS and
+extraction for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - DRC
+     - LVS
+     - area
+     - wiring capacitance
+   * - capmult_caps
+     - no violation
+     - 4 devices and 3 ports match
+     - 15,894 um2
+     - 206.5 fF
+   * - capmult_followers
+     - no violation
+     - 11 devices and 9 ports match
+     - 2,378 um2
+     - 167.4 fF
+
+The isolated well went through LVS as drawn. Magic's extraction puts the bulk of every follower
+on the well's own node, separate from both the ring (VDD) and the substrate (VSS), and netgen
+matches it to the schematic's bw port. The shorted dummies are dropped by the comparison. So the
+isolated well stays, and the substrate bulk (``follower_well = "substrate"`` in the design
+file) is kept only as the alternative the sizing stage will weigh.
+
+One thing the extraction leaves out. Magic gives no device for the kit's isolbox, so the
+junctions of the well (bw to VDD over the well's area, and VDD to VSS under the n buried layer)
+are missing from the extracted netlist, which carries only 9 fF of wiring between bw and VDD.
+The kit models these junctions in its ``isolbox`` subcircuit. No bench simulates the followers
+yet. When the benches come, they must add the kit's isolbox model beside the extracted cell,
+and the item stands on the pending list under ``dowse:sizing:isolbox_junction``.
+
+Neither cell is judged against a row of the specification yet, because the rows belong to the
+whole block.

@@ -1,0 +1,90 @@
+"""Paths, corners and model libraries of the IHP SG13G2 open kit."""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+
+class KitError(Exception):
+    pass
+
+
+# Paths
+
+def kit_root(name: str = KIT) -> Path:
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported, only {KIT!r}")
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+
+    root = Path(pdk_root) / KIT
+    if not root.is_dir():
+        raise KitError(f"kit folder {root} does not exist")
+    return root
+
+
+def spiceinit(name: str = KIT) -> Path:
+    path = kit_root(name) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise KitError(f"ngspice init file {path} does not exist")
+    return path
+
+
+def klayout_path(name: str = KIT) -> Path:
+    path = kit_root(name) / "libs.tech" / "klayout"
+    if not path.is_dir():
+        raise KitError(f"klayout folder {path} does not exist")
+    return path
+
+
+# Corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str = "typ"
+    res: str = "typ"
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.20, 27.0, "typ", "typ"),
+    "slow_cold": Corner("slow_cold", "ss", 1.08, -40.0, "wcs", "wcs"),
+    "fast_hot": Corner("fast_hot", "ff", 1.32, 125.0, "bcs", "bcs"),
+}
+
+
+# Model sections
+
+# Section names of models/cornerMOSlv.lib, cornerCAP.lib and cornerRES.lib.
+MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CAP_CASES = ("typ", "wcs", "bcs")
+RES_CASES = ("typ", "wcs", "bcs")
+
+
+def model_lines(corner: Corner, mismatch: bool = False) -> list[str]:
+    if corner.process not in MOS_PROCESSES:
+        raise KitError(f"unknown process corner {corner.process!r}")
+    if corner.cap not in CAP_CASES:
+        raise KitError(f"unknown capacitor corner {corner.cap!r}")
+    if corner.res not in RES_CASES:
+        raise KitError(f"unknown resistor corner {corner.res!r}")
+
+    # Bare file names: the kit's .spiceinit puts the models folder on the
+    # sourcepath, so the .spiceinit must sit beside the deck.
+    mos = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
+    return [
+        f".lib cornerMOSlv.lib {mos}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".lib cornerRES.lib res_{corner.res}",
+    ]

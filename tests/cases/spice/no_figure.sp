@@ -1,0 +1,10 @@
+* runs clean but prints no figure
+vin in 0 dc 1.2
+r1 in out 1k
+r2 out 0 3k
+
+.control
+set num_threads=1
+op
+.endc
+.end

@@ -1,0 +1,11 @@
+* control block without a thread setting
+vin in 0 dc 1.2
+r1 in out 1k
+r2 out 0 3k
+
+.control
+op
+let vout = v(out)
+echo "vout = $&vout"
+.endc
+.end

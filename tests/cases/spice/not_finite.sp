@@ -1,0 +1,11 @@
+* figure line that reads nan
+vin in 0 dc 1.2
+r1 in out 1k
+r2 out 0 3k
+
+.control
+set num_threads=1
+op
+echo "cap = nan"
+.endc
+.end

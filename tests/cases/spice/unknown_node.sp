@@ -1,0 +1,12 @@
+* print of a node that is not in the circuit
+vin in 0 dc 1.2
+r1 in out 1k
+r2 out 0 3k
+
+.control
+set num_threads=1
+op
+print v(nowhere)
+echo "vout = 1.0"
+.endc
+.end

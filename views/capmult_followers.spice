@@ -1,0 +1,14 @@
+* capmult_followers: written by dowse.netlist from designs/capmult_m9.toml, do not edit
+.subckt capmult_followers g x xr vc s2 vr bw VDD VSS
+XM2_1 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_2 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_3 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_4 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XMR xr g vr bw sg13_lv_nmos w=10u l=4u ng=2
+XM1 x g vc bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_5 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_6 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_7 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_8 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+XM2_9 x g s2 bw sg13_lv_nmos w=10u l=4u ng=2
+.ends capmult_followers

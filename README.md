@@ -1,0 +1,47 @@
+# Dowse
+
+Dowse sizes active capacitance multipliers on IHP SG13G2 at 1.2 V. The block it builds is the
+grounded-to-floating multiplier of Bonteanu's converter ("A Circuit Solution for the Conversion
+of a Grounded Capacitor to a Floating Capacitor", sections 2 and 3). The first one is m = 9 on a
+grounded 10 pF cmim, so its terminals see Ceq = (m + 1) C = 100 pF. From a short design file
+(`designs/capmult_m9.toml`) Dowse writes the netlists, testbenches and layouts, and `signoff`
+judges them after extraction over corners and mismatch.
+
+## Set-up
+
+Two commands, from the project's root:
+
+    make          # builds every netlist and layout from source
+    make test     # runs the tests, then `signoff run signoff/capmult.toml`
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
+failed stands in `signoff/pending`, which lists what is not built or not met yet.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS, parasitic extraction and the benches over corners and mismatch |
+| ngspice 45 | every simulation, with the kit's `.spiceinit` copied beside each deck |
+| KLayout | placing the kit's PCells (library SG13_dev) |
+| Magic, netgen | used by `signoff` for extraction and LVS |
+| the IHP SG13G2 kit | models, PCells and rule decks, under `$PDK_ROOT/ihp-sg13g2` |
+
+The Python packages are numpy, scipy, gdstk and pytest, all taken from PyPI by `.ci/run` into
+a venv of the clone. The KLayout Python package is not installed, because the placement runs
+inside the KLayout application, which loads the kit's PCell library. `make` takes the Python to
+use from `PYTHON` (default `python3`).
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `designs/` | design files |
+| `src/dowse/` | the sizing tool, netlist writer and layout generators |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `views/` | the written netlists, committed and held equal to the build by signoff |
+| `doc/` | the design review table and the notes on each cell |
+| `tests/` | pytest tests, with `tests/cases/` for inputs written here |
+
+The locked limits and the starting pending list are copied from the project's lock by `make
+lock` and `make lock-pending`, which CI never calls.
