@@ -1,0 +1,20 @@
+"""The dowse command."""
+
+import sys
+
+from dowse import netlist
+from dowse.layout import route
+
+COMMANDS = {"netlist": netlist.main, "route": route.main}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: dowse {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
