@@ -55,6 +55,8 @@ def _need(table: dict, key: str, kind, where: str):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
         raise SpecError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    if kind is float and not math.isfinite(value):
+        raise SpecError(f"{where}: '{key}' must be finite, not {value!r}")
     return value
 
 
@@ -69,13 +71,16 @@ def load(path: str | Path) -> DesignSpec:
     hand = data.get("hand")
     if not isinstance(block, dict) or not isinstance(hand, dict):
         raise SpecError(f"{path}: needs the tables [block] and [hand]")
+    if set(data) != {"block", "hand"}:
+        raise SpecError(f"{path}: unknown top-level keys {sorted(set(data) - {'block', 'hand'})}")
     unknown = (set(block) - {"name", "m", "base_pf", "band_hz", "vdd", "ibias_ua"}) | (
         set(hand) - set(HandSizes.__dataclass_fields__))
     if unknown:
         raise SpecError(f"{path}: unknown keys {sorted(unknown)}")
 
     band = _need(block, "band_hz", list, "[block]")
-    if len(band) != 2 or not all(isinstance(f, (int, float)) for f in band) or not 0 < band[0] < band[1]:
+    numbers = all(isinstance(f, (int, float)) and not isinstance(f, bool) and math.isfinite(f) for f in band)
+    if len(band) != 2 or not numbers or not 0 < band[0] < band[1]:
         raise SpecError(f"[block]: band_hz must be two rising frequencies, not {band!r}")
 
     sizes = HandSizes(
@@ -97,8 +102,11 @@ def load(path: str | Path) -> DesignSpec:
 
     if spec.m < 1:
         raise SpecError(f"[block]: m must be at least 1, not {spec.m}")
-    if spec.base_pf <= 0:
-        raise SpecError(f"[block]: base_pf must be positive, not {spec.base_pf}")
+    for key in ("base_pf", "vdd", "ibias_ua"):
+        if getattr(spec, key) <= 0:
+            raise SpecError(f"[block]: {key} must be positive, not {getattr(spec, key)}")
+    if not spec.name.isidentifier():
+        raise SpecError(f"[block]: name must be a cell name, not {spec.name!r}")
     if sizes.follower_well not in ("isolated", "substrate"):
         raise SpecError(f"[hand]: follower_well is 'isolated' or 'substrate', not {sizes.follower_well!r}")
     if sizes.capacitor_units != 2:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from dowse.layout.floorplan import snap
+from dowse.layout.floorplan import GRID, snap
 
 LAYERS = {
     "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
@@ -46,13 +46,20 @@ def port(cell, layer, name, x, y):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer_number, texttype=TEXT))
 
 
+def steps(value: float) -> int:
+    return round(value / GRID)
+
+
 def row_of(cell, layer, x0, x1, y, size, space):
-    """Cuts of one size in a row centred between x0 and x1."""
-    count = max(1, math.floor((x1 - x0 + space) / (size + space)))
-    span = count * size + (count - 1) * space
-    start = (x0 + x1 - span) / 2 + size / 2
+    """Cuts of one size in a row centred between x0 and x1, on the grid."""
+    room, cut, gap = steps(x1 - x0), steps(size), steps(space)
+    count = max(1, (room + gap) // (cut + gap))
+
+    # An odd leftover cannot be split on the grid, so the extra step goes to the right.
+    left = steps(x0) + (room - count * cut - (count - 1) * gap) // 2
     for index in range(count):
-        square(cell, layer, start + index * (size + space), y, size)
+        start = (left + index * (cut + gap)) * GRID
+        rect(cell, layer, start, y - size / 2, start + size, y + size / 2)
 
 
 # capacitor array
