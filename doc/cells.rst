@@ -107,7 +107,10 @@ The isolated well went through LVS as drawn. Magic's extraction puts the bulk of
 on the well's own node, separate from both the ring (VDD) and the substrate (VSS), and netgen
 matches it to the schematic's bw port. The shorted dummies are dropped by the comparison. So the
 isolated well stays, and the substrate bulk (``follower_well = "substrate"`` in the design
-file) is kept only as the alternative the sizing stage will weigh.
+file) is kept only as the alternative the sizing stage will weigh. That variant drops the
+isolbox and puts the inner tap on VSS. Built from a copy of the design file with that one line
+changed, it also passed DRC and LVS in ``signoff run signoff/capmult.toml --only drc,lvs``, at
+1,887 um2.
 
 One thing the extraction leaves out. Magic gives no device for the kit's isolbox, so the
 junctions of the well (bw to VDD over the well's area, and VDD to VSS under the n buried layer)

@@ -85,7 +85,8 @@ def followers(design, um):
 
     # well tap under the gate line, then the isolated well around everything
     tap_bottom = -2.0
-    instances.append({"name": "TAP_BW", "pcell": "ptap1", "role": "TAP", "nets": ("bw",),
+    bulk = "bw" if hand.follower_well == "isolated" else "VSS"
+    instances.append({"name": "TAP_BW", "pcell": "ptap1", "role": "TAP", "nets": (bulk,),
                       "params": {"w": um(row_end), "l": um(TAP_HEIGHT)},
                       "at": [0.0, tap_bottom]})
     tracks = {net: snap(finger_width + 0.8 + TRACK_PITCH * index) for index, net in enumerate(TRACKS)}
