@@ -138,3 +138,15 @@ def test_route_fingers_mismatch():
     plan = {"tracks": {"x": 7.9, "vc": 6.5}, "track_width": 0.3, "finger_width": 5.0, "instances": [device]}
     with pytest.raises(RouteError, match="M1"):
         route.route_followers(gdstk.Cell("capmult_followers"), plan)
+
+
+# Well choice
+
+def test_well_taps(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(DESIGN.read_text().replace('follower_well = "isolated"', 'follower_well = "substrate"'))
+    for design, bulk, wells in ((spec.load(DESIGN), "bw", 1), (spec.load(path), "VSS", 0)):
+        plan = floorplan.plan("capmult_followers", design, lambda value: f"{value:.3f}u")
+        taps = {item["name"]: item["nets"] for item in plan["instances"] if item["pcell"] == "ptap1"}
+        assert taps == {"TAP_BW": (bulk,), "TAP_VSS": ("VSS",)}
+        assert sum(item["pcell"] == "isolbox" for item in plan["instances"]) == wells
