@@ -27,7 +27,7 @@ def caps(design: spec.DesignSpec, source: str) -> str:
 def followers(design: spec.DesignSpec, source: str) -> str:
     hand = design.hand
     size = f"w={um(hand.follower_w_um)} l={um(hand.follower_l_um)} ng={hand.follower_fingers}"
-    bulk = "bw" if hand.follower_well == "isolated" else "VSS"
+    bulk = hand.follower_bulk
     ports = "g x xr vc s2 vr bw VDD VSS" if bulk == "bw" else "g x xr vc s2 vr VSS"
     lines = [HEADER.format(cell="capmult_followers", source=source),
              f".subckt capmult_followers {ports}"]

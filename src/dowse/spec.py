@@ -21,6 +21,10 @@ class HandSizes:
     follower_well: str
     capacitor_units: int
 
+    @property
+    def follower_bulk(self) -> str:
+        return "bw" if self.follower_well == "isolated" else "VSS"
+
 
 @dataclass(frozen=True)
 class DesignSpec:

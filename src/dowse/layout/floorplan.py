@@ -70,13 +70,14 @@ def followers(design, um):
     finger_width = snap(hand.follower_w_um / hand.follower_fingers)
     pitch = snap(length + DEVICE_SPACE)
     order = follower_order(design.m)
+    bulk = hand.follower_bulk
 
     instances = []
     for index, name in enumerate(order):
         role = "DUMMY" if name.startswith("DUMMY") else name.split("_")[0]
         instances.append({
             "name": name, "pcell": "nmos", "role": role,
-            "nets": FOLLOWER_NETS.get(role, ("bw", "bw")),
+            "nets": FOLLOWER_NETS.get(role, (bulk, bulk)),
             "params": {"w": um(hand.follower_w_um), "l": um(hand.follower_l_um),
                        "ng": hand.follower_fingers},
             "at": [snap(index * pitch), 0.0],
@@ -85,7 +86,6 @@ def followers(design, um):
 
     # well tap under the gate line, then the isolated well around everything
     tap_bottom = -2.0
-    bulk = "bw" if hand.follower_well == "isolated" else "VSS"
     instances.append({"name": "TAP_BW", "pcell": "ptap1", "role": "TAP", "nets": (bulk,),
                       "params": {"w": um(row_end), "l": um(TAP_HEIGHT)},
                       "at": [0.0, tap_bottom]})

@@ -9,10 +9,9 @@ import pya
 # KLayout's own Python ignores PYTHONPATH, so the package folder is added here
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dowse import spec
+from dowse import kit, spec
 from dowse.layout import floorplan
 
-LIBRARY = "SG13_dev"
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "metal1": (8, 0), "metal5": (67, 0),
           "topmetal1": (126, 0), "mim": (36, 0)}
 
@@ -38,7 +37,7 @@ def shapes_of(layout, cell, layer, transform):
 def place(layout, top, plan):
     record = []
     for item in plan:
-        pcell = layout.create_cell(item["pcell"], LIBRARY, item["params"])
+        pcell = layout.create_cell(item["pcell"], kit.PCELL_LIBRARY, item["params"])
         if pcell is None:
             raise RuntimeError(f"the kit has no PCell {item['pcell']}")
         x, y = item["at"]
@@ -56,7 +55,7 @@ def place(layout, top, plan):
 def main(cell_name: str, design_file: str, out: str):
     design = spec.load(design_file)
     layout = pya.Layout()
-    layout.technology_name = "sg13g2"
+    layout.technology_name = kit.TECHNOLOGY
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
 
