@@ -1,10 +1,15 @@
 # Dowse: capacitance multiplier on IHP SG13G2
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 DESIGN := designs/capmult_m9.toml
 CELLS := capmult_caps capmult_followers
+
+# The project's own venv, made by the first make and renewed when pyproject.toml changes
+VENV := .venv
+VENV_STAMP := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -13,15 +18,23 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC_SOURCES := src/dowse/spec.py $(DESIGN)
 PLAN_SOURCES := $(SPEC_SOURCES) src/dowse/layout/floorplan.py
 
-.PHONY: all netlists layouts views test lock lock-pending clean
+.PHONY: all venv netlists layouts views test lock lock-pending clean
 .SECONDARY:
 
-all: netlists layouts
+all: venv netlists layouts
+
+# venv
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
+	touch $@
 
 # netlists
 netlists: $(CELLS:%=build/netlist/%.spice)
 
-$(CELLS:%=build/netlist/%.spice) &: $(PLAN_SOURCES) src/dowse/netlist.py
+$(CELLS:%=build/netlist/%.spice) &: $(PLAN_SOURCES) src/dowse/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m dowse.netlist $(DESIGN) build/netlist
 
 # committed copies, held equal to the build by signoff's rebuilt check
@@ -36,7 +49,7 @@ build/place/%.gds: $(PLAN_SOURCES) src/dowse/layout/place.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 		-r src/dowse/layout/place.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
 
-build/gds/%.gds: build/place/%.gds src/dowse/layout/route.py
+build/gds/%.gds: build/place/%.gds src/dowse/layout/route.py | $(VENV_STAMP)
 	mkdir -p $(@D)
 	$(PYTHON) -m dowse.layout.route $< $@
 

@@ -11,8 +11,12 @@ judges them after extraction over corners and mismatch.
 
 Two commands, from the project's root:
 
-    make          # builds every netlist and layout from source
+    make          # makes the venv .venv if needed, then builds every netlist and layout
     make test     # runs the tests, then `signoff run signoff/capmult.toml`
+
+`make` makes its own venv in `.venv` with the system's `python3` (set `BASE_PYTHON` to use
+another) and installs Dowse there with its test extras. It does so again whenever
+`pyproject.toml` is newer than the last install. No other set-up step is needed.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
@@ -27,10 +31,18 @@ failed stands in `signoff/pending`, which lists what is not built or not met yet
 | Magic, netgen | used by `signoff` for extraction and LVS |
 | the IHP SG13G2 kit | models, PCells and rule decks, under `$PDK_ROOT/ihp-sg13g2` |
 
-The Python packages are numpy, scipy, gdstk and pytest, all taken from PyPI by `.ci/run` into
-a venv of the clone. The KLayout Python package is not installed, because the placement runs
-inside the KLayout application, which loads the kit's PCell library. `make` takes the Python to
-use from `PYTHON` (default `python3`).
+The tools and the kit come with the machine. The Python packages come from PyPI into the venv,
+at or above the versions that were tested:
+
+| package | tested | from |
+|---|---|---|
+| numpy | 2.4.6 | PyPI |
+| scipy | 1.17.1 | PyPI |
+| gdstk | 1.0.3 | PyPI |
+| pytest | 9.2.0 | PyPI |
+
+The KLayout Python package named in the requirements is not installed, because the placement
+runs inside the KLayout application, which loads the kit's PCell library.
 
 ## Layout
 
