@@ -9,8 +9,8 @@ or run that covers each finding.
 Findings
 --------
 
-Corner names are those of the specification (tt, slow_cold, fast_hot). Where a cell says "not
-built yet", the part and its test stand on the pending list (``signoff/pending``) until they
+Corner names are those of the specification (tt, slow_cold, fast_hot, slow_hot and
+fast_hot_low). Where a cell says "not built yet", the part and its test stand on the pending list (``signoff/pending``) until they
 land, and the cell names the test or run that will cover the finding.
 
 .. list-table::
@@ -110,46 +110,122 @@ land, and the cell names the test or run that will cover the finding.
        are swept only at -40 C and 125 C, and a lookup outside the grid raises an error.
      - Not built yet: the gm/ID tables with a test just past each edge, and the build-size
        budget.
+   * - DR-10
+     - At 1.08 V and 125 C the cascoded sinks put the bottom of the window near 0.27 V, while at
+       ss and 125 C the NMOS level shift M3 and the cascoded IX held the top at 0.559 V. Summing
+       kit figures of single devices at ten corner and crossing cases, no DC level of IP left
+       200 mV on both sides. The best missed by 98 mV with a PMOS input pair and by 139 mV with
+       an NMOS pair. An M1 unit in the isolated well needs 0.261 V of VGS at ss and -40 C.
+     - high
+     - M3 becomes a PMOS folding cascode from x to IP with a fixed gate bias vb3, so x sits at
+       VDD - 2 VSDsat(IX). A1 and A2 get complementary input pairs, and each sink is a
+       regulated cascode with its bottom device near 100 mV. The window then spans 0.27 V to
+       0.645 V at the binding cases, and a level near 0.38 V clears the swing by 64 mV on the
+       flatness rule. ss and ff at 125 C and 1.08 V become the corners slow_hot and
+       fast_hot_low. The follower part was run here (see below).
+     - Not built yet: the headroom code with its window at every corner and crossing, the tran
+       bench at the five corners, and a DC sweep of the core at slow_hot. The case stands on
+       the pending list as dowse:headroom:review2_window.
+   * - DR-11
+     - With 10 pF on IP and T1 crossing at 10 MHz with 1 degree of margin, the 1 pC kick rings
+       with a time constant near 2 us and has died out by 50 us. The kick row then reads close
+       to 0 mV and passes, and no bench measured a margin that the predicted one could be held
+       against.
+     - high
+     - Two rows, t1_margin and t2_margin (at least 45 degrees), measured by a loop bench that
+       injects both a voltage and a current at a cut in a copy of the netlist under test.
+     - Not built yet: the loop bench at every corner, compared with the prediction. Rows
+       t1_margin and t2_margin are pending.
+   * - DR-12
+     - An oscillation at a few MHz in the local loops of the replica branch (the mirror input
+       and the hold on MR's drain) never reaches IP, so the ac, op, tran and kick rows all pass
+       while IN carries a large ripple current.
+     - medium
+     - The kick bench also prints the peak-to-peak IN current from 50 us to 100 us with IN held,
+       in row kick_in (at most 10 nA).
+     - Not built yet: the kick bench. Row kick_in is pending.
+   * - DR-13
+     - In weak inversion at tt the kit's lv PMOS gives gm/gds of 470 (L = 0.5 um) to 3,000
+       (L = 8 um), against 33 to 65 for the lv NMOS. The phase rows at 100 Hz lean on IX, M3 and
+       M5, so the block could pass on an output conductance that silicon will not have.
+     - medium
+     - Every PMOS output conductance is budgeted at the greater of the model's value and the
+       NMOS value at the same L and gm/ID, and the datasheet gives the phase at 100 Hz both
+       ways. The signoff benches keep the kit's models as they are.
+     - Not built yet: a test of the rule in the sizing code, and the two columns of the
+       datasheet.
+   * - DR-14
+     - At slow_cold an 8 uA IX sized for the 0.645 V top at slow_hot puts x at 0.90 V. An NMOS
+       cascode holding MR's drain there needs its gate at 1.07 V to 1.27 V. Below VDD it leaves
+       MR 0.03 V of VDS at the top of the swing against 0.09 V of VDSsat, and ceq_in and thd_in
+       fail as in DR-2.
+     - high
+     - The replica copies the core at 1/(m+1) scale. IX' = IB + Ik feeds MR's drain, and M3', a
+       copy of M3 on vb3, holds it at the level of x and returns Ik - ic to the M4/M5 mirror
+       that drives IN. This costs about 0.4 uA of supply.
+     - Not built yet: MR's drain against x in the core bench at the five corners, and ceq_in
+       and thd_in at slow_cold.
+   * - DR-15
+     - M4's drain had to sit above x plus the cascode's VDSsat (0.10 to 0.12 V of VSD) while
+       M5 sat at VDD/2. PMOS units at 0.4 uA gave a ratio error of +7.2%, +4.8% and +3.3% at
+       L = 2, 4 and 8 um, so ceq_in reached 115.3 pF at slow_cold with wcs capacitors, and
+       +19% to +32% with the NMOS gds of DR-13.
+     - high
+     - M4 and M5 are cascoded so that both run at the same VDS, and the residual ratio error is
+       predicted with the rule of DR-13.
+     - Not built yet: the mirror's ratio error in the core bench, and ceq_in at every corner.
+   * - DR-16
+     - With fu = 1.5 MHz and Cext = 10 pF, T1 crosses near 15.8 MHz, and three non-dominant
+       poles at 2.5 times that leave 34 degrees. Where both pairs of a plain complementary
+       stage conduct (fast_hot_low at 0.38 V) the doubled gm leaves 4.5 degrees. Node x
+       measured 37 MHz at slow_hot, and the Rc·Cg pole was missing. Holding 45 degrees over a
+       2:1 gm range took about 100 uS, which puts A1 alone above 20 uA.
+     - high
+     - A1 gets a constant-gm input stage. The margins are summed at the greatest gm with Rc·Cg
+       included, fu is set no higher than the phase row at 100 kHz needs (about 1 to 1.5 MHz),
+       and the follower units stay small.
+     - Not built yet: the loop bench at the DC level of IP and 0.2 V either side at every
+       corner, and the supply row.
+   * - DR-17
+     - With IP on a current source and 10 pF, the only DC path is the block's own conductance,
+       at most 4.75 nS by design. A residual of 1 nA moves IP by 0.21 V and one of 40 nA by
+       8.4 V, so the operating point parks IP at a rail and the AC run linearises a parked
+       block.
+     - medium
+     - The loop bench holds the DC level of IP with the kick bench's slow servo and prints the
+       servo's current.
+     - Not built yet: the loop bench with its printed servo current.
+   * - DR-18
+     - An M1 unit at 0.4 uA has gm1 of 8.1 uS at 125 C, 10.9 uS at tt and 13.9 uS at -40 C, so
+       m·gm1 spans 73 to 125 uS. At 85 dB the A2 term is 4.1 to 7.0 nS against its 1 nS share.
+       At tt with the other shares full this gave 9.0 nS, and with only one A2 pair on 14.5 nS
+       and -77 degrees at 100 Hz, which fails phase_ip.
+     - medium
+     - A2's gain follows from its 1 nS share at the least gm over the swing, about 102 dB at
+       100 Hz, with a gain-boosted first stage.
+     - Not built yet: A2's gain in its cell bench at the five corners against the prediction,
+       and the phase rows at 100 Hz.
 
 Second review of the plan
 -------------------------
 
-A second review of the plan raised three cases. They were found by reading the plan and the
-specification, and that review simulated nothing. The table sums up their state, and the
-sections below give each case and what was run here.
+A second review of the plan raised three cases, found by reading the plan and the
+specification. They became DR-10 (the window at 1.08 V hot and cold), DR-11 (the kick row
+passing with almost no margin) and DR-12 (ripple in the replica branch) of the table above, and
+the plan was changed as those rows say. Only the follower part of DR-10 has been run here so
+far.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 42 20 30
-
-   * - case
-     - subject
-     - state
-     - pending key
-   * - 1
-     - no single DC level of IP fits the 200 mV swing at 1.08 V both hot and cold
-     - open, follower part run
-     - dowse:headroom:review2_window
-   * - 2
-     - the kick row passes with almost no phase margin
-     - not built yet
-     - dowse:loops:review2_margin
-   * - 3
-     - an oscillation in the replica branch passes all rows
-     - not built yet
-     - dowse:sizing:review2_replica_ripple
-
-Case 1. Input window hot and cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DR-10, follower part
+~~~~~~~~~~~~~~~~~~~~
 
 At 125 C the cascoded sinks put V_lo above 0.3 V, so the DC level of IP must be above 0.5 V to
 leave room for the 200 mV swing. At ss, -40 C and 1.08 V the window must then reach 0.7 V,
 which leaves 0.38 V below VDD for IX and M3 together, and only about 0.22 V for VGS3. The plan
 gives 0.50 V of VGS for M1 there (VSB = 0.6 V, gm/ID 10.6). The case expects weak inversion to
 recover roughly 0.2 V of that, and it finds that the PMOS input pairs of A1 and A2 would get only
-0.30 V of VSG. Its suggested fix is a PMOS folding cascode for M3 from x to IP with a fixed gate
-bias, MR's drain held at the level of x, and complementary input pairs in A1 and A2. The plan does
-not carry that fix yet.
+0.30 V of VSG. Its suggested fix, a PMOS folding cascode for M3 from x to IP with a fixed gate bias, MR's
+drain held at the level of x and complementary input pairs in A1 and A2, is now the plan's, as
+the DR-10 row says.
 
 We ran the follower part of the case on the kit's models. One M1 unit as picked for the first
 layout (sg13_lv_nmos, W = 10 um in two fingers of 5 um, L = 4 um) is biased at 0.4 uA and
@@ -207,24 +283,3 @@ This run does not settle the VGS3 share. The M1 unit needs 0.26 V even with VSB 
 40 mV above the 0.22 V that the case leaves for M3, so an NMOS level shift built like the M1 unit
 would not fit. M3, IX and the input pairs of A1 and A2 are not built yet. The case stays open on
 the pending list as dowse:headroom:review2_window until the headroom code and the tran bench exist.
-
-Case 2. Margin of the input loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The kick row can pass with almost no phase margin, and no bench measures the margin itself. A T1
-crossing at 10 MHz with 1 degree of margin rings with a time constant of about 2 us and has died
-out by 50 us, so the row reads close to 0 mV. Nothing was run for this case, because the
-loop-gain bench is not built yet. When it is, it will run on the extracted netlist, print the
-T1 margin at Cext = 10 pF and the T2 margin at each corner, compare both with the
-prediction of Dowse, and fail below 45 degrees. The case stands on the pending list as
-dowse:loops:review2_margin.
-
-Case 3. Ripple in the replica branch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-An oscillation in the replica branch, at the low-voltage input of M4/M5 or in the loop that
-holds MR's VDS, passes all rows of the specification, because nothing there feeds back to IP.
-Nothing was run for this case, because the replica mirror and the kick bench are not built yet.
-When they are, the kick bench will also print the peak-to-peak of the IN current from 50 us to
-100 us with IN held, and fail above a stated limit. The case stands on the pending list as
-dowse:sizing:review2_replica_ripple.

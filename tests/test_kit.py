@@ -1,9 +1,13 @@
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from dowse import kit
 from dowse.kit import CORNERS, Corner, KitError
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "capmult.limits.toml"
 
 
 def test_other_kit_refused():
@@ -37,10 +41,21 @@ def test_kit_paths():
 
 
 def test_corners():
-    assert set(CORNERS) == {"tt", "slow_cold", "fast_hot"}
     assert CORNERS["tt"] == Corner("tt", "tt", 1.20, 27, "typ", "typ")
     assert CORNERS["slow_cold"] == Corner("slow_cold", "ss", 1.08, -40, "wcs", "wcs")
     assert CORNERS["fast_hot"] == Corner("fast_hot", "ff", 1.32, 125, "bcs", "bcs")
+    assert CORNERS["slow_hot"] == Corner("slow_hot", "ss", 1.08, 125, "wcs", "wcs")
+    assert CORNERS["fast_hot_low"] == Corner("fast_hot_low", "ff", 1.08, 125, "bcs", "bcs")
+
+
+def test_corners_match_the_limits():
+    limits = tomllib.loads(LIMITS.read_text())
+    locked = {
+        row["name"]: Corner(row["name"], row["process"], row["vdd"], row["temp"],
+                            row.get("cap", "typ"), row.get("res", "typ"))
+        for row in limits["corner"]
+    }
+    assert locked == CORNERS
 
 
 def test_corner_frozen():

@@ -61,6 +61,8 @@ CORNERS = {
     "tt": Corner("tt", "tt", 1.20, 27.0, "typ", "typ"),
     "slow_cold": Corner("slow_cold", "ss", 1.08, -40.0, "wcs", "wcs"),
     "fast_hot": Corner("fast_hot", "ff", 1.32, 125.0, "bcs", "bcs"),
+    "slow_hot": Corner("slow_hot", "ss", 1.08, 125.0, "wcs", "wcs"),
+    "fast_hot_low": Corner("fast_hot_low", "ff", 1.08, 125.0, "bcs", "bcs"),
 }
 
 
