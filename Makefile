@@ -18,18 +18,25 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC_SOURCES := src/dowse/spec.py $(DESIGN)
 PLAN_SOURCES := $(SPEC_SOURCES) src/dowse/layout/floorplan.py
 
-.PHONY: all venv netlists layouts views test lock lock-pending clean
+.PHONY: all venv tables tables-doc netlists layouts views test lock lock-pending clean
 .SECONDARY:
 
-all: venv netlists layouts
+all: venv tables netlists layouts
 
 # venv
 venv: $(VENV_STAMP)
 
 $(VENV_STAMP): pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test,doc]'
 	touch $@
+
+# gm/ID tables and mismatch coefficients, cached in build/tables under their version
+tables: | $(VENV_STAMP)
+	$(PYTHON) -m dowse.cli tables
+
+tables-doc: tables
+	$(PYTHON) doc/tables/plot.py doc/tables
 
 # netlists
 netlists: $(CELLS:%=build/netlist/%.spice)

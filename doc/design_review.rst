@@ -108,8 +108,9 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - VSB runs to 1.0 V on the fixed grid of the plan, values are stored as float32, sf and fs
        are swept only at -40 C and 125 C, and a lookup outside the grid raises an error.
-     - Not built yet: the gm/ID tables with a test just past each edge, and the build-size
-       budget.
+     - The tables of ``doc/tables.rst``. ``tests/test_lookup.py`` tries a point just past
+       each edge of every axis, and ``tests/test_tables.py`` holds the tables' size under the
+       150 MB budget (87.3 MB).
    * - DR-10
      - At 1.08 V and 125 C the cascoded sinks put the bottom of the window near 0.27 V, while at
        ss and 125 C the NMOS level shift M3 and the cascoded IX held the top at 0.559 V. Summing

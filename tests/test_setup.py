@@ -35,7 +35,7 @@ def test_make_sets_up_the_venv_first(tmp_path, goal):
     lines = plan(copy_without_venv(tmp_path), *goal)
     venv = first(lines, "-m venv .venv")
     install = first(lines, ".venv/bin/pip install")
-    assert "-e '.[test]'" in lines[install]
+    assert "-e '.[test,doc]'" in lines[install]
     assert venv < install < first(lines, ".venv/bin/python -m dowse.")
     if goal:
         assert install < first(lines, ".venv/bin/python -m pytest")

@@ -2,10 +2,10 @@
 
 import sys
 
-from dowse import netlist
+from dowse import netlist, tables
 from dowse.layout import route
 
-COMMANDS = {"netlist": netlist.main, "route": route.main}
+COMMANDS = {"netlist": netlist.main, "route": route.main, "tables": tables.main}
 
 
 def main(argv=None):

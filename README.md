@@ -11,12 +11,14 @@ judges them after extraction over corners and mismatch.
 
 Two commands, from the project's root:
 
-    make          # makes the venv .venv if needed, then builds every netlist and layout
+    make          # makes the venv .venv if needed, sweeps the gm/ID tables, builds every netlist and layout
     make test     # runs the tests, then `signoff run signoff/capmult.toml`
 
 `make` makes its own venv in `.venv` with the system's `python3` (set `BASE_PYTHON` to use
-another) and installs Dowse there with its test extras. It does so again whenever
-`pyproject.toml` is newer than the last install. No other set-up step is needed.
+another) and installs Dowse there with its test and doc extras. It does so again whenever
+`pyproject.toml` is newer than the last install. No other set-up step is needed. The first
+`make` also sweeps the gm/ID tables into `build/tables` (`doc/tables.rst`), which takes about
+40 s on two cores, and later runs reuse them.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
@@ -40,6 +42,7 @@ at or above the versions that were tested:
 | scipy | 1.17.1 | PyPI |
 | gdstk | 1.0.3 | PyPI |
 | pytest | 9.2.0 | PyPI |
+| matplotlib | 3.11.2 | PyPI, for the plots in `doc/` (`make tables-doc`) |
 
 The KLayout Python package named in the requirements is not installed, because the placement
 runs inside the KLayout application, which loads the kit's PCell library.
@@ -52,7 +55,7 @@ runs inside the KLayout application, which loads the kit's PCell library.
 | `src/dowse/` | the sizing tool, netlist writer and layout generators |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `views/` | the written netlists, committed and held equal to the build by signoff |
-| `doc/` | the design review table and the notes on each cell |
+| `doc/` | the design review table, the gm/ID tables and the notes on each cell |
 | `tests/` | pytest tests, with `tests/cases/` for inputs written here |
 
 The locked limits and the starting pending list are copied from the project's lock by `make
