@@ -34,8 +34,10 @@ land, and the cell names the test or run that will cover the finding.
        VDD. One DC rule for IP holds for all corners, and thd_in is measured as well.
      - The isolated p-well is drawn in the capmult_followers layout, which goes through
        signoff's DRC, LVS and extraction. A first VGS run of the M1 unit is in the next
-       section. Not built yet: the headroom tests, the window figures in predictions.json at
-       each corner and crossing, and the tran bench at each corner.
+       section. ``dowse.headroom`` reads every device at its own current, VSB and corner and
+       computes the window at the 5 corners and 7 crossings, with ``tests/test_headroom.py``
+       (the design study page). Not built yet: the window figures in predictions.json and the
+       tran bench at each corner.
    * - DR-2
      - MR's drain sits at VDD - VSG4 (0.50 to 0.52 V at slow_cold) while its source follows
        IP. With an A1 stand-in and ideal sinks, ceq_in at 1 kHz fell to 97.6, 77.4 and 33.9 pF
@@ -54,8 +56,11 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - Cg enters the NFL1 and NFL2 equations, a buffer drives the gate line, and A1 is sized
        against the kick row at 10 pF.
-     - Not built yet: the loop equations in dowse.loops, a loop-gain run (Middlebrook injection
-       at the inputs of A1) compared with them at each corner, and the kick bench.
+     - The loop equations in ``dowse.loops`` carry Cg, the buffer pole and Rc·Cg
+       (``tests/test_loops.py``). A Middlebrook run on the kit follower row with a
+       behavioural A1 agreed with them within 3.4 degrees at tt and slow_cold (the design study
+       page). Not built yet: the loop bench on the schematic at every corner, and the kick
+       bench.
    * - DR-4
      - The A2 of the reference has about 63 dB. At tt this left 30.5 nS at IP and a phase of
        -63.9 degrees at 100 Hz, against -90.0 degrees with an ideal A2. Above the dominant pole
@@ -73,7 +78,8 @@ land, and the cell names the test or run that will cover the finding.
      - The budget is set at the least Ceq of any corner and half of it is kept as margin
        (1.5 nS for the vc sink and 1 nS each for the IP sink, IX and the A2 term). The replica
        sinks get the same budget for the IN rows.
-     - Not built yet: a test that sums the shares at the least Ceq, and the phase rows at
+     - ``tests/test_loops.py`` sums the shares at the least Ceq of any corner (9.52 nS, 4.76 nS
+       usable) and tries a part 0.1 nS over its share. Not built yet: the phase rows at
        fast_hot.
    * - DR-6
      - With ideal amplifiers at tt, ceq_in was 96.2 pF against 99.3 pF for ceq_ip, because
@@ -124,9 +130,12 @@ land, and the cell names the test or run that will cover the finding.
        0.645 V at the binding cases, and a level near 0.38 V clears the swing by 64 mV on the
        flatness rule. ss and ff at 125 C and 1.08 V become the corners slow_hot and
        fast_hot_low. The follower part was run here (see below).
-     - Not built yet: the headroom code with its window at every corner and crossing, the tran
-       bench at the five corners, and a DC sweep of the core at slow_hot. The case stands on
-       the pending list as dowse:headroom:review2_window.
+     - ``dowse study`` computes the window at every corner and crossing for both cores and
+       three input stages. The first core finds no level (57.9 mV short), and the changed
+       core with complementary pairs clears the swing by 23.9 mV at v(IP) = 0.3462 VDD on the
+       flatness rule (45 mV short on the share rule). A DC sweep of a kit slice of the core
+       matched the top within 1 mV at slow_hot and fast_hot_low (the design study page). Not
+       built yet: the tran bench at the five corners.
    * - DR-11
      - With 10 pF on IP and T1 crossing at 10 MHz with 1 degree of margin, the 1 pC kick rings
        with a time constant near 2 us and has died out by 50 us. The kick row then reads close
@@ -153,8 +162,8 @@ land, and the cell names the test or run that will cover the finding.
      - Every PMOS output conductance is budgeted at the greater of the model's value and the
        NMOS value at the same L and gm/ID, and the datasheet gives the phase at 100 Hz both
        ways. The signoff benches keep the kit's models as they are.
-     - Not built yet: a test of the rule in the sizing code, and the two columns of the
-       datasheet.
+     - ``dowse.loops.budgeted_gds`` and its test in both orders. Not built yet: its use on
+       every PMOS of the sized block, and the two columns of the datasheet.
    * - DR-14
      - At slow_cold an 8 uA IX sized for the 0.645 V top at slow_hot puts x at 0.90 V. An NMOS
        cascode holding MR's drain there needs its gate at 1.07 V to 1.27 V. Below VDD it leaves
@@ -185,8 +194,10 @@ land, and the cell names the test or run that will cover the finding.
      - A1 gets a constant-gm input stage. The margins are summed at the greatest gm with Rc·Cg
        included, fu is set no higher than the phase row at 100 kHz needs (about 1 to 1.5 MHz),
        and the follower units stay small.
-     - Not built yet: the loop bench at the DC level of IP and 0.2 V either side at every
-       corner, and the supply row.
+     - ``dowse.loops`` takes the least and greatest gm of each input stage over the swing, and
+       the study shows the plain complementary stage doubling it (9.3 to 17.4 uS at slow_hot)
+       where the constant-gm stage stays within 15%. Not built yet: the loop bench at the DC
+       level of IP and 0.2 V either side at every corner, and the supply row.
    * - DR-17
      - With IP on a current source and 10 pF, the only DC path is the block's own conductance,
        at most 4.75 nS by design. A residual of 1 nA moves IP by 0.21 V and one of 40 nA by
@@ -204,8 +215,9 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - A2's gain follows from its 1 nS share at the least gm over the swing, about 102 dB at
        100 Hz, with a gain-boosted first stage.
-     - Not built yet: A2's gain in its cell bench at the five corners against the prediction,
-       and the phase rows at 100 Hz.
+     - ``dowse.loops.a2_gain_needed`` gives 97 to 102 dB over the five corners (the design
+       study page). Not built yet: A2's gain in its cell bench at the five corners against the
+       prediction, and the phase rows at 100 Hz.
 
 Second review of the plan
 -------------------------
@@ -213,8 +225,8 @@ Second review of the plan
 A second review of the plan raised three cases, found by reading the plan and the
 specification. They became DR-10 (the window at 1.08 V hot and cold), DR-11 (the kick row
 passing with almost no margin) and DR-12 (ripple in the replica branch) of the table above, and
-the plan was changed as those rows say. Only the follower part of DR-10 has been run here so
-far.
+the plan was changed as those rows say. The follower part of DR-10 was run first, as below, and
+the window code and the slice sweep of the design study now cover the rest of its row.
 
 DR-10, follower part
 ~~~~~~~~~~~~~~~~~~~~

@@ -111,3 +111,15 @@ def test_model_sections_exist(name, mismatch):
         _, file_name, section = line.split()
         text = (models / file_name).read_text()
         assert re.search(rf"^\.lib\s+{section}\s*$", text, re.IGNORECASE | re.MULTILINE)
+
+
+def test_crossings_are_swept_and_apart_from_the_corners():
+    from dowse import tables
+
+    swept = set(tables.SWEEPS)
+    assert not set(kit.CROSSINGS) & set(CORNERS)
+    for corner in kit.CROSSINGS.values():
+        assert (corner.process, corner.temp) in swept
+        assert 1.08 <= corner.vdd <= 1.32
+        assert corner.cap in kit.CAP_FACTOR
+    assert kit.CAP_FACTOR == {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}

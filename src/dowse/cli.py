@@ -2,10 +2,17 @@
 
 import sys
 
-from dowse import netlist, tables
+from dowse import loopsim, netlist, study, tables, windowsim
 from dowse.layout import route
 
-COMMANDS = {"netlist": netlist.main, "route": route.main, "tables": tables.main}
+COMMANDS = {
+    "loopsim": loopsim.main,
+    "netlist": netlist.main,
+    "route": route.main,
+    "study": study.main,
+    "tables": tables.main,
+    "windowsim": windowsim.main,
+}
 
 
 def main(argv=None):

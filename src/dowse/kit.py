@@ -65,6 +65,21 @@ CORNERS = {
     "fast_hot_low": Corner("fast_hot_low", "ff", 1.08, 125.0, "bcs", "bcs"),
 }
 
+# Cases that the specification's ranges allow beside the corners. They run once outside CI,
+# and the window study takes them too.
+CROSSINGS = {
+    "slow_cold_bcs": Corner("slow_cold_bcs", "ss", 1.08, -40.0, "bcs", "bcs"),
+    "fast_hot_wcs": Corner("fast_hot_wcs", "ff", 1.32, 125.0, "wcs", "wcs"),
+    "sf_cold": Corner("sf_cold", "sf", 1.08, -40.0, "typ", "typ"),
+    "sf_hot": Corner("sf_hot", "sf", 1.08, 125.0, "typ", "typ"),
+    "fs_cold": Corner("fs_cold", "fs", 1.08, -40.0, "typ", "typ"),
+    "fs_hot": Corner("fs_hot", "fs", 1.08, 125.0, "typ", "typ"),
+    "fast_cold": Corner("fast_cold", "ff", 1.32, -40.0, "typ", "typ"),
+}
+
+# Relative capacitance of the cmim corners
+CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+
 
 # Model sections
 

@@ -1,0 +1,342 @@
+Design study of the core
+========================
+
+The core of the changed plan holds node x at VDD - 2 VSDsat(IX) with a PMOS folding cascode M3,
+so the follower M1 and M2 see a fixed drain while v(IP) swings. This page works out, from the
+gm/ID tables, where v(IP) may sit at every corner and crossing, which DC rule of IP leaves room
+for the 200 mV peak swing of the THD rows, and how much phase margin the two loops have with
+the first sizes. ``dowse study designs/capmult_m9.toml`` prints all of it. ``make study`` runs
+it and the two second simulations below, and writes their printouts into ``doc/study/``
+(generated files, each naming its command and table version in its first line). Every figure
+on this page comes from that run, with the tables ihp-sg13g2-7c37a1f1d831.
+
+First sizes
+-----------
+
+The study needs a design point, so ``dowse.core`` picks one by gm/ID at tt and 27 C. Each device
+then keeps its width at every corner, and its VGS, VSG and VDSsat are read there at its own
+current, VDS and VSB. These sizes are a starting point for the sizing stage, not its result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - current
+     - choice at tt
+   * - M1 unit (isolated well, bulk on vc)
+     - IB = 0.4 uA
+     - W = 10 um, L = 4 um from the design file
+   * - IX, each of two stacked PMOS
+     - (m+1)(IB + Ik) = 8 uA
+     - gm/ID 18, L = 2 um
+   * - M3 (PMOS, n-well on VDD)
+     - (m+1) Ik = 4 uA
+     - gm/ID 20, L = 1 um
+   * - IP sink, bottom and cascode
+     - 4 uA
+     - gm/ID 15 and 20, L = 4 um, booster gain 1000, bottom held at 0.1 V
+   * - vc sink, bottom and cascode
+     - 0.4 uA
+     - as the IP sink
+   * - buffer output (PMOS)
+     - 1 uA
+     - gm/ID 15, L = 1 um
+   * - input pairs of A1 and A2
+     - 0.5 uA per device
+     - gm/ID 24, L = 1 um, tails and folding devices gm/ID 15, L = 2 um
+
+Window of v(IP)
+---------------
+
+The window is bounded below by the two sinks and the input stage, and above by M1 and M3
+leaving saturation, by the gate line (the buffer reaches VDD - VSDsat, and M1 needs its VGS
+below that) and by the input stage. A sink's floor is the lowest bottom of the swing from which
+its current moves by at most 0.3% of its peak signal current over the 0.4 V swing, with its
+conductance at mid-swing within its share of the budget (the flat rule). The stricter share rule
+asks for the share over the whole swing. The regulated sink's conductance is read from the
+tables with the cascode's VDS running down to 0.05 V, the lowest VDS of the grid, so a floor of
+150 mV is the table's edge and only an upper bound. The window is computed for the 5 corners
+and for the 7 crossings of the specification (ss with bcs, ff with wcs, sf and fs at 1.08 V
+cold and hot, ff at -40 C and 1.32 V).
+
+.. list-table:: Window of the changed core with the constant-gm stage, flat rule (mV)
+   :header-rows: 1
+
+   * - case
+     - VDD
+     - low
+     - high
+     - set by
+     - low on the share rule
+   * - tt
+     - 1.20
+     - 150
+     - 822
+     - M3
+     - 219
+   * - slow_cold
+     - 1.08
+     - 150
+     - 686
+     - gate line
+     - 179
+   * - fast_hot
+     - 1.32
+     - 150
+     - 842
+     - M3
+     - 281
+   * - slow_hot
+     - 1.08
+     - 150
+     - 598
+     - M3
+     - 288
+   * - fast_hot_low
+     - 1.08
+     - 150
+     - 602
+     - M3
+     - 281
+   * - sf_hot
+     - 1.08
+     - 150
+     - 601
+     - M3
+     - 286
+   * - fs_hot
+     - 1.08
+     - 150
+     - 599
+     - M3
+     - 283
+   * - sf_cold
+     - 1.08
+     - 150
+     - 705
+     - gate line
+     - 179
+
+The other crossings repeat a corner's window (ss with bcs, ff with wcs) or are wider (fs cold,
+ff cold). As the review found, the top is set by x - VSDsat(M3) at 125 C and 1.08 V, and the
+cold cases are set by the VGS of M1 under the gate line.
+
+DC rule of IP
+-------------
+
+``dowse.headroom.choose_rule`` tries a fixed level and a fixed fraction of VDD, each placed to
+leave the most room beyond the swing at the worst case, and prints the margin or the shortfall.
+
+.. list-table:: Best DC rule over all 12 cases, margin (+) or shortfall (-) in mV
+   :header-rows: 1
+
+   * - core
+     - input stage
+     - flat rule
+     - share rule
+   * - changed (PMOS folding cascode)
+     - PMOS pair
+     - -12.7
+     - -81.7
+   * - changed
+     - NMOS pair
+     - -138.9
+     - -138.9
+   * - changed
+     - complementary or constant-gm
+     - +23.9
+     - -45.2
+   * - first (NMOS level shift)
+     - PMOS pair
+     - -57.9
+     - -127.0
+   * - first
+     - NMOS pair
+     - -220.7
+     - -220.7
+   * - first
+     - complementary or constant-gm
+     - -57.9
+     - -127.0
+
+This reproduces the choice of the review from the tables. The first core finds no DC level,
+and the changed core needs both input pairs. We take v(IP) = 0.3462 VDD (0.374 V at 1.08 V,
+0.415 V at 1.2 V, 0.457 V at 1.32 V), which clears the swing by 23.9 mV at slow_hot on the flat
+rule. A fixed 0.374 V does as well. On the share rule the same level is 45 mV short, because
+the cascode of the IP sink leaves saturation near 0.28 V at 125 C. That rule is not the plan's
+window, and it is printed so the sizing stage can see how far the sinks are from it.
+
+The reference's least supply, VDD_MIN = VGS + 2 VSAT, with the VGS of the M1 unit and the VSDsat
+of IX, comes to 0.38 to 0.49 V over the five corners.
+
+Loops with the first sizes
+--------------------------
+
+``dowse.loops`` holds T2 and T1 as transfer functions. A1 is a transconductance into its output
+node, which carries Rc in series with Cc and the buffer's input capacitance Cg. The buffer adds a
+pole gm(buffer)/C(gates), the folding node of A1 adds one, and the follower gives
+gm1/(gm1 + sC). T1 multiplies T2 by 1 + (m+1)C·P_x(s)/(Cp + Cext), where P_x is the pole of node
+x, because the current returned to IP passes x. Margins are found on the exact functions, and
+the sum of the non-dominant lags is kept as a check. Cc is set so that the phase error of H at
+100 kHz plus the lag of a 3 MHz mirror pole stays within 5 degrees at the least gm of A1, and
+the margins are taken at the greatest gm over the swing (DR-16). A1 here has the constant-gm
+stage with 1 uA per pair.
+
+.. list-table:: Predicted loops, Cc = 0.72 pF, Cext = 10 pF, buffer 1 uA
+   :header-rows: 1
+
+   * - corner
+     - gm of A1 (uS)
+     - fu (MHz)
+     - error at 100 kHz (deg)
+     - T2 margin (deg)
+     - T1 margin (deg)
+     - A2 gain needed (dB)
+   * - tt
+     - 11.9 to 12.2
+     - 2.64 to 2.70
+     - 2.3
+     - 36.6
+     - -18.2
+     - 99.8
+   * - slow_cold
+     - 14.6 to 16.7
+     - 3.22 to 3.70
+     - 1.9
+     - 34.7
+     - -20.3
+     - 101.8
+   * - fast_hot
+     - 9.4
+     - 2.07 to 2.08
+     - 2.9
+     - 35.3
+     - -18.2
+     - 97.3
+   * - slow_hot
+     - 9.3 to 9.5
+     - 2.05 to 2.10
+     - 3.1
+     - 39.1
+     - -18.2
+     - 97.2
+   * - fast_hot_low
+     - 9.3 to 9.4
+     - 2.05 to 2.08
+     - 2.9
+     - 35.3
+     - -18.2
+     - 97.3
+
+The first sizes fail both margin rows. The eleven 10/4 um follower gates hold about 1.35 pF,
+which puts the buffer pole near 2 MHz, inside T2's crossover, and the constant-gm stage keeps
+gm within 15% over the swing. The A2 gain that the 1 nS share asks is 97 to 102 dB, highest
+at slow_cold, where gm1 is greatest.
+
+.. list-table:: Least Cext for 45 degrees in T1 at slow_cold, greatest gm
+   :header-rows: 1
+
+   * - buffer current
+     - 10/4 um followers
+     - 2/1 um followers
+   * - 0.5 uA
+     - none
+     - 63 pF
+   * - 1 uA
+     - none
+     - 60 pF
+   * - 2 uA
+     - none
+     - 79 pF
+   * - 4 uA
+     - none
+     - 169 pF
+
+A smaller follower unit moves the buffer pole to tens of MHz, but then the Rc·Cg pole takes
+over. Rc = C/(gm1·Cc) is about 1.3 MOhm with Cc = 0.72 pF, and because the study's buffer
+input device grows with its current, more buffer current lowers that pole and raises the least
+Cext. Step 4 must therefore give the buffer a small fixed input device and raise Cc, with gm of
+A1 in proportion, before the 10 pF of the specification can hold.
+
+Second simulations
+------------------
+
+Two small decks check the study against ngspice on the kit's devices. Their benches use ideal
+and behavioural parts where the block has circuits that are not drawn yet.
+
+The loop deck (``dowse loopsim``) has the kit follower row (M1, MR and nine M2 units, each
+bulk on its own source) and the cmim capacitors, ideal sinks, x held by a source at
+VDD - 2 VSDsat(IX), an ideal A2 on s2, IP at 0.374 V, and a behavioural single-pole A1 (225 uS,
+100 MOhm) with Rc = 46 kOhm and Cc = 20 pF. Middlebrook's voltage and current injection at the
+gate line g give T2. The prediction takes gm1 and the gate load (1.28 pF at tt) from the tables.
+The tolerances are 10% on the crossover and 5 degrees on the margin.
+
+.. list-table:: NFL2 of the loop deck, run by ``make study``
+   :header-rows: 1
+
+   * - corner
+     - crossover, predicted
+     - crossover, simulated
+     - margin, predicted
+     - margin, simulated
+   * - tt
+     - 1.498 MHz
+     - 1.566 MHz
+     - 62.5 deg
+     - 65.9 deg
+   * - slow_cold
+     - 1.661 MHz
+     - 1.749 MHz
+     - 60.3 deg
+     - 62.7 deg
+
+The slice deck (``dowse windowsim``) sweeps v(IP) from 0.05 V to VDD in 1 mV steps through the
+kit devices of IX, M3, one M1 unit and the regulated IP sink, with a behavioural A1 on g, a
+behavioural booster of gain 1000 on the sink and ideal gate biases. vb3 is set from the
+predicted VSG of M3, so the top checks the VSDsat of M1 and M3 as the kit gives them, not the
+bias section, which is not drawn yet. The simulated top is where either device's VDS first
+falls below its own vdss, and the floors follow the same two rules from the simulated sink
+current. The tolerance is 25 mV on each.
+
+.. list-table:: Window edges of the slice deck (mV), run by ``make study``
+   :header-rows: 1
+
+   * - corner
+     - top, predicted
+     - top, simulated
+     - share floor, predicted
+     - share floor, simulated
+     - flat floor, predicted
+     - flat floor, simulated
+   * - slow_hot
+     - 598
+     - 598
+     - 288
+     - 280
+     - 150 or less (table edge)
+     - 118
+   * - fast_hot_low
+     - 602
+     - 602
+     - 281
+     - 275
+     - 150 or less (table edge)
+     - 119
+
+Estimated and simulated
+-----------------------
+
+The windows, the DC rule, the loop margins, the least Cext and the A2 gain are estimated from
+the tables, whose lookups agreed with ngspice operating points within 2% at the points tried on
+the gm/ID tables page. Only the two decks above were simulated, at two corners each. Neither
+covers the input stages, the buffer, the replica branch or the mirror, which come with their
+cells.
+
+Some simplifications are known. The loop model takes the gate load as a fixed capacitance,
+while below the follower pole the followers bootstrap it, and it leaves gds1 out of the
+follower's gain. One run of the loop deck at tt showed both near 10 kHz (|T2| of 175 simulated
+against 168 predicted), and they mostly cancel at the crossover. The tables are swept at one 2 um
+finger, while the design file draws the M1 unit in two 5 um fingers. In one ngspice operating
+point at tt that unit needed 13 mV less VGS and had 12% less cgg than the lookup gives. The
+slice deck draws its devices in fingers of about 2 um to compare like with like, and this
+difference stands on the pending list.

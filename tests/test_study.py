@@ -1,0 +1,37 @@
+import io
+import math
+
+import pytest
+
+from dowse import cli, kit, spec, study
+from dowse.core import first_sizes, lookups, operating_point
+
+DESIGN = "designs/capmult_m9.toml"
+
+
+def test_loop_model_parts_by_hand():
+    sizes = first_sizes(spec.load(DESIGN))
+    corner = kit.CORNERS["slow_hot"]
+    model = study.loop_model(sizes, corner, gm_a1=10e-6, cc=1e-12, buffer_current=1e-6)
+    m1 = operating_point(lookups(corner)["nmos"], sizes.follower, 0.3)
+    assert model.c == pytest.approx(11e-12)
+    assert model.rc == pytest.approx(10e-12 / (m1.gm * 1e-12))
+    output = operating_point(lookups(corner)["pmos"], sizes.buffer, 0.3)
+    assert model.f_buffer == pytest.approx(output.gm / (2 * math.pi * 11 * m1.cgg))
+
+
+def test_report_prints_window_rule_and_margins():
+    out = io.StringIO()
+    assert study.report(spec.load(DESIGN), out) == 0
+    text = out.getvalue()
+    for case in list(kit.CORNERS) + list(kit.CROSSINGS):
+        assert f"\n{case} " in text
+    assert "Chosen: v(IP) = " in text
+    for corner in kit.CORNERS:
+        assert any(line.startswith(corner) and "deg" not in line and len(line.split()) == 10
+                   for line in text.splitlines())
+
+
+def test_garbled_design_fails(capsys):
+    assert cli.main(["study", "tests/cases/designs/garbled.toml"]) == 1
+    assert "dowse study:" in capsys.readouterr().err

@@ -20,6 +20,10 @@ another) and installs Dowse there with its test and doc extras. It does so again
 `make` also sweeps the gm/ID tables into `build/tables` (`doc/tables.rst`), which takes about
 40 s on two cores, and later runs reuse them.
 
+`make study` prints the design study of the core (the window of v(IP) at every corner and
+crossing, the DC rule of IP and the predicted loop margins, `doc/study.rst`) and runs its two
+second simulations. It is not part of `make` and takes about a minute.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
 
