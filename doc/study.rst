@@ -258,6 +258,55 @@ input device grows with its current, more buffer current lowers that pole and ra
 Cext. Step 4 must therefore give the buffer a small fixed input device and raise Cc, with gm of
 A1 in proportion, before the 10 pF of the specification can hold.
 
+Conductance at IP
+-----------------
+
+The phase row at 100 Hz allows 9.52 nS at the least Ceq of any corner (86 pF, fast_hot with bcs
+capacitors), and half of it, 4.76 nS, is shared out: 1.5 nS to the vc sink (counted m+1 times),
+1 nS each to the IP sink, M3's drain and the A2 term. ``dowse study`` reads each part at the
+DC level from the tables, with every PMOS output conductance at the greater of the model's and
+the NMOS value at the same L and gm/ID (DR-13). Node x sees only the regulated IX, because a
+move of x shifts M1 and M2 alike and NFL2 takes it out of both through g. The A2 term is put at
+its share, since A2 is sized to it.
+
+.. list-table:: Conductance at IP at v(IP) = 0.3462 VDD (nS), first sizes
+   :header-rows: 1
+
+   * - corner
+     - vc sink x (m+1)
+     - IP sink
+     - M3 drain
+     - A2
+   * - tt
+     - 0.380
+     - 0.380
+     - 0.006
+     - 1.0
+   * - slow_cold
+     - 0.212
+     - 0.212
+     - 0.005
+     - 1.0
+   * - fast_hot
+     - 0.620
+     - 0.620
+     - 0.008
+     - 1.0
+   * - slow_hot
+     - 0.757
+     - 0.757
+     - 0.011
+     - 1.0
+   * - fast_hot_low
+     - 0.691
+     - 0.691
+     - 0.009
+     - 1.0
+
+Every part stays within its share at the DC level, and the greatest sum (2.53 nS at slow_hot)
+leaves 2.2 nS of the usable half. The replica side (vr sink, the source into IN and M5) comes
+with its cells.
+
 Second simulations
 ------------------
 

@@ -35,3 +35,31 @@ def test_report_prints_window_rule_and_margins():
 def test_garbled_design_fails(capsys):
     assert cli.main(["study", "tests/cases/designs/garbled.toml"]) == 1
     assert "dowse study:" in capsys.readouterr().err
+
+
+def test_budgeted_gds_reads_nmos_at_same_length_and_gm_id():
+    sizes = first_sizes(spec.load(DESIGN))
+    look = lookups(kit.CORNERS["tt"])
+    from dowse.core import budgeted_gds
+
+    m3 = operating_point(look["pmos"], sizes.m3, 0.4, 0.25)
+    gm_id = m3.gm / sizes.m3.current
+    nmos = look["nmos"]
+    per_amp = (nmos("gds", sizes.m3.l_um, vds=0.4, vsb=0.25, gm_id=gm_id)
+               / nmos("id", sizes.m3.l_um, vds=0.4, vsb=0.25, gm_id=gm_id))
+    assert budgeted_gds(look, sizes.m3, 0.4, 0.25) == pytest.approx(max(m3.gds, per_amp * sizes.m3.current))
+    follower = operating_point(look["nmos"], sizes.follower, 0.4)
+    assert budgeted_gds(look, sizes.follower, 0.4) == pytest.approx(follower.gds)
+
+
+def test_ip_conductance_by_parts():
+    from dowse import headroom, loops
+
+    sizes = first_sizes(spec.load(DESIGN))
+    corner = kit.CORNERS["slow_hot"]
+    parts = study.ip_conductance(sizes, corner, 0.374)
+    nmos = lookups(corner)["nmos"]
+    assert parts["vc_sink"] == pytest.approx(10 * headroom.sink_conductance(nmos, sizes.vc_sink, 0.374))
+    assert parts["ip_sink"] == pytest.approx(headroom.sink_conductance(nmos, sizes.ip_sink, 0.374))
+    assert 0 < parts["m3_drain"] < parts["ip_sink"]
+    assert parts["a2"] == loops.IP_SHARES["a2"]

@@ -18,7 +18,7 @@ CORNERS = ("tt", "slow_cold")
 
 # Bench A1 and its compensation. Rc·Cc sits on the tt follower pole (173 kHz), T2 crosses
 # near 1.5 MHz, and the Rc·Cg pole at 2.7 MHz takes 29 degrees of the margin there, so a
-# factor of 2 in Cg or gm1 moves the crossover by 15% or the margin by 10 degrees.
+# factor of 2 in Cg or gm1 moves the predicted crossover or margin past the test's tolerance.
 GM_A1 = 225e-6
 CC = 20e-12
 RC = 46e3

@@ -9,7 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from dowse import headroom, kit, loops, spec
-from dowse.core import CoreSizes, Device, first_sizes, lookups, operating_point
+from dowse.core import CoreSizes, Device, budgeted_gds, first_sizes, lookups, operating_point
 
 PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
 MIRROR_POLE_HZ = 3e6
@@ -138,6 +138,28 @@ def predict(sizes: CoreSizes, rule: headroom.DcRule, buffer_current: float = 1e-
     return compensation, result
 
 
+def ip_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[str, float]:
+    """Parts of the conductance at IP at the DC level, with PMOS gds as the budget takes it."""
+    look = lookups(corner)
+    nmos = look["nmos"]
+    m = sizes.m
+    ix = operating_point(look["pmos"], sizes.ix, 0.2)
+    x = corner.vdd - 2 * ix.vdsat
+
+    # x sees only the regulated IX: a move of x shifts M1 and M2 alike, and NFL2 takes it out
+    # of both through g, so their drains add nothing to first order
+    ix_gds = budgeted_gds(look, sizes.ix, 0.2)
+    g_x = loops.cascode_conductance(ix_gds, ix_gds, ix.gm, ix.gmb, sizes.ip_sink.gain)
+    m3 = operating_point(look["pmos"], sizes.m3, x - level, corner.vdd - x)
+    m3_gds = budgeted_gds(look, sizes.m3, x - level, corner.vdd - x)
+    return {
+        "vc_sink": (m + 1) * headroom.sink_conductance(nmos, sizes.vc_sink, level),
+        "ip_sink": headroom.sink_conductance(nmos, sizes.ip_sink, level),
+        "m3_drain": loops.common_gate_conductance(g_x, m3_gds, m3.gm, m3.gmb),
+        "a2": loops.IP_SHARES["a2"],
+    }
+
+
 def cext_against_buffer(sizes: CoreSizes, rule: headroom.DcRule, currents, corner_name: str):
     ranges = gm_ranges(sizes, rule)
     corner = kit.CORNERS[corner_name]
@@ -198,6 +220,16 @@ def report(design: spec.DesignSpec, out=sys.stdout) -> int:
               f"{p.fu_least / 1e6:5.2f}-{p.fu_greatest / 1e6:<5.2f} {p.phase_error_deg:7.2f} "
               f"{p.t2.margin_deg:6.1f} {p.t1.margin_deg:6.1f} {p.t1.crossover_hz / 1e6:6.2f} "
               f"{cext:>8s} {p.a2_gain_db:6.1f}", file=out)
+
+    plan = loops.budget(loops.least_ceq((sizes.m + 1) * sizes.base_f, kit.CAP_FACTOR.values()),
+                        100.0, loops.IP_SHARES)
+    print(f"\nConductance at IP at the DC level in nS (usable {plan.usable * 1e9:.2f} of "
+          f"{plan.total * 1e9:.2f}, A2 at the gain above)", file=out)
+    for name, corner in kit.CORNERS.items():
+        check = loops.check_budget(ip_conductance(sizes, corner, best.level(corner.vdd)), plan)
+        parts = " ".join(f"{part} {value * 1e9:.3f}" for part, value in check.parts.items())
+        verdict = "within" if check.ok else "over: " + ", ".join(sorted(check.over))
+        print(f"  {name:13s} {parts} total {check.total * 1e9:.3f} {verdict}", file=out)
 
     corner = "slow_cold"
     print(f"\nLeast Cext for {loops.TARGET_MARGIN_DEG:.0f} degrees in T1 against the buffer's current, "
