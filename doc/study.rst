@@ -178,11 +178,12 @@ pole gm(buffer)/C(gates), the folding node of A1 adds one, and the follower give
 gm1/(gm1 + sC). T1 multiplies T2 by 1 + (m+1)C·P_x(s)/(Cp + Cext), where P_x is the pole of node
 x, because the current returned to IP passes x. Margins are found on the exact functions, and
 the sum of the non-dominant lags is kept as a check. Cc is set so that the phase error of H at
-100 kHz plus the lag of a 3 MHz mirror pole stays within 5 degrees at the least gm of A1, and
+100 kHz plus the lag of the first-size mirror pole (next section) stays within 5 degrees at the
+least gm of A1, and
 the margins are taken at the greatest gm over the swing (DR-16). A1 here has the constant-gm
 stage with 1 uA per pair.
 
-.. list-table:: Predicted loops, Cc = 0.72 pF, Cext = 10 pF, buffer 1 uA
+.. list-table:: Predicted loops, Cc = 0.62 pF, Cext = 10 pF, buffer 1 uA
    :header-rows: 1
 
    * - corner
@@ -194,38 +195,38 @@ stage with 1 uA per pair.
      - A2 gain needed (dB)
    * - tt
      - 11.9 to 12.2
-     - 2.64 to 2.70
-     - 2.3
-     - 36.6
-     - -18.2
+     - 3.05 to 3.12
+     - 2.0
+     - 32.3
+     - -23.9
      - 99.8
    * - slow_cold
      - 14.6 to 16.7
-     - 3.22 to 3.70
-     - 1.9
-     - 34.7
-     - -20.3
+     - 3.73 to 4.29
+     - 1.7
+     - 30.5
+     - -26.0
      - 101.8
    * - fast_hot
      - 9.4
-     - 2.07 to 2.08
-     - 2.9
-     - 35.3
-     - -18.2
+     - 2.40 to 2.41
+     - 2.5
+     - 30.8
+     - -24.0
      - 97.3
    * - slow_hot
      - 9.3 to 9.5
-     - 2.05 to 2.10
-     - 3.1
-     - 39.1
-     - -18.2
+     - 2.37 to 2.44
+     - 2.7
+     - 34.7
+     - -23.9
      - 97.2
    * - fast_hot_low
      - 9.3 to 9.4
-     - 2.05 to 2.08
-     - 2.9
-     - 35.3
-     - -18.2
+     - 2.37 to 2.41
+     - 2.5
+     - 30.8
+     - -24.0
      - 97.3
 
 The first sizes fail both margin rows. The eleven 10/4 um follower gates hold about 1.35 pF,
@@ -241,19 +242,19 @@ at slow_cold, where gm1 is greatest.
      - 2/1 um followers
    * - 0.5 uA
      - none
-     - 63 pF
+     - 85 pF
    * - 1 uA
      - none
-     - 60 pF
+     - 83 pF
    * - 2 uA
      - none
-     - 79 pF
+     - 118 pF
    * - 4 uA
      - none
-     - 169 pF
+     - 367 pF
 
 A smaller follower unit moves the buffer pole to tens of MHz, but then the Rc·Cg pole takes
-over. Rc = C/(gm1·Cc) is about 1.3 MOhm with Cc = 0.72 pF, and because the study's buffer
+over. Rc = C/(gm1·Cc) is about 1.5 MOhm with Cc = 0.62 pF, and because the study's buffer
 input device grows with its current, more buffer current lowers that pole and raises the least
 Cext. Step 4 must therefore give the buffer a small fixed input device and raise Cc, with gm of
 A1 in proportion, before the 10 pF of the specification can hold.
@@ -304,8 +305,62 @@ its share, since A2 is sized to it.
      - 1.0
 
 Every part stays within its share at the DC level, and the greatest sum (2.53 nS at slow_hot)
-leaves 2.2 nS of the usable half. The replica side (vr sink, the source into IN and M5) comes
-with its cells.
+leaves 2.2 nS of the usable half.
+
+The right terminal gets the same budget with IN held at VDD/2. Its first sizes are a vr sink
+equal to the vc sink, a regulated PMOS source of (m+1)Ik (two devices at gm/ID 18, L = 2 um,
+bottom at 0.2 V), and M5 as ten M4 units (gm/ID 15, L = 4 um) under a plain cascode (gm/ID 20,
+L = 4 um) with the bottom at 0.2 V. The mirror's pole is gm4/(2π((m+2)Cgg4 + Cdd4 + Cgg of the
+cascode)). Its ratio error comes from the step between the cascode drains, VGS4 on the diode
+side and VDD/2 at IN, which the cascode passes down to the bottom devices in the ratio
+gds/(gm + gmb + gds).
+
+.. list-table:: Right terminal with the first sizes (conductance in nS)
+   :header-rows: 1
+
+   * - corner
+     - vr sink x (m+1)
+     - IN source
+     - M5 drain
+     - mirror pole
+     - ratio error
+   * - tt
+     - 0.380
+     - 0.086
+     - 42.4
+     - 3.33 MHz
+     - +0.35%
+   * - slow_cold
+     - 0.212
+     - 0.091
+     - 45.8
+     - 4.05 MHz
+     - +0.20%
+   * - fast_hot
+     - 0.620
+     - 0.088
+     - 50.4
+     - 2.44 MHz
+     - +0.68%
+   * - slow_hot
+     - 0.757
+     - 0.112
+     - 63.9
+     - 2.48 MHz
+     - +0.42%
+   * - fast_hot_low
+     - 0.691
+     - 0.101
+     - 57.4
+     - 2.44 MHz
+     - +0.50%
+
+A plain cascode on M5 is 40 to 64 times over its 1 nS share, so M5 needs a regulated cascode
+like the sinks. The mirror pole falls to 2.4 MHz at 125 C, below the 3 MHz
+that the plan asks, and its lag at 100 kHz takes 2.3 degrees of the phase budget, so M4 must get
+a shorter L or more current. The ratio error is small against the 4.5%
+that Ceq allows. These are first sizes, and the mirror and its cascodes are sized with their
+cells.
 
 Second simulations
 ------------------

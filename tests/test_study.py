@@ -63,3 +63,40 @@ def test_ip_conductance_by_parts():
     assert parts["ip_sink"] == pytest.approx(headroom.sink_conductance(nmos, sizes.ip_sink, 0.374))
     assert 0 < parts["m3_drain"] < parts["ip_sink"]
     assert parts["a2"] == loops.IP_SHARES["a2"]
+
+
+def test_in_conductance_by_parts():
+    from dowse import headroom, loops
+    from dowse.core import budgeted_gds
+
+    sizes = first_sizes(spec.load(DESIGN))
+    corner = kit.CORNERS["tt"]
+    look = lookups(corner)
+    parts = study.in_conductance(sizes, corner, 0.4)
+    assert parts["vr_sink"] == pytest.approx(10 * headroom.sink_conductance(look["nmos"], sizes.vc_sink, 0.4))
+
+    source = sizes.in_source
+    cascode = operating_point(look["pmos"], source.cascode, 0.4, 0.2)
+    expected = loops.cascode_conductance(budgeted_gds(look, source.bottom, 0.2),
+                                         budgeted_gds(look, source.cascode, 0.4, 0.2),
+                                         cascode.gm, cascode.gmb, 1000.0)
+    assert parts["in_source"] == pytest.approx(expected)
+
+    # ten M5 units carry ten times the current of one at the same VDS, so ten times its gds
+    one = operating_point(look["nmos"], sizes.mirror, 0.2)
+    top = operating_point(look["nmos"], sizes.mirror_cascode, 0.4, 0.2)
+    single = loops.cascode_conductance(one.gds, top.gds, top.gm, top.gmb)
+    assert parts["m5_drain"] == pytest.approx(10 * single, rel=1e-3)
+
+
+def test_mirror_by_hand():
+    sizes = first_sizes(spec.load(DESIGN))
+    corner = kit.CORNERS["slow_hot"]
+    nmos = lookups(corner)["nmos"]
+    m4 = operating_point(nmos, sizes.mirror, 0.2)
+    cascode = operating_point(nmos, sizes.mirror_cascode, 0.3, 0.2)
+    result = study.mirror(sizes, corner)
+    assert result.pole_hz == pytest.approx(m4.gm / (2 * math.pi * (11 * m4.cgg + m4.cdd + cascode.cgg)))
+    step = (0.54 - m4.vgs) * cascode.gds / (cascode.gm + cascode.gmb + cascode.gds)
+    assert result.ratio_error == pytest.approx(step * m4.gds / 0.4e-6)
+    assert result.ratio_error > 0

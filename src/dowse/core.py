@@ -142,11 +142,10 @@ class CoreSizes:
     ip_sink: Sink
     vc_sink: Sink
     buffer: Device
+    mirror: Device
+    mirror_cascode: Device
+    in_source: Sink
     stages: dict[str, Stage] = field(default_factory=dict)
-
-    @property
-    def ix_current(self) -> float:
-        return (self.m + 1) * (self.ib + self.ik)
 
 
 # First sizes
@@ -193,6 +192,10 @@ def first_sizes(design: spec.DesignSpec, ib: float = IB, ik: float = IK,
         ip_sink=Sink(sized("nmos", fold_current, 15, 4.0), sized("nmos", fold_current, 20, 4.0)),
         vc_sink=Sink(sized("nmos", ib, 15, 4.0), sized("nmos", ib, 20, 4.0)),
         buffer=sized("pmos", buffer_current, 15, 1.0),
+        mirror=sized("nmos", ik, 15, 4.0),
+        mirror_cascode=sized("nmos", ik, 20, 4.0),
+        in_source=Sink(sized("pmos", fold_current, 18, 2.0), sized("pmos", fold_current, 18, 2.0),
+                       bottom_vds=0.2),
         stages={kind: stage(kind) for kind in Stage.KINDS},
     )
 

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from dowse import kit, loops
-from dowse.core import CoreSizes, Device, Sink, Stage, lookups, operating_point
+from dowse.core import CoreSizes, Sink, Stage, lookups, operating_point
 from dowse.lookup import Lookup
 from dowse.tables import TableError
 

@@ -8,6 +8,9 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.optimize import brentq
 
+from dowse.core import Device, operating_point
+from dowse.tables import TableError
+
 TARGET_MARGIN_DEG = 45.0
 PHASE_ROW_DEG = 10.0
 THD_HZ = 10e3
@@ -379,15 +382,13 @@ def ratio_error(delta_vds: float, gds: float, current: float) -> float:
 
 def tail_current(look, tail, headroom: float) -> float:
     """Current of a tail device, biased for its nominal current in saturation, at headroom."""
-    from dowse.core import operating_point
-
     if headroom <= 0:
         return 0.0
     gate = operating_point(look, tail, 0.6).vgs
     lowest = 0.05
     per_um = look("id", tail.l_um, vgs=gate, vds=max(min(headroom, 1.32), lowest), vsb=0.0)
     scale = min(headroom / lowest, 1.0)
-    return min(per_um * tail.w_um * scale, tail.current * 1.5)
+    return per_um * tail.w_um * scale
 
 
 def pair_gm(look, pair, tail, vdd: float, v: float, kind: str, budget: float | None = None) -> float:
@@ -395,9 +396,6 @@ def pair_gm(look, pair, tail, vdd: float, v: float, kind: str, budget: float | N
 
     budget, where given, caps the tail current (the share a current switch leaves the pair).
     """
-    from dowse.core import Device, operating_point
-    from dowse.tables import TableError
-
     limit = tail.current if budget is None else budget
 
     def point(current):
@@ -436,8 +434,6 @@ def stage_gm(look: dict, stage, vdd: float, v: float) -> float:
     if stage.kind in ("nmos", "complementary"):
         gm += pair_gm(look["nmos"], stage.nmos_pair, stage.nmos_tail, vdd, v, "nmos")
     if stage.kind == "constant_gm":
-        from dowse.core import Device, operating_point
-
         headroom = vdd - v - operating_point(
             look["pmos"], Device("pmos", stage.pmos_pair.w_um, stage.pmos_pair.l_um,
                                  stage.pmos_tail.current / 2), 0.3).vgs

@@ -12,10 +12,10 @@ from dowse import headroom, kit, loops, spec
 from dowse.core import CoreSizes, Device, budgeted_gds, first_sizes, lookups, operating_point
 
 PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
-MIRROR_POLE_HZ = 3e6
 CEXT = 10e-12
 BAND_TOP_HZ = 100e3
 A1_STAGE = "constant_gm"
+MIRROR_BOTTOM_VDS = 0.2
 BUFFER_CURRENTS = (0.5e-6, 1e-6, 2e-6, 4e-6)
 SMALL_FOLLOWER = (2.0, 1.0)
 
@@ -99,8 +99,7 @@ def gm_ranges(sizes: CoreSizes, rule: headroom.DcRule, stage_kind: str = A1_STAG
 
 
 def compensate(sizes: CoreSizes, ranges, buffer_current: float = 1e-6) -> Compensation:
-    """Cc from the phase budget at 100 kHz, taken at the least gm of the worst corner."""
-    mirror_lag = math.degrees(math.atan(BAND_TOP_HZ / MIRROR_POLE_HZ))
+    """Cc from the phase budget at 100 kHz, with the mirror's own lag, at the least gm of the worst corner."""
     cc = 1e-12
     needed = {}
     for _ in range(3):
@@ -108,6 +107,7 @@ def compensate(sizes: CoreSizes, ranges, buffer_current: float = 1e-6) -> Compen
         for name, corner in kit.CORNERS.items():
             least = ranges[name][0]
             model = loop_model(sizes, corner, least, cc, buffer_current)
+            mirror_lag = math.degrees(math.atan(BAND_TOP_HZ / mirror(sizes, corner).pole_hz))
             needed[name] = loops.least_fu(model, PHASE_BUDGET_DEG, BAND_TOP_HZ, mirror_lag)
             limits.append(model.cc * model.fu_hz / needed[name])
         cc = min(limits)
@@ -158,6 +158,54 @@ def ip_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[s
         "m3_drain": loops.common_gate_conductance(g_x, m3_gds, m3.gm, m3.gmb),
         "a2": loops.IP_SHARES["a2"],
     }
+
+
+def units(device: Device, count: int) -> Device:
+    return Device(device.kind, device.w_um * count, device.l_um, device.current * count)
+
+
+def in_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[str, float]:
+    """Parts of the conductance at IN, held at VDD/2, with PMOS gds as the budget takes it."""
+    look = lookups(corner)
+    nmos = look["nmos"]
+    m = sizes.m
+    out = corner.vdd / 2
+
+    # regulated PMOS source of (m+1)Ik into IN
+    source = sizes.in_source
+    bottom = budgeted_gds(look, source.bottom, source.bottom_vds)
+    cascode = operating_point(look["pmos"], source.cascode, out - source.bottom_vds, source.bottom_vds)
+    cascode_gds = budgeted_gds(look, source.cascode, out - source.bottom_vds, source.bottom_vds)
+    g_source = loops.cascode_conductance(bottom, cascode_gds, cascode.gm, cascode.gmb, source.gain)
+
+    # M5, m+1 units under a plain cascode, its bottom at the cascode bias
+    m5 = operating_point(nmos, units(sizes.mirror, m + 1), MIRROR_BOTTOM_VDS)
+    m5_cascode = operating_point(nmos, units(sizes.mirror_cascode, m + 1), out - MIRROR_BOTTOM_VDS,
+                                 MIRROR_BOTTOM_VDS)
+    return {
+        "vr_sink": (m + 1) * headroom.sink_conductance(nmos, sizes.vc_sink, level),
+        "in_source": g_source,
+        "m5_drain": loops.cascode_conductance(m5.gds, m5_cascode.gds, m5_cascode.gm, m5_cascode.gmb),
+    }
+
+
+@dataclass(frozen=True)
+class Mirror:
+    pole_hz: float
+    ratio_error: float
+
+
+def mirror(sizes: CoreSizes, corner: kit.Corner) -> Mirror:
+    """The M4/M5 pole, and the ratio error left by the cascodes' drains at VGS4 and VDD/2."""
+    nmos = lookups(corner)["nmos"]
+    m4 = operating_point(nmos, sizes.mirror, MIRROR_BOTTOM_VDS)
+    cascode = operating_point(nmos, sizes.mirror_cascode, 0.3, MIRROR_BOTTOM_VDS)
+    pole = loops.mirror_pole_hz(m4.gm, m4.cgg, m4.cdd + cascode.cgg, sizes.m)
+
+    # the cascode passes a fraction gds/(gm + gmb) of its drain step down to the bottom device
+    step = corner.vdd / 2 - m4.vgs
+    bottom_step = step * cascode.gds / (cascode.gm + cascode.gmb + cascode.gds)
+    return Mirror(pole, loops.ratio_error(bottom_step, m4.gds, sizes.mirror.current))
 
 
 def cext_against_buffer(sizes: CoreSizes, rule: headroom.DcRule, currents, corner_name: str):
@@ -230,6 +278,18 @@ def report(design: spec.DesignSpec, out=sys.stdout) -> int:
         parts = " ".join(f"{part} {value * 1e9:.3f}" for part, value in check.parts.items())
         verdict = "within" if check.ok else "over: " + ", ".join(sorted(check.over))
         print(f"  {name:13s} {parts} total {check.total * 1e9:.3f} {verdict}", file=out)
+
+    in_plan = loops.budget(loops.least_ceq((sizes.m + 1) * sizes.base_f, kit.CAP_FACTOR.values()),
+                           100.0, loops.IN_SHARES)
+    print(f"\nConductance at IN held at VDD/2 in nS, the M4/M5 pole and ratio error", file=out)
+    for name, corner in kit.CORNERS.items():
+        check = loops.check_budget(in_conductance(sizes, corner, best.level(corner.vdd)), in_plan)
+        parts = " ".join(f"{part} {value * 1e9:.3f}" for part, value in check.parts.items())
+        verdict = "within" if check.ok else "over: " + ", ".join(sorted(check.over))
+        pair = mirror(sizes, corner)
+        print(f"  {name:13s} {parts} total {check.total * 1e9:.3f} {verdict}; "
+              f"pole {pair.pole_hz / 1e6:.2f} MHz, ratio error {pair.ratio_error * 100:+.3f}%",
+              file=out)
 
     corner = "slow_cold"
     print(f"\nLeast Cext for {loops.TARGET_MARGIN_DEG:.0f} degrees in T1 against the buffer's current, "

@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -22,6 +21,7 @@ TOP_LIMITS = ("m1_vds", "m3_vsd")
 SHARE = loops.IP_SHARES["ip_sink"]
 
 # Sweep of v(IP)
+RUN_FOLDER = tables.PROJECT_ROOT / "build" / "windowsim"
 SWEEP_LOW = 0.05
 SWEEP_STEP = 0.001
 RAW_NAME = "sweep.raw"
@@ -276,13 +276,9 @@ def measure_sweep(sweep: Sweep, sizes: CoreSizes | None = None) -> Edges:
     return Edges(top.level, top.limit, floor.flat, floor.share)
 
 
-def measure(corner: kit.Corner, folder: Path | None = None,
-            sizes: CoreSizes | None = None) -> Edges:
+def measure(corner: kit.Corner, folder: Path, sizes: CoreSizes | None = None) -> Edges:
     """Top and sink floors of v(IP) from a DC sweep of the kit slice."""
-    if folder is not None:
-        return measure_sweep(run_sweep(corner, folder, sizes), sizes)
-    with tempfile.TemporaryDirectory(prefix="windowsim_") as scratch:
-        return measure_sweep(run_sweep(corner, Path(scratch), sizes), sizes)
+    return measure_sweep(run_sweep(corner, folder, sizes), sizes)
 
 
 def predict(corner: kit.Corner, sizes: CoreSizes | None = None) -> Edges:
@@ -314,14 +310,15 @@ def report_line(name: str, predicted: Edges, simulated: Edges, edge: float) -> s
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Sweep v(IP) on a kit slice of the core and compare it with the predicted window.")
-    parser.add_argument("--folder", type=Path, help="keep each corner's run in a folder here")
+    parser.add_argument("--folder", type=Path, default=RUN_FOLDER,
+                        help="each corner's run goes in a folder of its own here")
     args = parser.parse_args(argv)
 
     try:
         sizes = design_sizes()
         for name in CORNER_NAMES:
             corner = kit.CORNERS[name]
-            folder = None if args.folder is None else args.folder / name
+            folder = args.folder / name
             predicted = predict(corner, sizes)
             simulated = measure(corner, folder, sizes)
             print(report_line(name, predicted, simulated, table_edge(sizes)))
