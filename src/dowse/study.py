@@ -59,8 +59,8 @@ def loop_model(sizes: CoreSizes, corner: kit.Corner, gm_a1: float, cc: float,
     rc = loops.rc_on_follower_pole(m1.gm, 0.0, sizes.base_f, cc)
 
     # buffer: PMOS input device on the compensation node, output pole on the follower gates
-    buffer_in = operating_point(pmos, _scaled(sizes.buffer, buffer_current / 2), 0.3)
-    buffer_out = operating_point(pmos, _scaled(sizes.buffer, buffer_current), 0.3)
+    buffer_in = operating_point(pmos, scaled(sizes.buffer, buffer_current / 2 / sizes.buffer.current), 0.3)
+    buffer_out = operating_point(pmos, scaled(sizes.buffer, buffer_current / sizes.buffer.current), 0.3)
     gates = (m + 2) * m1.cgg
     f_buffer = buffer_out.gm / (2 * math.pi * gates)
 
@@ -81,8 +81,9 @@ def loop_model(sizes: CoreSizes, corner: kit.Corner, gm_a1: float, cc: float,
                            f_fold=f_fold, f_buffer=f_buffer, f_x=f_x, cp=cp, cext=cext)
 
 
-def _scaled(device: Device, current: float) -> Device:
-    return Device(device.kind, device.w_um * current / device.current, device.l_um, current)
+def scaled(device: Device, factor: float) -> Device:
+    """The device widened by factor at the same current density."""
+    return Device(device.kind, device.w_um * factor, device.l_um, device.current * factor)
 
 
 def swing(rule: headroom.DcRule, corner: kit.Corner) -> tuple[float, float]:
@@ -160,10 +161,6 @@ def ip_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[s
     }
 
 
-def units(device: Device, count: int) -> Device:
-    return Device(device.kind, device.w_um * count, device.l_um, device.current * count)
-
-
 def in_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[str, float]:
     """Parts of the conductance at IN, held at VDD/2, with PMOS gds as the budget takes it."""
     look = lookups(corner)
@@ -179,8 +176,8 @@ def in_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[s
     g_source = loops.cascode_conductance(bottom, cascode_gds, cascode.gm, cascode.gmb, source.gain)
 
     # M5, m+1 units under a plain cascode, its bottom at the cascode bias
-    m5 = operating_point(nmos, units(sizes.mirror, m + 1), MIRROR_BOTTOM_VDS)
-    m5_cascode = operating_point(nmos, units(sizes.mirror_cascode, m + 1), out - MIRROR_BOTTOM_VDS,
+    m5 = operating_point(nmos, scaled(sizes.mirror, m + 1), MIRROR_BOTTOM_VDS)
+    m5_cascode = operating_point(nmos, scaled(sizes.mirror_cascode, m + 1), out - MIRROR_BOTTOM_VDS,
                                  MIRROR_BOTTOM_VDS)
     return {
         "vr_sink": (m + 1) * headroom.sink_conductance(nmos, sizes.vc_sink, level),
