@@ -25,7 +25,7 @@ current, VDS and VSB. These sizes are a starting point for the sizing stage, not
      - choice at tt
    * - M1 unit (isolated well, bulk on vc)
      - IB = 0.4 uA
-     - W = 10 um, L = 4 um from the design file
+     - W = 2 um, L = 2 um in one finger, from the design file
    * - IX, each of two stacked PMOS
      - (m+1)(IB + Ik) = 8 uA
      - gm/ID 18, L = 2 um
@@ -71,13 +71,13 @@ cold and hot, ff at -40 C and 1.32 V).
    * - tt
      - 1.20
      - 150
-     - 822
-     - M3
+     - 820
+     - gate line
      - 219
    * - slow_cold
      - 1.08
      - 150
-     - 686
+     - 636
      - gate line
      - 179
    * - fast_hot
@@ -113,13 +113,15 @@ cold and hot, ff at -40 C and 1.32 V).
    * - sf_cold
      - 1.08
      - 150
-     - 705
+     - 658
      - gate line
      - 179
 
 The other crossings repeat a corner's window (ss with bcs, ff with wcs) or are wider (fs cold,
-ff cold). As the review found, the top is set by x - VSDsat(M3) at 125 C and 1.08 V, and the
-cold cases are set by the VGS of M1 under the gate line.
+ff cold). As the review found, the top is set by x - VSDsat(M3) at 125 C and 1.08 V. The 2/2 um
+follower unit needs more VGS at 0.4 uA than the 10/4 um unit it replaced, so the gate line now
+sets the top at tt as well as in every cold case, and it brings slow_cold down to 636 mV. That
+is still above the 598 mV of slow_hot, so slow_hot keeps setting the DC rule.
 
 DC rule of IP
 -------------
@@ -167,11 +169,14 @@ the cascode of the IP sink leaves saturation near 0.28 V at 125 C. That rule is 
 window, and it is printed so the sizing stage can see how far the sinks are from it.
 
 The reference's least supply, VDD_MIN = VGS + 2 VSAT, with the VGS of the M1 unit and the VSDsat
-of IX, comes to 0.38 to 0.49 V over the five corners.
+of IX, comes to 0.44 to 0.53 V over the five corners.
 
 Loops with the first sizes
 --------------------------
 
+Apart from the 2/2 um follower unit of the design file, the loops here keep the first sizes (a
+1 uA buffer with a PMOS output device and 1 uA tails in A1), so they are not the loops of the A1
+that step 4 sized, which the A1 page gives.
 ``dowse.loops`` holds T2 and T1 as transfer functions. A1 is a transconductance into its output
 node, which carries Rc in series with Cc and the buffer's input capacitance Cg. The buffer adds a
 pole gm(buffer)/C(gates), the folding node of A1 adds one, and the follower gives
@@ -183,7 +188,7 @@ least gm of A1, and
 the margins are taken at the greatest gm over the swing (DR-16). A1 here has the constant-gm
 stage with 1 uA per pair.
 
-.. list-table:: Predicted loops, Cc = 0.62 pF, Cext = 10 pF, buffer 1 uA
+.. list-table:: Predicted loops, Cc = 0.63 pF, Cext = 10 pF, buffer 1 uA
    :header-rows: 1
 
    * - corner
@@ -195,69 +200,75 @@ stage with 1 uA per pair.
      - A2 gain needed (dB)
    * - tt
      - 11.9 to 12.2
-     - 3.05 to 3.12
+     - 3.02 to 3.09
      - 2.0
-     - 32.3
-     - -23.9
-     - 99.8
+     - 62.1
+     - -25.3
+     - 98.3
    * - slow_cold
      - 14.6 to 16.7
-     - 3.73 to 4.29
+     - 3.70 to 4.25
      - 1.7
-     - 30.5
-     - -26.0
-     - 101.8
+     - 60.6
+     - -30.1
+     - 100.2
    * - fast_hot
      - 9.4
-     - 2.40 to 2.41
-     - 2.5
-     - 30.8
-     - -24.0
-     - 97.3
+     - 2.37 to 2.39
+     - 2.4
+     - 60.4
+     - -24.6
+     - 95.9
    * - slow_hot
      - 9.3 to 9.5
-     - 2.37 to 2.44
+     - 2.35 to 2.41
      - 2.7
-     - 34.7
-     - -23.9
-     - 97.2
+     - 64.8
+     - -24.5
+     - 95.8
    * - fast_hot_low
      - 9.3 to 9.4
-     - 2.37 to 2.41
+     - 2.35 to 2.39
      - 2.5
-     - 30.8
-     - -24.0
-     - 97.3
+     - 60.4
+     - -24.6
+     - 95.9
 
-The first sizes fail both margin rows. The eleven 10/4 um follower gates hold about 1.35 pF,
-which puts the buffer pole near 2 MHz, inside T2's crossover, and the constant-gm stage keeps
-gm within 15% over the swing. The A2 gain that the 1 nS share asks is 97 to 102 dB, highest
-at slow_cold, where gm1 is greatest.
+With the 2/2 um unit, T2 clears 45 degrees at every corner (60.4 to 64.8 degrees). The eleven
+follower gates put the buffer pole at 14.2 MHz with 1 uA at slow_cold, well above T2's
+crossover. T1 fails at 10 pF at every corner (-24.5 to -30.1 degrees), and at the greatest gm
+of A1 it needs a Cext of 118 pF (slow_hot) to 173 pF (slow_cold) for 45 degrees. The
+constant-gm stage keeps gm within 15% over the swing. The A2 gain that the 1 nS share asks is
+96 to 100 dB, highest at slow_cold, where gm1 is greatest (11.43 uS against 6.85 uS at
+slow_hot).
 
 .. list-table:: Least Cext for 45 degrees in T1 at slow_cold, greatest gm
    :header-rows: 1
 
    * - buffer current
-     - 10/4 um followers
+     - 2/2 um followers
      - 2/1 um followers
    * - 0.5 uA
-     - none
+     - 238 pF
      - 85 pF
    * - 1 uA
-     - none
+     - 173 pF
      - 83 pF
    * - 2 uA
-     - none
+     - 224 pF
      - 118 pF
    * - 4 uA
-     - none
+     - 1264 pF
      - 367 pF
 
-A smaller follower unit moves the buffer pole to tens of MHz, but then the Rc·Cg pole takes
-over. Rc = C/(gm1·Cc) is about 1.5 MOhm with Cc = 0.62 pF, and because the study's buffer
-input device grows with its current, more buffer current lowers that pole and raises the least
-Cext. Step 4 must therefore give the buffer a small fixed input device and raise Cc, with gm of
-A1 in proportion, before the 10 pF of the specification can hold.
+The small units move the buffer pole to 7.1 to 56.6 MHz (2/2 um) and 15.5 to 123.9 MHz
+(2/1 um) over these currents, but then the Rc·Cg pole takes over. Rc = C/(gm1·Cc) is large
+with Cc = 0.63 pF and gm1 of 6.85 to 11.43 uS, and because the study's buffer input device
+grows with its current, more buffer current lowers that pole and raises the least Cext. Below
+1 uA the buffer pole comes back into the loop, so 1 uA gives the least Cext for both units.
+With the first-size A1 and buffer, no follower unit lets the 10 pF of the specification hold.
+That takes a buffer with a small fixed input device and a larger Cc, with gm of A1 in
+proportion, which is how step 4 sized A1 and its buffer.
 
 Conductance at IP
 -----------------
@@ -372,8 +383,10 @@ The loop deck (``dowse loopsim``) has the kit follower row (M1, MR and nine M2 u
 bulk on its own source) and the cmim capacitors, ideal sinks, x held by a source at
 VDD - 2 VSDsat(IX), an ideal A2 on s2, IP at 0.374 V, and a behavioural single-pole A1 (225 uS,
 100 MOhm) with Rc = 46 kOhm and Cc = 20 pF. Middlebrook's voltage and current injection at the
-gate line g give T2. The prediction takes gm1 and the gate load (1.28 pF at tt) from the tables.
-The tolerances are 10% on the crossover and 5 degrees on the margin.
+gate line g give T2. The prediction takes gm1 and the gate load of the eleven 2/2 um units from
+the tables. The tolerances are 10% on the crossover and 5 degrees on the margin. The bench A1
+and its Rc·Cc were chosen for the 10/4 um unit and kept, so with the smaller gates the deck
+runs near 85 degrees and tests the gate load less sharply than it did.
 
 .. list-table:: NFL2 of the loop deck, run by ``make study``
    :header-rows: 1
@@ -384,15 +397,15 @@ The tolerances are 10% on the crossover and 5 degrees on the margin.
      - margin, predicted
      - margin, simulated
    * - tt
-     - 1.498 MHz
-     - 1.566 MHz
-     - 62.5 deg
-     - 65.9 deg
+     - 1.509 MHz
+     - 1.515 MHz
+     - 84.6 deg
+     - 85.3 deg
    * - slow_cold
-     - 1.661 MHz
-     - 1.749 MHz
-     - 60.3 deg
-     - 62.7 deg
+     - 1.706 MHz
+     - 1.716 MHz
+     - 84.6 deg
+     - 85.3 deg
 
 The slice deck (``dowse windowsim``) sweeps v(IP) from 0.05 V to VDD in 1 mV steps through the
 kit devices of IX, M3, one M1 unit and the regulated IP sink, with a behavioural A1 on g, a
@@ -438,9 +451,10 @@ cells.
 
 Some simplifications are known. The loop model takes the gate load as a fixed capacitance,
 while below the follower pole the followers bootstrap it, and it leaves gds1 out of the
-follower's gain. One run of the loop deck at tt showed both near 10 kHz (|T2| of 175 simulated
-against 168 predicted), and they mostly cancel at the crossover. The tables are swept at one 2 um
-finger, while the design file draws the M1 unit in two 5 um fingers. In one ngspice operating
-point at tt that unit needed 13 mV less VGS and had 12% less cgg than the lookup gives. The
-slice deck draws its devices in fingers of about 2 um to compare like with like, and this
+follower's gain. One run of the loop deck at tt with the 10/4 um unit showed both near 10 kHz
+(a T2 magnitude of 175 simulated against 168 predicted), and they mostly cancelled at the
+crossover. The tables are swept at one 2 um finger, and the design file now draws the M1 unit
+the same way. The 10/4 um unit was drawn in two 5 um fingers, and in one ngspice operating
+point at tt it needed 13 mV less VGS and had 12% less cgg than the lookup gave. The slice deck
+draws its devices in fingers of about 2 um to compare like with like, and the finger-width
 difference stands on the pending list.

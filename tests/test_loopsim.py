@@ -8,7 +8,8 @@ import pytest
 from dowse import kit, loops, loopsim, spec
 from dowse.loopsim import LoopSimError
 
-DESIGN = Path(__file__).parents[1] / "designs" / "capmult_m9.toml"
+# the behavioural A1 of the deck was tuned on the first 10/4 um follower units
+DESIGN = Path(__file__).parent / "cases" / "designs" / "followers_10x4.toml"
 
 CROSSOVER_TOLERANCE = 0.10
 MARGIN_TOLERANCE_DEG = 5.0
@@ -87,7 +88,9 @@ def test_deck_followers():
     for name, drain, gate, source, bulk, model, *size in rows:
         assert (drain, gate, model) == ("x", "g", "sg13_lv_nmos")
         assert bulk == source
-        assert size == ["w=10u", "l=4u", "ng=2"]
+        hand = design.hand
+        assert size == [f"w={hand.follower_w_um:g}u", f"l={hand.follower_l_um:g}u",
+                        f"ng={hand.follower_fingers}"]
     assert " m=" not in text
 
 

@@ -72,7 +72,9 @@ def test_no_multiplier():
 
 def test_follower_sizes():
     for line in instances(netlist.followers(load(), SOURCE)):
-        assert line[5:] == ["sg13_lv_nmos", "w=10u", "l=4u", "ng=2"]
+        hand = load().hand
+        assert line[5:] == ["sg13_lv_nmos", f"w={hand.follower_w_um:g}u", f"l={hand.follower_l_um:g}u",
+                            f"ng={hand.follower_fingers}"]
 
 
 def test_follower_nets():

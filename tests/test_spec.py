@@ -41,7 +41,7 @@ def test_cmim_side_on_grid():
 
 @pytest.mark.parametrize("old, new", [
     ("m = 9", "m = 1"),
-    ("follower_l_um = 4.0", "follower_l_um = 0.13"),
+    ("follower_l_um = 2.0", "follower_l_um = 0.13"),
     ("follower_well = \"isolated\"", "follower_well = \"substrate\""),
 ])
 def test_limit_accepted(tmp_path, old, new):
@@ -53,7 +53,7 @@ def test_limit_accepted(tmp_path, old, new):
     ("base_pf = 10.0", "base_pf = 0.0"),
     ("band_hz = [100.0, 100e3]", "band_hz = [100e3, 100.0]"),
     ("band_hz = [100.0, 100e3]", "band_hz = [100.0, 1e3, 100e3]"),
-    ("follower_l_um = 4.0", "follower_l_um = 0.129"),
+    ("follower_l_um = 2.0", "follower_l_um = 0.129"),
     ("follower_well = \"isolated\"", "follower_well = \"deep\""),
     ("capacitor_units = 2", "capacitor_units = 1"),
     ("capacitor_units = 2", "capacitor_units = 3"),
@@ -67,7 +67,7 @@ def test_limit_refused(tmp_path, old, new):
 
 def test_unknown_key(tmp_path):
     with pytest.raises(SpecError, match="follower_width"):
-        spec.load(variant(tmp_path, "follower_w_um = 10.0", "follower_width = 10.0"))
+        spec.load(variant(tmp_path, "follower_w_um = 2.0", "follower_width = 10.0"))
 
 
 def test_missing_key(tmp_path):
@@ -94,8 +94,8 @@ def test_bool_in_band(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("base_pf = 10.0", "base_pf = nan"),
     ("base_pf = 10.0", "base_pf = inf"),
-    ("follower_w_um = 10.0", "follower_w_um = nan"),
-    ("follower_l_um = 4.0", "follower_l_um = nan"),
+    ("follower_w_um = 2.0", "follower_w_um = nan"),
+    ("follower_l_um = 2.0", "follower_l_um = nan"),
     ("band_hz = [100.0, 100e3]", "band_hz = [100.0, inf]"),
 ])
 def test_not_finite_refused(tmp_path, old, new):

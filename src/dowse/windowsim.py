@@ -27,7 +27,9 @@ SWEEP_STEP = 0.001
 RAW_NAME = "sweep.raw"
 
 # Behavioural parts of the bench
-A1_GAIN = 1e5
+# 1e5 left the first sweep point at slow_hot without an operating point once the
+# follower units shrank to 2/2 um; at 3e4 vc still tracks v(IP) within 0.1 mV
+A1_GAIN = 3e4
 REFERENCE_GAIN = 1e5
 
 VECTORS = {
