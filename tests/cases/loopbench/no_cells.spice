@@ -1,0 +1,1 @@
+* no cells, for fixtures built of ideal elements only
