@@ -37,10 +37,12 @@ TopMetal2 to reach its second unit.
 capmult_followers
 -----------------
 
-M1, MR and the nine M2 units are one row of sg13_lv_nmos devices (W = 10 um in two fingers,
-L = 4 um each), with a shorted dummy at each end. M1 sits in the middle and MR beside it, and
-the M2 units fill the rest of the row. The M2 centroid therefore lies 1/9 of a unit pitch
-(1.1 um) from M1, because one of the eleven places goes to MR. Each unit's gate fingers are
+M1, MR and the nine M2 units are one row of sg13_lv_nmos devices (W = 2 um, L = 2 um, one
+finger each), with a shorted dummy at each end. The unit was 10/4 um in two fingers until A1
+was sized. Its gates then held about 1.35 pF on g, which no buffer inside the supply row could
+drive fast enough, so the unit shrank (see the A1 page). M1 sits in the middle and MR beside it,
+and the M2 units fill the rest of the row. The M2 centroid therefore lies 1/9 of a unit pitch
+from M1, because one of the eleven places goes to MR. Each unit's gate fingers are
 joined by a poly bar under the row and reach the gate line g on Metal2. Sources and drains rise
 on Metal1 to five Metal2 tracks above the row (s2, vc, vr, x, xr), each running the full
 length of the row so the block's wiring can reach it from either end.
@@ -81,8 +83,8 @@ VSS runs under the well outside it.
 Sign-off of the cells
 ---------------------
 
-``signoff run signoff/capmult.toml`` on the commit that added this page passed DRC, LVS and
-extraction for both cells.
+``signoff run signoff/capmult.toml --only drc,lvs,pex`` on the change that sized A1 passed DRC,
+LVS and extraction for all three cells of the library. A1 has a page of its own.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +102,13 @@ extraction for both cells.
    * - capmult_followers
      - no violation
      - 11 devices and 9 ports match
-     - 2,378 um2
-     - 167.4 fF
+     - 755 um2
+     - 50.7 fF
+   * - capmult_a1
+     - no violation
+     - 37 devices and 6 ports match
+     - 2,908 um2
+     - 168.6 fF
 
 The isolated well went through LVS as drawn. Magic's extraction puts the bulk of every follower
 on the well's own node, separate from both the ring (VDD) and the substrate (VSS), and netgen
@@ -110,14 +117,15 @@ isolated well stays, and the substrate bulk (``follower_well = "substrate"`` in 
 file) is kept only as the alternative the sizing stage will weigh. That variant drops the
 isolbox and puts the inner tap on VSS. Built from a copy of the design file with that one line
 changed, it also passed DRC and LVS in ``signoff run signoff/capmult.toml --only drc,lvs``, at
-1,887 um2.
+1,887 um2 with the earlier 10/4 um unit. It was not built again with the 2/2 um unit.
 
 One thing the extraction leaves out. Magic gives no device for the kit's isolbox, so the
 junctions of the well (bw to VDD over the well's area, and VDD to VSS under the n buried layer)
 are missing from the extracted netlist, which carries only 9 fF of wiring between bw and VDD.
-The kit models these junctions in its ``isolbox`` subcircuit. No bench simulates the followers
-yet. When the benches come, they must add the kit's isolbox model beside the extracted cell,
-and the item stands on the pending list under ``dowse:sizing:isolbox_junction``.
+The kit models these junctions in its ``isolbox`` subcircuit. A1's benches load g with the
+follower row's schematic, which has no well junctions either. The benches of the whole block
+must add the kit's isolbox model beside the extracted cell, and the item stands on the pending
+list under ``dowse:sizing:isolbox_junction``.
 
 Neither cell is judged against a row of the specification yet, because the rows belong to the
 whole block.

@@ -59,8 +59,10 @@ land, and the cell names the test or run that will cover the finding.
      - The loop equations in ``dowse.loops`` carry Cg, the buffer pole and Rc·Cg
        (``tests/test_loops.py``). A Middlebrook run on the kit follower row with a
        behavioural A1 agreed with them within 3.4 degrees at tt and slow_cold (the design study
-       page). Not built yet: the loop bench on the schematic at every corner, and the kick
-       bench.
+       page). A1, its Rc·Cc and a buffer that keeps the gate load off the compensation node are
+       drawn, and the loop bench measures both loops on the kit follower row at the five corners,
+       schematic and extracted (the A1 page). Not built yet: the loop bench on the whole block,
+       and the kick bench.
    * - DR-4
      - The A2 of the reference has about 63 dB. At tt this left 30.5 nS at IP and a phase of
        -63.9 degrees at 100 Hz, against -90.0 degrees with an ideal A2. Above the dominant pole
@@ -144,8 +146,10 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - Two rows, t1_margin and t2_margin (at least 45 degrees), measured by a loop bench that
        injects both a voltage and a current at a cut in a copy of the netlist under test.
-     - Not built yet: the loop bench at every corner, compared with the prediction. Rows
-       t1_margin and t2_margin are pending.
+     - The loop bench (``dowse.loopbench``, with ``tests/test_loopbench.py`` against a hand
+       two-pole loop) runs as a signoff command bench on A1 with the follower row at the five
+       corners, compared with the prediction (the A1 page). Not built yet: the bench on the whole
+       block. Rows t1_margin and t2_margin are pending.
    * - DR-12
      - An oscillation at a few MHz in the local loops of the replica branch (the mirror input
        and the hold on MR's drain) never reaches IP, so the ac, op, tran and kick rows all pass
@@ -196,8 +200,11 @@ land, and the cell names the test or run that will cover the finding.
        and the follower units stay small.
      - ``dowse.loops`` takes the least and greatest gm of each input stage over the swing, and
        the study shows the plain complementary stage doubling it (9.3 to 17.4 uS at slow_hot)
-       where the constant-gm stage stays within 15%. Not built yet: the loop bench at the DC
-       level of IP and 0.2 V either side at every corner, and the supply row.
+       where the constant-gm stage stays within 15%. A1 is drawn with that stage, and its loop
+       bench runs at the DC level of IP and 0.2 V either side at the five corners (the A1 page).
+       fu could not be held near 1 to 1.5 MHz: it falls by about 2 from slow_cold to 125 C
+       because both gm(A1) and gm1 come from fixed currents. Not built yet: the bench on the
+       whole block, and the supply row.
    * - DR-17
      - With IP on a current source and 10 pF, the only DC path is the block's own conductance,
        at most 4.75 nS by design. A residual of 1 nA moves IP by 0.21 V and one of 40 nA by
@@ -206,7 +213,8 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - The loop bench holds the DC level of IP with the kick bench's slow servo and prints the
        servo's current.
-     - Not built yet: the loop bench with its printed servo current.
+     - A1's loop bench prints the servo's current at every corner and level (the A1 page).
+       Not built yet: the same on the whole block.
    * - DR-18
      - An M1 unit at 0.4 uA has gm1 of 8.1 uS at 125 C, 10.9 uS at tt and 13.9 uS at -40 C, so
        m·gm1 spans 73 to 125 uS. At 85 dB the A2 term is 4.1 to 7.0 nS against its 1 nS share.

@@ -2,10 +2,12 @@
 
 import sys
 
-from dowse import loopsim, netlist, study, tables, windowsim
+from dowse import amplifiers, loopbench, loopsim, netlist, study, tables, windowsim
 from dowse.layout import route
 
 COMMANDS = {
+    "amplifiers": amplifiers.main,
+    "loopbench": loopbench.main,
     "loopsim": loopsim.main,
     "netlist": netlist.main,
     "route": route.main,

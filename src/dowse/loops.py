@@ -49,7 +49,7 @@ class LoopModel:
 
     gm_a1 is the input-stage transconductance, ro_a1 the output resistance of A1 (inf for an
     ideal integrator), cg the capacitance left on the compensation node and f_buffer the pole of
-    the buffer driving the follower gates. gm1 and gmb1 are those of the M1 unit, c the
+    the buffer driving the follower gates, f_level that of a first buffer stage. gm1 and gmb1 are those of the M1 unit, c the
     capacitance at vc, f_x the pole of node x (gm3/Cx) and cp the terminal's own capacitance.
     """
 
@@ -64,6 +64,7 @@ class LoopModel:
     ro_a1: float = math.inf
     f_fold: float = math.inf
     f_buffer: float = math.inf
+    f_level: float = math.inf
     f_x: float = math.inf
     cp: float = 0.0
     cext: float = 10e-12
@@ -71,7 +72,7 @@ class LoopModel:
     def __post_init__(self):
         for name in ("gm_a1", "cc", "rc", "gm1", "c"):
             _positive(name, getattr(self, name))
-        for name in ("ro_a1", "f_fold", "f_buffer", "f_x"):
+        for name in ("ro_a1", "f_fold", "f_buffer", "f_level", "f_x"):
             _positive(name, getattr(self, name), allow_infinite=True)
         for name in ("cg", "gmb1", "cp", "cext"):
             value = getattr(self, name)
@@ -120,7 +121,8 @@ def follower(model: LoopModel, frequency):
 def t2(model: LoopModel, frequency):
     """Loop gain of NFL2, IP voltage-driven, cut at the gate line."""
     return (model.gm_a1 * output_impedance(model, frequency) * pole(frequency, model.f_fold)
-            * pole(frequency, model.f_buffer) * follower(model, frequency))
+            * pole(frequency, model.f_buffer) * pole(frequency, model.f_level)
+            * follower(model, frequency))
 
 
 def t1(model: LoopModel, frequency):
@@ -187,7 +189,7 @@ def t1_margin(model: LoopModel) -> Margin:
 
 def lag_sum_deg(model: LoopModel, frequency: float) -> float:
     """Sum of the lags of every non-dominant pole at one frequency."""
-    poles = (model.f_buffer, model.f_fold, model.f_x, model.rc_cg_pole_hz)
+    poles = (model.f_buffer, model.f_level, model.f_fold, model.f_x, model.rc_cg_pole_hz)
     return float(sum(math.degrees(float(lag(frequency, p))) for p in poles))
 
 

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import gdstk
@@ -12,7 +13,8 @@ from dowse.layout.floorplan import GRID, snap
 
 LAYERS = {
     "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
-    "metal5": (67, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+    "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
 PIN = 2
 TEXT = 25
@@ -21,6 +23,8 @@ CONT = 0.16
 CONT_SPACE = 0.18
 VIA1 = 0.19
 VIA1_SPACE = 0.22
+VIA = 0.19  # Via2 to Via4
+TOPVIA1 = 0.42
 TOPVIA2 = 0.9
 
 
@@ -155,7 +159,192 @@ def route_followers(cell, plan):
             port(cell, "metal1", "VDD", ring[0] + 2.0, (ring[1] + ring[3]) / 2)
 
 
-ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers}
+# A1 amplifier
+
+POLY_BAR = 0.44
+GATE_CONTACT = 0.22
+GATE_STRAP = (0.35, 0.09)
+VIA_REACH = 0.16
+STRIPE_OVERLAP = 0.25
+TRACK_END = 0.2
+TRACK_MIN = 0.6
+STACK_PAD = 0.4
+TOP_PAD = 0.82
+PIN_APART = 2.5
+
+
+def unique(boxes):
+    return sorted({tuple(box) for box in boxes})
+
+
+def bounds(boxes):
+    return [min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes)]
+
+
+def column(cell, x, y0, y1, width):
+    rect(cell, "metal1", x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def wire_transistor(cell, device, row, landings, width):
+    name = device["name"]
+    activ = bounds(device["shapes"]["activ"])
+    x, y = device["at"]
+    length, height = device["size"]
+    drawn = [activ[0] - x, activ[1] - y, activ[2] - x, activ[3] - y]
+    if any(abs(value - expected) > 1e-6 for value, expected in zip(drawn, [0.0, 0.0, length, height])):
+        raise RouteError(f"{name}: the kit drew Activ {drawn}, the plan expects {length} by {height}")
+    stripes = unique(device["shapes"]["metal1"])
+    gates = unique(device["shapes"]["gatpoly"])
+    if len(stripes) != len(gates) + 1:
+        raise RouteError(f"{name}: {len(stripes)} contact stripes for {len(gates)} fingers")
+    nets = device["nets"]
+
+    # gate fingers joined below the row, then down to the gate track
+    left, right = gates[0][0], gates[-1][2]
+    finger_end = min(gate[1] for gate in gates)
+    rect(cell, "gatpoly", left, finger_end - POLY_BAR, right, finger_end)
+    for finger in gates:
+        row_of(cell, "cont", finger[0] + 0.07, finger[2] - 0.07, finger_end - GATE_CONTACT, CONT, CONT_SPACE)
+    rect(cell, "metal1", left, finger_end - GATE_STRAP[0], right, finger_end - GATE_STRAP[1])
+    middle = snap((left + right) / 2)
+    track = row["gate_tracks"][nets["g"]]
+    column(cell, middle, finger_end - GATE_STRAP[1], track - VIA_REACH, width)
+    square(cell, "via1", middle, track, VIA1)
+    landings[track, nets["g"]].append(middle)
+
+    # source and drain stripes up to their tracks
+    for index, stripe in enumerate(stripes):
+        net = nets["d"] if index % 2 else nets["s"]
+        centre = snap((stripe[0] + stripe[2]) / 2)
+        track = row["sd_tracks"][net]
+        anchor = min(max(track, stripe[1]), stripe[3] - STRIPE_OVERLAP)
+        column(cell, centre, min(anchor, track - VIA_REACH), max(anchor, track + VIA_REACH), width)
+        square(cell, "via1", centre, track, VIA1)
+        landings[track, net].append(centre)
+
+
+def wire_tap(cell, tap, row, landings, width):
+    metal = bounds(tap["shapes"]["metal1"])
+    net = tap["nets"]["tie"]
+    centre = snap((metal[0] + metal[2]) / 2)
+    track = row["sd_tracks"][net]
+    anchor = min(max(track, metal[1]), metal[3] - STRIPE_OVERLAP)
+    column(cell, centre, min(anchor, track - VIA_REACH), max(anchor, track + VIA_REACH), width)
+    square(cell, "via1", centre, track, VIA1)
+    landings[track, net].append(centre)
+
+
+def plate_pins(cell, capacitor, pins, tracks, width):
+    """Via stacks from Metal3 up to both plates of the cmim, on the two slots kept for them."""
+    mim = bounds(capacitor["shapes"]["mim"])
+    bottom_plate = bounds(capacitor["shapes"]["metal5"])
+    top_plate = bounds(capacitor["shapes"]["topmetal1"])
+    top_net, bottom_net = capacitor["nets"]["top"], capacitor["nets"]["bottom"]
+    for net in (top_net, bottom_net):
+        if not tracks.get(net):
+            raise RouteError(f"{capacitor['name']}: plate net {net} reaches no device")
+
+    # bottom plate: a Metal5 arm from the plate to the stack
+    bottom_y = min(max(min(tracks[bottom_net]), bottom_plate[1] + 1.0), bottom_plate[3] - 1.0)
+    bottom_x = pins["bottom"]
+    rect(cell, "metal5", bottom_x - STACK_PAD / 2, bottom_y - STACK_PAD / 2, mim[0], bottom_y + STACK_PAD / 2)
+
+    # top plate: a TopMetal1 arm out of the MIM onto a Metal5 pad of its own
+    low, high = top_plate[1] + TOP_PAD + 0.1, top_plate[3] - TOP_PAD - 0.1
+    top_y = min(max(sum(tracks[top_net]) / len(tracks[top_net]), low), high)
+    if abs(top_y - bottom_y) < PIN_APART:
+        top_y = bottom_y + PIN_APART if bottom_y + PIN_APART <= high else bottom_y - PIN_APART
+    top_y = snap(top_y)
+    top_x = pins["top"]
+    rect(cell, "topmetal1", top_x - TOP_PAD, top_y - TOP_PAD, top_plate[0] + 2 * TOP_PAD, top_y + TOP_PAD)
+    square(cell, "topvia1", top_x, top_y, TOPVIA1)
+    rect(cell, "metal5", top_x - STACK_PAD, top_y - STACK_PAD, top_x + STACK_PAD, top_y + STACK_PAD)
+    if top_x + STACK_PAD + 0.21 > bottom_plate[0]:
+        raise RouteError(f"{capacitor['name']}: the top-plate pin at {top_x} is too close to the bottom plate")
+
+    for x, y in ((bottom_x, snap(bottom_y)), (top_x, top_y)):
+        square(cell, "via4", x, y, VIA)
+        square(cell, "metal4", x, y, STACK_PAD)
+        square(cell, "via3", x, y, VIA)
+        rect(cell, "metal3", x - width / 2, y - TRACK_MIN / 2, x + width / 2, y + TRACK_MIN / 2)
+    return {top_net: (top_x, top_y), bottom_net: (bottom_x, snap(bottom_y))}
+
+
+def slot_of(net, ends, xs, free, pitch):
+    """The Metal3 slot nearest the net's landings whose column meets no other net's."""
+    target = sorted(xs)[len(xs) // 2]
+    margin = 2 * TRACK_END + pitch
+    for slot in sorted(free, key=lambda slot: (abs(slot - target), slot)):
+        if all(ends[0] > other[1] + margin or ends[1] < other[0] - margin for other in free[slot]):
+            free[slot].append(ends)
+            return slot
+    raise RouteError(f"no free Metal3 slot for {net}")
+
+
+def route_a1(cell, plan):
+    width = plan["wire"]
+    half = width / 2
+    pitch = plan["pitch"]
+    rows = plan["rows"]
+    landings = defaultdict(list)
+
+    capacitor = None
+    for device in plan["instances"]:
+        row = rows[device["row"]] if "row" in device else None
+        if device["role"] in ("device", "dummy"):
+            wire_transistor(cell, device, row, landings, width)
+        elif device["role"] == "tap":
+            wire_tap(cell, device, row, landings, width)
+        elif device["role"] == "cap":
+            capacitor = device
+    if capacitor is None:
+        raise RouteError("capmult_a1: no capacitor in the plan")
+
+    # one Metal3 column per net joins its tracks and plate pin
+    tracks = defaultdict(list)
+    for y, net in landings:
+        tracks[net].append(y)
+    pins = plate_pins(cell, capacitor, plan["pins"], tracks, width)
+    slots = {}
+    spans = {}
+    for net, ys in tracks.items():
+        ys = ys + ([pins[net][1]] if net in pins else [])
+        if len(ys) > 1:
+            spans[net] = (min(ys), max(ys))
+    for net in pins:
+        slots[net] = pins[net][0]
+    first, last = plan["slots"]
+    free = {snap(first + index * pitch): [] for index in range(int((last - first) / pitch) + 1)}
+    for x, _ in pins.values():
+        free.pop(snap(x), None)
+    for net in sorted(set(spans) - set(slots), key=lambda net: (spans[net][0] - spans[net][1], net)):
+        xs = [x for (_, other), found in landings.items() if other == net for x in found]
+        slots[net] = slot_of(net, spans[net], xs, free, pitch)
+
+    for (y, net), xs in landings.items():
+        ends = xs + ([slots[net]] if net in slots else [])
+        low, high = min(ends) - TRACK_END, max(ends) + TRACK_END
+        if high - low < TRACK_MIN:
+            low, high = (low + high - TRACK_MIN) / 2, (low + high + TRACK_MIN) / 2
+        rect(cell, "metal2", low, y - half, high, y + half)
+        if net in slots:
+            square(cell, "via2", slots[net], y, VIA)
+    for net, (low, high) in spans.items():
+        rect(cell, "metal3", slots[net] - half, low - TRACK_END, slots[net] + half, high + TRACK_END)
+
+    # port labels
+    for net in plan["ports"]:
+        if not tracks.get(net):
+            raise RouteError(f"capmult_a1: port {net} reaches no device")
+        y = min(tracks[net])
+        if net in slots:
+            port(cell, "metal3", net, slots[net], y)
+        else:
+            port(cell, "metal2", net, landings[y, net][0], y)
+
+
+ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers, "capmult_a1": route_a1}
 
 
 def main(argv=None):
@@ -169,6 +358,8 @@ def main(argv=None):
     tops = library.top_level()
     if len(tops) != 1 or tops[0].name != plan["cell"]:
         raise RouteError(f"{args.placed}: expected the one top cell {plan['cell']}")
+    if plan["cell"] not in ROUTERS:
+        raise RouteError(f"no router for cell {plan['cell']}")
     ROUTERS[plan["cell"]](tops[0], plan)
     library.write_gds(str(args.out))
     return 0

@@ -1,0 +1,222 @@
+import re
+
+import pytest
+
+from dowse import amplifiers, cli, kit, spec, spice
+from dowse.amplifiers import AmplifierError, Plan
+
+DESIGN = "designs/capmult_m9.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return spec.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def sizes(design):
+    return amplifiers.design_sizes(design)
+
+
+# Plan
+
+@pytest.mark.parametrize("field", ["i_tail", "cc", "pair_gm_id", "buffer_l"])
+@pytest.mark.parametrize("value", [0.0, -1e-6, float("nan"), "2u", True])
+def test_plan_refuses_bad_values(field, value):
+    with pytest.raises(AmplifierError, match=field):
+        Plan(**{field: value})
+
+
+def test_fold_must_exceed_half_the_tail():
+    Plan(i_tail=2e-6, i_fold=1.001e-6)
+    with pytest.raises(AmplifierError, match="folding sink"):
+        Plan(i_tail=2e-6, i_fold=1.0e-6)
+
+
+def test_size_refuses_bad_ib_and_base(sizes):
+    with pytest.raises(AmplifierError):
+        amplifiers.size(Plan(), sizes.follower, 0.0, 10e-12)
+    with pytest.raises(AmplifierError):
+        amplifiers.size(Plan(), sizes.follower, 0.4e-6, -1.0)
+
+
+def test_rc_out_of_reach_raises(sizes):
+    with pytest.raises(AmplifierError, match="no count"):
+        amplifiers.size(Plan(cc=0.1e-12), sizes.follower, sizes.ib, 10e-12)
+
+
+def test_unknown_part(sizes):
+    with pytest.raises(AmplifierError, match="no part"):
+        sizes.part("M99")
+
+
+# Sizes
+
+def test_mirrors_share_length_and_density(sizes):
+    reference = sizes.part("MB1").device
+    for name in ("MN3", "MN4", "MNT", "MSD", "MBNS"):
+        device = sizes.part(name).device
+        assert device.l_um == reference.l_um
+        assert device.density == pytest.approx(reference.density, rel=1e-9)
+
+
+def test_pair_halves_are_equal(sizes):
+    for pair in ("MPA", "MPB", "MNA", "MNB"):
+        first, second = sizes.part(f"{pair}_1"), sizes.part(f"{pair}_2")
+        assert first.width == second.width and first.nets == second.nets
+    assert sizes.part("MPA_1").width == sizes.part("MPB_1").width
+
+
+def test_widths_on_the_finger_step(sizes):
+    for part in sizes.parts:
+        finger = part.width / part.fingers
+        assert finger >= amplifiers.WIDTH_MIN_UM - 1e-9
+        assert finger <= amplifiers.FINGER_MAX_UM + 1e-9
+        assert abs(finger / amplifiers.FINGER_STEP_UM - round(finger / amplifiers.FINGER_STEP_UM)) < 1e-6
+
+
+def test_rc_zero_on_the_follower_pole_at_tt(sizes, design):
+    figures = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    assert figures.rc_zero_hz == pytest.approx(figures.follower_pole_hz, rel=amplifiers.RC_TOLERANCE)
+
+
+def test_rc_tracks_gm1_better_than_a_fixed_resistor(sizes, design):
+    # the spread of zero over follower pole from -40 C to 125 C, with the cmim corner taken out
+    zero, fixed = [], []
+    tt = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    for corner in ("slow_cold", "tt", "slow_hot"):
+        f = amplifiers.figures(sizes, corner, 0.374, design.m, design.base_pf * 1e-12)
+        pole = f.follower_pole_hz * kit.CAP_FACTOR[kit.CORNERS[corner].cap]
+        zero.append(f.rc_zero_hz / pole)
+        fixed.append(tt.rc_zero_hz / pole)
+    assert max(fixed) / min(fixed) > 1.6
+    assert max(zero) / min(zero) < 1.45
+
+
+def test_figures_in_order(sizes, design):
+    f = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    assert f.gm_least <= f.gm_greatest
+    assert f.fu_least <= f.fu_greatest
+    assert f.t1.crossover_hz > 5 * f.t2.crossover_hz
+    assert f.g_low < f.g_high and f.a_low < f.a_high
+    assert 0 < f.buffer_gain < 1
+
+
+# Netlist
+
+def test_netlist_lists_every_part_once(sizes):
+    text = amplifiers.netlist(sizes, DESIGN)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt capmult_a1 inp inn g ibias VDD VSS"
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert len(names) == len(set(names)) == len(sizes.parts) + 1
+    assert " m=" not in text
+    assert lines[-1] == ".ends capmult_a1"
+
+
+def test_cc_side_gives_the_capacitance(sizes):
+    assert sizes.cc == pytest.approx(Plan().cc, rel=0.01)
+
+
+# Second simulation of Rc: the triode device's resistance at the diode's gate voltage
+
+def test_rc_against_ngspice(sizes, tmp_path):
+    corner = kit.CORNERS["tt"]
+    reference = sizes.part("MB11")
+    rc = sizes.part("MRC_1")
+    series = sum(1 for part in sizes.parts if part.name.startswith("MRC_"))
+    chain = ["d"] + [f"r{unit}" for unit in range(1, series)] + ["0"]
+    deck = "\n".join([
+        "* Rc of A1 at a small drain voltage, tt",
+        *kit.model_lines(corner),
+        f".temp {corner.temp:g}",
+        f"Iref 0 vrc {reference.device.current:g}",
+        f"XMB11 vrc vrc 0 0 sg13_lv_nmos w={reference.width}u l={reference.device.l_um}u "
+        f"ng={reference.fingers}",
+        *(f"XMRC{unit} {nodes} vrc {nodes_next} 0 sg13_lv_nmos w={rc.width}u l={rc.device.l_um}u "
+          f"ng={rc.fingers}" for unit, (nodes, nodes_next) in enumerate(zip(chain, chain[1:]))),
+        "Vd d 0 1m",
+        ".control",
+        "op",
+        "let r = -1m / i(vd)",
+        'echo "rc_ohm = $&r"',
+        ".endc",
+        ".end",
+    ])
+    simulated = spice.run(deck, tmp_path, ["rc_ohm"])["rc_ohm"]
+    predicted = amplifiers.figures(sizes, "tt", 0.4154, 9, 10e-12).rc_ohm
+    assert simulated == pytest.approx(predicted, rel=0.1)
+
+
+# Command
+
+def test_report(capsys):
+    assert cli.main(["amplifiers", DESIGN]) == 0
+    text = capsys.readouterr().out
+    for corner in kit.CORNERS:
+        assert re.search(rf"^{corner} ", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("case", ["garbled.toml", "missing_hand.toml"])
+def test_bad_design_fails(case, capsys):
+    assert cli.main(["amplifiers", f"tests/cases/designs/{case}"]) == 1
+    assert "dowse amplifiers:" in capsys.readouterr().err
+
+
+def test_missing_design_fails(capsys):
+    assert cli.main(["amplifiers", "tests/cases/designs/nothing_here.toml"]) == 1
+
+
+# Comparison with the cell bench
+
+def printout(t1_low=40.0, t1_high=50.0):
+    lines = ["# a bench printout"]
+    for corner in kit.CORNERS:
+        lines.append(f"a1 {corner}: a1_fu_hz=1.0e6, a1_cm_low_v=0.1, a1_cm_high_v=0.9, "
+                     f"a1_out_low_v=0.2, a1_out_high_v=1.1")
+        lines.append(f"a1loop {corner}: t2_pm_deg=85..88, t1_pm_deg={t1_low}..{t1_high}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_runs_takes_least_of_a_range_in_either_order():
+    forward = amplifiers.read_runs(printout(40.0, 50.0))
+    backward = amplifiers.read_runs(printout(50.0, 40.0))
+    assert forward["tt"]["t1_pm_deg"] == backward["tt"]["t1_pm_deg"] == (40.0, 50.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a1 tt: a1_fu_hz=fast\n", "not a number"),
+    ("a1 tt: a1_fu_hz=1..2..3\n", "not a number or a range"),
+    ("some words\n", "unreadable"),
+    ("a1 nowhere: a1_fu_hz=1\n", "unknown corner"),
+    ("a1 tt: a1_fu_hz=1\n", "no bench figures"),
+])
+def test_read_runs_refuses_garbled_printouts(text, message):
+    with pytest.raises(AmplifierError, match=message):
+        amplifiers.read_runs(text)
+
+
+def test_compare_margin_at_the_tolerance(sizes, design):
+    rule = amplifiers.dc_rule(design)
+    predicted = amplifiers.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).t1.margin_deg
+    tolerance = amplifiers.MARGIN_TOLERANCE_DEG
+
+    def t1_row(simulated):
+        runs = amplifiers.read_runs(printout(simulated, simulated + 1))
+        rows = amplifiers.compare(sizes, rule, runs, design.m, design.base_pf * 1e-12)
+        return next(row for row in rows if row.corner == "tt" and row.figure.startswith("T1"))
+
+    assert t1_row(predicted - tolerance + 0.01).holds
+    assert not t1_row(predicted - tolerance - 0.01).holds
+
+
+def test_compare_lists_a_failed_run(sizes, design):
+    text = printout().replace("a1loop tt: t2_pm_deg=85..88, t1_pm_deg=40.0..50.0",
+                              "a1loop tt: the command of bench a1loop exited with 1")
+    rows = amplifiers.compare(sizes, amplifiers.dc_rule(design), amplifiers.read_runs(text),
+                              design.m, design.base_pf * 1e-12)
+    assert any(row.corner == "tt" and row.figure == "run" and not row.holds for row in rows)
+
+
+def test_compare_missing_file_fails(capsys):
+    assert cli.main(["amplifiers", DESIGN, "--compare", "tests/cases/nothing_here.txt"]) == 1

@@ -24,6 +24,10 @@ another) and installs Dowse there with its test and doc extras. It does so again
 crossing, the DC rule of IP and the predicted loop margins, `doc/study.rst`) and runs its two
 second simulations. It is not part of `make` and takes about a minute.
 
+`make a1-bench` runs A1's own bench and loop bench with `signoff sim` at the five corners, on
+the schematic and after extraction, and compares them with the predictions of
+`dowse amplifiers` (`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
 
