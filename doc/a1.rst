@@ -123,7 +123,7 @@ the least over the three levels of IP, and fu is at the DC level.
      - v(IP) followed within 5 mV
    * - tt
      - 12.2 uA
-     - 1.28 MHz
+     - 1.20 MHz
      - 1.06 MHz
      - 83.4 deg
      - 58.8 deg
@@ -131,7 +131,7 @@ the least over the three levels of IP, and fu is at the DC level.
      - 0.127 to 0.780 V
    * - slow_cold
      - 9.4 uA
-     - 1.58 MHz
+     - 1.66 MHz
      - 1.40 MHz
      - 83.1 deg
      - 49.5 deg
@@ -139,7 +139,7 @@ the least over the three levels of IP, and fu is at the DC level.
      - 0.118 to 0.615 V
    * - fast_hot
      - 13.3 uA
-     - 0.99 MHz
+     - 0.74 MHz
      - 0.71 MHz
      - 81.4 deg
      - 67.6 deg
@@ -147,7 +147,7 @@ the least over the three levels of IP, and fu is at the DC level.
      - 0.220 to 0.916 V
    * - slow_hot
      - 10.8 uA
-     - 0.98 MHz
+     - 0.74 MHz
      - 0.71 MHz
      - 84.0 deg
      - 61.5 deg
@@ -155,7 +155,7 @@ the least over the three levels of IP, and fu is at the DC level.
      - 0.166 to 0.643 V
    * - fast_hot_low
      - 12.6 uA
-     - 0.97 MHz
+     - 0.73 MHz
      - 0.68 MHz
      - 81.7 deg
      - 69.5 deg
@@ -187,9 +187,10 @@ What does not:
   the 5 degrees the plan gives it (the phase rows allow 10).
 - The supply, 9.4 to 13.3 uA for the cell. With the 12.8 uA core and IBIAS this leaves 3.4 uA of
   the supply row for A2, the boosters and the bias section.
-- The loop model. ``dowse amplifiers`` predicts fu 13% to 43% high, holds T1 within the plan's
-  5 degrees of the schematic at two corners only, and carries no layout parasitics. Each miss is
-  a row of the pending list.
+- The loop model. ``dowse amplifiers`` takes fu as the crossover of its T2, with the zero where
+  Rc puts it. It holds fu within 10% at the hot corners but predicts it 13% high at tt and 19%
+  high at slow_cold, holds T1 within the plan's 5 degrees of the schematic at fast_hot and
+  slow_hot only, and carries no layout parasitics. Each miss is a row of the pending list.
 
 Attempts at T1
 --------------

@@ -366,7 +366,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
               + plan.i_level + plan.i_buffer)
     return Figures(
         corner=corner_name, gm_least=gm_least, gm_greatest=gm_greatest, buffer_gain=buffer_gain,
-        fu_least=slow.fu_hz, fu_greatest=fast.fu_hz,
+        fu_least=loops.t2_margin(slow).crossover_hz, fu_greatest=loops.t2_margin(fast).crossover_hz,
         phase_error_deg=loops.phase_error_deg(slow, BAND_TOP_HZ),
         t2=loops.t2_margin(fast), t1=loops.t1_margin(fast), rc_ohm=rc,
         rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
