@@ -100,7 +100,8 @@ a copy of vc onto s2, and 0.5 uA comes into ibias.
   return current, at the DC level of IP and 0.2 V either side. For NFL1 it holds IP's DC level
   with a servo that crosses near 0.5 Hz and prints the servo's current.
 
-The comparison uses the plan's 5 degrees on loop margins and 10% on fu. The input range must
+The comparison uses the plan's 5 degrees on loop margins, and 10% on fu and 3 dB on the
+open-loop gain of its own. The input range must
 cover the 0.4 V swing about the DC level, and g's range must cover what the followers need.
 
 Results
@@ -164,7 +165,7 @@ the least over the three levels of IP, and fu is at the DC level.
 
 The swing is the DC level 0.3462 VDD and 0.2 V either side, so it runs from 0.174 V to 0.574 V
 at 1.08 V, from 0.215 V to 0.615 V at tt and from 0.257 V to 0.657 V at fast_hot. The open-loop
-gain v(g)/v(vc) at 100 Hz is 50.6 dB to 56.9 dB, and the servo of the input loop carried less
+gain v(g)/v(vc) at 100 Hz is 50.6 dB to 56.9 dB (44.4 dB to 53.9 dB predicted), and the servo of the input loop carried less
 than 0.2 nA at every corner and level. The range of g with A1 open covers what the followers need
 at every corner.
 
@@ -190,7 +191,8 @@ What does not:
 - The loop model. ``dowse amplifiers`` takes fu as the crossover of its T2, with the zero where
   Rc puts it. It holds fu within 10% at the hot corners but predicts it 13% high at tt and 19%
   high at slow_cold, holds T1 within the plan's 5 degrees of the schematic at fast_hot and
-  slow_hot only, and carries no layout parasitics. Each miss is a row of the pending list.
+  slow_hot only, predicts the open-loop gain 3 dB to 8 dB low (within the 3 dB it is held to
+  at tt only), and carries no layout parasitics. Each miss is a row of the pending list.
 
 Attempts at T1
 --------------

@@ -220,3 +220,18 @@ def test_compare_lists_a_failed_run(sizes, design):
 
 def test_compare_missing_file_fails(capsys):
     assert cli.main(["amplifiers", DESIGN, "--compare", "tests/cases/nothing_here.txt"]) == 1
+
+
+def test_compare_gain_at_the_tolerance(sizes, design):
+    rule = amplifiers.dc_rule(design)
+    predicted = amplifiers.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).gain_db
+    tolerance = amplifiers.GAIN_TOLERANCE_DB
+
+    def gain_row(simulated):
+        text = printout().replace("a1 tt: a1_fu_hz=1.0e6", f"a1 tt: a1_gain_db={simulated}, a1_fu_hz=1.0e6")
+        rows = amplifiers.compare(sizes, rule, amplifiers.read_runs(text), design.m, design.base_pf * 1e-12)
+        return next(row for row in rows if row.corner == "tt" and row.figure.startswith("open-loop"))
+
+    assert gain_row(predicted + tolerance - 0.01).holds
+    assert not gain_row(predicted + tolerance + 0.01).holds
+    assert not gain_row(predicted - tolerance - 0.01).holds

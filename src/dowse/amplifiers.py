@@ -286,7 +286,7 @@ class Figures:
     g_high: float
     a_low: float
     a_high: float
-    supply: float
+    gain_db: float
 
 
 def rc_conductance(look, length: float, vgs: float, unit_current: float) -> float:
@@ -345,7 +345,20 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
                                         plan.i_tail / 2), 0.3)
     f_fold = cascode.gm / (2 * math.pi * (sink.cdd + pair.cdd + cascode.cgg))
     p_cascode = operating_point(pmos, sizes.part("MP6").device, 0.3)
-    cg = cascode.cdd + p_cascode.cdd + level_point.cgg * (1 - level_gain) + level_point.cgg * 0.2
+
+    # the follower's input: its gate-drain part, and the rest bootstrapped by its gain
+    level_device = sizes.part("MBN").device
+    level_cgd = level_device.w_um * nmos("cgd", level_device.l_um, vgs=level_point.vgs, vds=0.5, vsb=0.3)
+    cg = cascode.cdd + p_cascode.cdd + level_cgd + (level_point.cgg - level_cgd) * (1 - level_gain)
+
+    # open-loop gain from the output conductance of both cascodes, the PMOS pair carrying the tail
+    n_sink = operating_point(nmos, sizes.part("MN4").device, 0.2)
+    n_cascode = operating_point(nmos, sizes.part("MN6").device, 0.3, 0.2)
+    p_load = operating_point(pmos, sizes.part("MP4").device, 0.2)
+    p_cascode_low = operating_point(pmos, sizes.part("MP6").device, 0.3, 0.2)
+    g_out = (loops.cascode_conductance(n_sink.gds + pair.gds, n_cascode.gds, n_cascode.gm, n_cascode.gmb)
+             + loops.cascode_conductance(p_load.gds, p_cascode_low.gds, p_cascode_low.gm, p_cascode_low.gmb))
+    gain_db = loops.db(gm_least * buffer_gain / g_out)
 
     def model(gm):
         return loops.LoopModel(gm_a1=gm * buffer_gain, cc=sizes.cc, rc=rc, cg=cg, gm1=m1.gm, c=c, m=m,
@@ -362,8 +375,6 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     a_low = g_low - out_low.vgs + level_low.vgs
     a_high = g_high - out_low.vgs + level_high.vgs
 
-    supply = (2 * plan.i_ref + 3 * plan.i_branch + plan.i_ref + plan.i_tail + 2 * plan.i_fold
-              + plan.i_level + plan.i_buffer)
     return Figures(
         corner=corner_name, gm_least=gm_least, gm_greatest=gm_greatest, buffer_gain=buffer_gain,
         fu_least=loops.t2_margin(slow).crossover_hz, fu_greatest=loops.t2_margin(fast).crossover_hz,
@@ -371,7 +382,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
         t2=loops.t2_margin(fast), t1=loops.t1_margin(fast), rc_ohm=rc,
         rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
-        g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, supply=supply)
+        g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db)
 
 
 @lru_cache(maxsize=None)
@@ -408,6 +419,7 @@ def report(design: spec.DesignSpec, out=None) -> int:
 
 MARGIN_TOLERANCE_DEG = 5.0
 FU_TOLERANCE = 0.10
+GAIN_TOLERANCE_DB = 3.0
 SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
 
 
@@ -466,6 +478,10 @@ def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float) 
         def band(key):
             return sim.get(key)
 
+        gain = band("a1_gain_db")
+        if gain:
+            rows.append(Row(name, "open-loop gain v(g)/v(vc) at 100 Hz, dB", f"{f.gain_db:.1f}",
+                            f"{gain[0]:.1f}", abs(gain[0] - f.gain_db) <= GAIN_TOLERANCE_DB))
         fu = band("a1_fu_hz")
         if fu:
             holds = f.fu_least * (1 - FU_TOLERANCE) <= fu[0] <= f.fu_greatest * (1 + FU_TOLERANCE)
