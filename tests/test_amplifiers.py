@@ -235,3 +235,16 @@ def test_compare_gain_at_the_tolerance(sizes, design):
     assert gain_row(predicted + tolerance - 0.01).holds
     assert not gain_row(predicted + tolerance + 0.01).holds
     assert not gain_row(predicted - tolerance - 0.01).holds
+
+
+@pytest.mark.parametrize("value", [-1, amplifiers.RC_COUNT_MAX + 1, 1.5, True])
+def test_rc_counts_refused(value):
+    with pytest.raises(AmplifierError, match="rc_series"):
+        Plan(rc_series=value)
+
+
+def test_rc_counts_as_asked(sizes):
+    asked = amplifiers.size(Plan(rc_parallel=2, rc_series=3), sizes.follower, sizes.ib, 10e-12)
+    assert asked.part("MB11").fingers == 2
+    assert [part.name for part in asked.parts if part.name.startswith("MRC_")] == ["MRC_1", "MRC_2", "MRC_3"]
+    assert Plan(rc_series=amplifiers.RC_COUNT_MAX).rc_series == amplifiers.RC_COUNT_MAX

@@ -165,8 +165,6 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
     except CoreError as error:
         raise AmplifierError(str(error)) from None
 
-    # Rc: the diode runs at M1's current density, and the triode devices' conductance at its
-    # gate voltage puts the Rc·Cc zero on gm1/C at tt
     cc_side = round(math.sqrt(plan.cc / CMIM_F_PER_UM2) / GRID_UM) * GRID_UM
     cc = cc_side ** 2 * CMIM_F_PER_UM2
 
@@ -178,9 +176,9 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
     best = None
     for parallel in [plan.rc_parallel] if plan.rc_parallel else range(1, RC_COUNT_MAX + 1):
         diode = operating_point(look, Device("nmos", parallel * plan.rc_w, plan.rc_l, plan.i_ref), 0.3)
-        unit = rc_conductance(look, plan.rc_l, diode.vgs, plan.i_ref / parallel)
+        conductance = rc_conductance(look, plan.rc_l, diode.vgs, plan.i_ref / parallel)
         for series in [plan.rc_series] if plan.rc_series else range(1, RC_COUNT_MAX + 1):
-            error = abs(math.log(unit / series / target))
+            error = abs(math.log(conductance / series / target))
             if best is None or error < best[0]:
                 best = (error, parallel, series)
     _, parallel, series = best
