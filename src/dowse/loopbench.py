@@ -13,12 +13,12 @@ from pathlib import Path
 from dowse import spice
 from dowse.kit import KitError
 from dowse.loops import LoopError
-from dowse.loopsim import LoopSimError, middlebrook, read_injection, sampled_margin
+from dowse.loopsim import (DATA_NAME, LoopSimError, injection_runs, middlebrook, read_injection,
+                           sampled_margin)
 
 START_HZ = 1.0
 STOP_HZ = 1e9
 POINTS_PER_DECADE = 40
-DATA_NAME = "injection.txt"
 
 LOAD_SUFFIX = "__load"
 JUNCTION_SUFFIX = "__inject"
@@ -468,21 +468,8 @@ def control_lines(scope: Scope, net: str, level: str, servo_node: str | None) ->
     # The driver side may be a port that takes an outer node name, so its voltage is
     # read as the junction's less the injected volt.
     lines += [
-        sweep,
-        f"let tv = -({junction} - 1)/{junction}",
-        f"alter @{inject}[acmag] = 0",
-        f"alter @{current}[acmag] = 1",
-        sweep,
-        f"let ti = i({inject})/i({sense})",
-        "let tv_real = real(ac1.tv)",
-        "let tv_imag = imag(ac1.tv)",
-        "let ti_real = real(ti)",
-        "let ti_imag = imag(ti)",
-        "let points = length(ti)",
-        'echo "points = $&points"',
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {DATA_NAME} tv_real tv_imag ti_real ti_imag",
+        *injection_runs(sweep, f"-({junction} - 1)/{junction}", inject, current,
+                        f"i({inject})/i({sense})"),
         ".endc",
     ]
     return lines

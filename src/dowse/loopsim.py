@@ -122,12 +122,22 @@ def deck(design: spec.DesignSpec, corner: kit.Corner) -> str:
         "op",
         "let vc_dc = v(vc)",
         'echo "vc_dc = $&vc_dc"',
+        *injection_runs(sweep, "-v(a)/v(j)", "vinj", "iinj", "i(vinj)/i(vsense)"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def injection_runs(sweep: str, tv: str, voltage: str, current: str, ti: str) -> list[str]:
+    """Control lines of the two AC runs, voltage injection then current injection, and their data file."""
+    return [
         sweep,
-        "let tv = -v(a)/v(j)",
-        "alter @vinj[acmag] = 0",
-        "alter @iinj[acmag] = 1",
+        f"let tv = {tv}",
+        f"alter @{voltage}[acmag] = 0",
+        f"alter @{current}[acmag] = 1",
         sweep,
-        "let ti = i(vinj)/i(vsense)",
+        f"let ti = {ti}",
         "let tv_real = real(ac1.tv)",
         "let tv_imag = imag(ac1.tv)",
         "let ti_real = real(ti)",
@@ -137,10 +147,7 @@ def deck(design: spec.DesignSpec, corner: kit.Corner) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {DATA_NAME} tv_real tv_imag ti_real ti_imag",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 # Output
