@@ -215,20 +215,17 @@ def wire_transistor(cell, device, row, landings, width):
 
     # source and drain stripes up to their tracks
     for index, stripe in enumerate(stripes):
-        net = nets["d"] if index % 2 else nets["s"]
-        centre = snap((stripe[0] + stripe[2]) / 2)
-        track = row["sd_tracks"][net]
-        anchor = min(max(track, stripe[1]), stripe[3] - STRIPE_OVERLAP)
-        column(cell, centre, min(anchor, track - VIA_REACH), max(anchor, track + VIA_REACH), width)
-        square(cell, "via1", centre, track, VIA1)
-        landings[track, net].append(centre)
+        drop_to_track(cell, stripe, row["sd_tracks"], nets["d"] if index % 2 else nets["s"], landings, width)
 
 
 def wire_tap(cell, tap, row, landings, width):
-    metal = bounds(tap["shapes"]["metal1"])
-    net = tap["nets"]["tie"]
+    drop_to_track(cell, bounds(tap["shapes"]["metal1"]), row["sd_tracks"], tap["nets"]["tie"], landings, width)
+
+
+def drop_to_track(cell, metal, tracks, net, landings, width):
+    """A Metal1 column from a contact stripe to its net's Metal2 track, and the via there."""
     centre = snap((metal[0] + metal[2]) / 2)
-    track = row["sd_tracks"][net]
+    track = tracks[net]
     anchor = min(max(track, metal[1]), metal[3] - STRIPE_OVERLAP)
     column(cell, centre, min(anchor, track - VIA_REACH), max(anchor, track + VIA_REACH), width)
     square(cell, "via1", centre, track, VIA1)
