@@ -71,7 +71,8 @@ Two choices set the loops:
   pole. Both gm(A1) and gm1 come from fixed currents, so fu falls by about 2 from slow_cold to
   the hot corners. Cc = 2.5 pF keeps T1 above 45 degrees at slow_cold, where fu is highest,
   and leaves fu near 0.7 MHz at 125 C (a phase error of about 8 degrees at 100 kHz, past the
-  5 degrees the plan gives it). A constant-gm bias for A1's tail and the follower sinks would
+  5 degrees the plan gives it). ``dowse amplifiers`` prints the largest Cc that would hold the
+  5 degrees at every corner by its model, 1.88 pF (set at slow_hot). A constant-gm bias for A1's tail and the follower sinks would
   remove most of the spread. The bias section (a later step) is the place for it, and it is
   not drawn.
 - Rc's gate capacitance. A first Rc made of long devices (four 2.25/2 um units) spread about

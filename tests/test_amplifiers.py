@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -248,3 +249,19 @@ def test_rc_counts_as_asked(sizes):
     assert asked.part("MB11").fingers == 2
     assert [part.name for part in asked.parts if part.name.startswith("MRC_")] == ["MRC_1", "MRC_2", "MRC_3"]
     assert Plan(rc_series=amplifiers.RC_COUNT_MAX).rc_series == amplifiers.RC_COUNT_MAX
+
+
+def test_budget_cc_by_hand():
+    # an exact integrator: the error at 100 kHz is atan(100 kHz / fu), so 5 degrees needs
+    # fu = 100 kHz / tan(5 degrees) = 1.143 MHz and Cc = gm / (2 pi fu)
+    from types import SimpleNamespace
+
+    from dowse import loops
+
+    gm1, c, cc = 10e-6, 10e-12, 2e-12
+    model = loops.LoopModel(gm_a1=20e-6, cc=cc, rc=loops.rc_on_follower_pole(gm1, 0.0, c, cc), cg=0.0,
+                            gm1=gm1, c=c, m=9)
+    hand = 20e-6 / (2 * math.pi * 100e3 / math.tan(math.radians(5.0)))
+    figures = SimpleNamespace(slow=model)
+    assert amplifiers.budget_cc(figures) == pytest.approx(hand, rel=0.01)
+    assert amplifiers.budget_cc(figures, 4.0) < amplifiers.budget_cc(figures, 6.0)

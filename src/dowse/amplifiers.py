@@ -285,6 +285,7 @@ class Figures:
     a_low: float
     a_high: float
     gain_db: float
+    slow: loops.LoopModel
 
 
 def rc_conductance(look, length: float, vgs: float, unit_current: float) -> float:
@@ -380,7 +381,16 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
         t2=loops.t2_margin(fast), t1=loops.t1_margin(fast), rc_ohm=rc,
         rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
-        g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db)
+        g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db, slow=slow)
+
+
+def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:
+    """The largest Cc that keeps the phase error at 100 kHz within budget_deg at the least gm.
+
+    fu of T2 goes as 1/Cc, so Cc scales from the model's own by its fu over the least fu needed.
+    """
+    needed = loops.least_fu(f.slow, budget_deg, BAND_TOP_HZ)
+    return f.slow.cc * f.slow.fu_hz / needed
 
 
 @lru_cache(maxsize=None)
@@ -402,6 +412,7 @@ def report(design: spec.DesignSpec, out=None) -> int:
     print(f"{'corner':13s} {'gm A1 uS':>13s} {'fu MHz':>11s} {'err100k':>7s} {'T2 deg':>6s} {'T1 deg':>6s} "
           f"{'T1 MHz':>6s} {'Rc kOhm':>7s} {'zero/fol':>8s} {'buf MHz':>7s} {'lvl MHz':>7s} "
           f"{'RcCg MHz':>8s} {'g V':>11s} {'a V':>11s}", file=out)
+    largest = []
     for name, corner in kit.CORNERS.items():
         f = figures(sizes, name, rule.level(corner.vdd), core.m, core.base_f)
         print(f"{name:13s} {f.gm_least * 1e6:6.2f}-{f.gm_greatest * 1e6:<6.2f} "
@@ -410,6 +421,10 @@ def report(design: spec.DesignSpec, out=None) -> int:
               f"{f.rc_ohm / 1e3:7.0f} {f.rc_zero_hz / f.follower_pole_hz:8.2f} {f.f_buffer / 1e6:7.1f} "
               f"{f.f_level / 1e6:7.1f} {f.rc_cg_hz / 1e6:8.1f} {f.g_low:5.3f}-{f.g_high:5.3f} "
               f"{f.a_low:5.3f}-{f.a_high:5.3f}", file=out)
+        largest.append((budget_cc(f), name))
+    cc, corner_name = min(largest)
+    print(f"Largest Cc for {PHASE_BUDGET_DEG:g} degrees of phase error at 100 kHz: {cc * 1e12:.2f} pF "
+          f"({corner_name}); Cc is {sizes.cc * 1e12:.2f} pF", file=out)
     return 0
 
 
