@@ -175,8 +175,8 @@ Loops with the first sizes
 --------------------------
 
 Apart from the 2/2 um follower unit of the design file, the loops here keep the first sizes (a
-1 uA buffer with a PMOS output device and 1 uA tails in A1), so they are not the loops of the A1
-that step 4 sized, which the A1 page gives.
+1 uA buffer with a PMOS output device and 1 uA tails in A1), so they are not the loops of the
+sized A1, which the A1 page gives.
 ``dowse.loops`` holds T2 and T1 as transfer functions. A1 is a transconductance into its output
 node, which carries Rc in series with Cc and the buffer's input capacitance Cg. The buffer adds a
 pole gm(buffer)/C(gates), the folding node of A1 adds one, and the follower gives
@@ -268,7 +268,7 @@ grows with its current, more buffer current lowers that pole and raises the leas
 1 uA the buffer pole comes back into the loop, so 1 uA gives the least Cext for both units.
 With the first-size A1 and buffer, no follower unit lets the 10 pF of the specification hold.
 That takes a buffer with a small fixed input device and a larger Cc, with gm of A1 in
-proportion, which is how step 4 sized A1 and its buffer.
+proportion, which is how the A1 page sizes A1 and its buffer.
 
 Conductance at IP
 -----------------
