@@ -168,7 +168,8 @@ The swing is the DC level 0.3462 VDD and 0.2 V either side, so it runs from 0.17
 at 1.08 V, from 0.215 V to 0.615 V at tt and from 0.257 V to 0.657 V at fast_hot. The open-loop
 gain v(g)/v(vc) at 100 Hz is 50.6 dB to 56.9 dB (44.4 dB to 53.9 dB predicted), and the servo of the input loop carried less
 than 0.2 nA at every corner and level. The range of g with A1 open covers what the followers need
-at every corner.
+at every corner. Its top comes within 0.03 V (slow_cold) to 0.13 V (fast_hot) of VDD, inside the
+0.14 V to 0.20 V of VSDsat that the tables give MBPS at its current.
 
 What holds: T2 at 81 degrees or more everywhere, and T1 above 45 degrees on the schematic. The
 input range covers the swing except at fast_hot_low.

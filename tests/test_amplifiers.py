@@ -265,3 +265,12 @@ def test_budget_cc_by_hand():
     figures = SimpleNamespace(slow=model)
     assert amplifiers.budget_cc(figures) == pytest.approx(hand, rel=0.01)
     assert amplifiers.budget_cc(figures, 4.0) < amplifiers.budget_cc(figures, 6.0)
+
+
+def test_benches_carry_the_chosen_dc_rule(design):
+    # the A1 benches write the DC level by hand, so they must follow the design's rule
+    rule = amplifiers.dc_rule(design)
+    assert rule.kind == "fraction"
+    written = f"{rule.value:.4f}"
+    assert f"{{{written} * vdd}}" in open("benches/a1_cell.sp").read()
+    assert f"--level-fraction {written} " in open("signoff/capmult.toml").read()

@@ -395,10 +395,7 @@ def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:
 
 @lru_cache(maxsize=None)
 def dc_rule(design: spec.DesignSpec) -> headroom.DcRule:
-    sizes = first_sizes(design)
-    floors = {name: headroom.sink_floors(sizes, corner) for name, corner in headroom.cases().items()}
-    best, _ = headroom.choose_rule(headroom.windows(sizes, "folded", "constant_gm", "flat", floors))
-    return best
+    return headroom.chosen_rule(first_sizes(design))
 
 
 def report(design: spec.DesignSpec, out=None) -> int:

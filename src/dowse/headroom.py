@@ -360,3 +360,17 @@ def windows(sizes: CoreSizes, core: str = "folded", stage_kind: str = "complemen
         except TableError as error:
             raise HeadroomError(f"{name}: {error}") from None
     return result
+
+
+# The design's choice: the folded core, constant-gm input stages and the flatness rule
+CHOSEN = ("folded", "constant_gm", "flat")
+
+
+def all_floors(sizes: CoreSizes) -> dict[str, dict[str, Floor]]:
+    return {name: sink_floors(sizes, corner) for name, corner in cases().items()}
+
+
+def chosen_rule(sizes: CoreSizes, floors: dict[str, dict[str, Floor]] | None = None) -> DcRule:
+    """The DC rule of IP for the design's core, input stage and sink rule."""
+    best, _ = choose_rule(windows(sizes, *CHOSEN, all_floors(sizes) if floors is None else floors))
+    return best

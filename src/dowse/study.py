@@ -14,7 +14,7 @@ from dowse.core import CoreSizes, Device, budgeted_gds, first_sizes, lookups, op
 PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
 CEXT = 10e-12
 BAND_TOP_HZ = 100e3
-A1_STAGE = "constant_gm"
+A1_CORE, A1_STAGE, A1_RULE = headroom.CHOSEN
 MIRROR_BOTTOM_VDS = 0.2
 BUFFER_CURRENTS = (0.5e-6, 1e-6, 2e-6, 4e-6)
 SMALL_FOLLOWER = (2.0, 1.0)
@@ -228,13 +228,13 @@ def _mv(value: float) -> str:
 
 def report(design: spec.DesignSpec, out=sys.stdout) -> int:
     sizes = first_sizes(design)
-    floors = {name: headroom.sink_floors(sizes, corner) for name, corner in headroom.cases().items()}
+    floors = headroom.all_floors(sizes)
 
     print("Window of v(IP) in mV, folded core, constant-gm input stage, flat sink rule", file=out)
     print(f"{'case':14s} {'VDD':>5s} {'low':>6s} {'by':12s} {'high':>6s} {'by':12s} {'share-rule low':>14s}",
           file=out)
-    chosen = headroom.windows(sizes, "folded", A1_STAGE, "flat", floors)
-    strict = headroom.windows(sizes, "folded", A1_STAGE, "share", floors)
+    chosen = headroom.windows(sizes, A1_CORE, A1_STAGE, A1_RULE, floors)
+    strict = headroom.windows(sizes, A1_CORE, A1_STAGE, "share", floors)
     for w, s in zip(chosen, strict):
         print(f"{w.case:14s} {w.vdd:5.2f} {_mv(w.low)} {w.low_limit:12s} {_mv(w.high)} "
               f"{w.high_limit:12s} {_mv(s.low):>14s}", file=out)
@@ -248,8 +248,8 @@ def report(design: spec.DesignSpec, out=sys.stdout) -> int:
                 print(f"  {core_name:11s} {stage_kind:13s} {rule_name:5s} {best.describe()}"
                       f" (other rule {other.describe()})", file=out)
 
-    best, _ = headroom.choose_rule(chosen)
-    print(f"\nChosen: {best.describe()} (folded core, {A1_STAGE}, flat sink rule)", file=out)
+    best = headroom.chosen_rule(sizes, floors)
+    print(f"\nChosen: {best.describe()} ({A1_CORE} core, {A1_STAGE}, {A1_RULE} sink rule)", file=out)
     for name, corner in kit.CORNERS.items():
         print(f"  VDD_MIN = VGS + 2VSAT at {name}: {headroom.reference_vdd_min(sizes, corner):.3f} V",
               file=out)
