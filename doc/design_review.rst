@@ -70,8 +70,11 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - A2 gets a cascoded or gain-boosted first stage for at least 85 dB at 100 Hz, or gm2 is
        lowered. The prediction carries both the conductance and the gain term.
-     - Not built yet: A2, the ac bench at 100 Hz, and a test of the A2 term against a second
-       simulation.
+     - A2 is drawn with a gain-boosted folded cascode (the A2 page). Its bench gives 71.6 to
+       86.1 dB of loop gain at 100 Hz over the five corners and the swing, and
+       ``benches/a2_term.sp`` measures the A2 term against an ideal A2 (``make a2-bench``), with
+       ``tests/test_a2.py`` holding it against the prediction. Not built yet: the ac bench at
+       100 Hz. See also finding A2-1 below.
    * - DR-5
      - The shares of the plan (5.0, 3.3, 3.3 and 2.0 nS) sum to 13.7 nS against a limit of
        11.1 nS, which gives -77.7 degrees at 100 Hz. At fast_hot with bcs capacitors Ceq is
@@ -224,8 +227,43 @@ land, and the cell names the test or run that will cover the finding.
      - A2's gain follows from its 1 nS share at the least gm over the swing, about 102 dB at
        100 Hz, with a gain-boosted first stage.
      - ``dowse.loops.a2_gain_needed`` gives 97 to 102 dB over the five corners (the design
-       study page). Not built yet: A2's gain in its cell bench at the five corners against the
-       prediction, and the phase rows at 100 Hz.
+       study page). A2's loop gain in its cell bench at the five corners stands beside the
+       prediction on the A2 page. It reaches 71.6 to 86.1 dB and not the 102 dB of this row,
+       which stays open in the pending list, for the reason of finding A2-1. Not built yet:
+       the phase rows at 100 Hz.
+
+Findings of later work
+----------------------
+
+This finding came up while A2 was built. It was worked through kit decks, but it has not had a
+review of its own, and the plan is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - A2-1
+     - DR-4 and DR-18 take the A2 term as m·gm1/|A2|, which holds for an A2 with a voltage
+       output: a controlled source of 63 dB on s2 gave 68.6 nS at IP at tt and 100 Hz
+       (``doc/review/a2_term_output.sp``). With the plan's common-source NMOS output, s2 is fed
+       by a current, and the M2 row follows g as M1 does, so the error on s2 is set by the
+       current that MO must carry, not by v(vc). The same loop gain with a transconductance
+       output gave 0.00 nS and a Ceq error of -0.05%. With A2 as drawn the term is 0.026 nS at
+       tt against 8.6 nS from m·gm1/|A2| (``make a2-bench``).
+     - medium
+     - The term is taken as (gds(MO) - jω·m·C)/(1 + T), with T A2's loop gain with the M2 row.
+       It asks for about 64 dB and not 102 dB, and above A2's dominant pole it is a phase
+       error at 100 kHz of about atan(0.9·f/fu(A2)). The 102 dB of DR-18 stays open in the
+       pending list until the plan takes up this finding.
+     - ``benches/a2_term.sp`` at the five corners (``make a2-bench``, A2 page) and
+       ``tests/test_a2.py``. The model misses the simulated term by more than a factor of two.
+       It leaves out A2's common-mode gain, which gives the simulated term either sign. Both
+       misses are listed.
 
 Second review of the plan
 -------------------------

@@ -164,7 +164,7 @@ def test_well_taps(tmp_path):
         assert sum(item["pcell"] == "isolbox" for item in plan["instances"]) == wells
 
 
-# A1 plan
+# A1 and A2 plans
 
 A1_NETLIST = """\
 * capmult_a1 as first sized
@@ -217,9 +217,49 @@ def um(value):
     return f"{value:.3f}u"
 
 
+A2_NETLIST = """\
+* capmult_a2 as first sized
+.subckt capmult_a2 inp inn out ibias VDD VSS
+XMB1 ibias ibias VSS VSS sg13_lv_nmos w=3.96u l=8u ng=1
+XMB2 vbp ibias VSS VSS sg13_lv_nmos w=3.96u l=8u ng=1
+XMB3 vbp vbp VDD VDD sg13_lv_pmos w=2.2u l=8u ng=1
+XMPT tp vbp VDD VDD sg13_lv_pmos w=4.4u l=8u ng=2
+XMPA_1 fa inn tp tp sg13_lv_pmos w=2.61u l=2u ng=1
+XMPA_2 fa inn tp tp sg13_lv_pmos w=2.61u l=2u ng=1
+XMPB_1 fb inp tp tp sg13_lv_pmos w=2.61u l=2u ng=1
+XMPB_2 fb inp tp tp sg13_lv_pmos w=2.61u l=2u ng=1
+XMNT tn ibias VSS VSS sg13_lv_nmos w=7.92u l=8u ng=2
+XMNA_1 pa inn tn VSS sg13_lv_nmos w=1.21u l=2u ng=1
+XMNA_2 pa inn tn VSS sg13_lv_nmos w=1.21u l=2u ng=1
+XMNB_1 pb inp tn VSS sg13_lv_nmos w=1.21u l=2u ng=1
+XMNB_2 pb inp tn VSS sg13_lv_nmos w=1.21u l=2u ng=1
+XMN3 fa ibias VSS VSS sg13_lv_nmos w=7.92u l=8u ng=2
+XMN4 fb ibias VSS VSS sg13_lv_nmos w=7.92u l=8u ng=2
+XMN5 oa gna fa VSS sg13_lv_nmos w=0.37u l=1u ng=1
+XMN6 h gnb fb VSS sg13_lv_nmos w=0.37u l=1u ng=1
+XMP3 pa oa VDD VDD sg13_lv_pmos w=0.71u l=2u ng=1
+XMP4 pb oa VDD VDD sg13_lv_pmos w=0.71u l=2u ng=1
+XMP5 oa gpa pa VDD sg13_lv_pmos w=1.26u l=1u ng=1
+XMP6 h gpb pb VDD sg13_lv_pmos w=1.26u l=1u ng=1
+XMGNA gna fa VSS VSS sg13_lv_nmos w=0.28u l=2u ng=1
+XMGNB gnb fb VSS VSS sg13_lv_nmos w=0.28u l=2u ng=1
+XMGNA_L gna vbp VDD VDD sg13_lv_pmos w=0.88u l=8u ng=1
+XMGNB_L gnb vbp VDD VDD sg13_lv_pmos w=0.88u l=8u ng=1
+XMGPA gpa pa VDD VDD sg13_lv_pmos w=0.99u l=2u ng=1
+XMGPB gpb pb VDD VDD sg13_lv_pmos w=0.99u l=2u ng=1
+XMGPA_L gpa ibias VSS VSS sg13_lv_nmos w=1.58u l=8u ng=1
+XMGPB_L gpb ibias VSS VSS sg13_lv_nmos w=1.58u l=8u ng=1
+XMO out h VSS VSS sg13_lv_nmos w=0.7u l=1u ng=1
+XCC h VSS cap_cmim w=5.775u l=5.775u
+.ends capmult_a2
+"""
+NETLISTS = {"capmult_a1": A1_NETLIST, "capmult_a2": A2_NETLIST}
+CELLS = list(NETLISTS)
+
+
 @pytest.fixture(scope="module")
-def a1_plan():
-    return floorplan.a1_plan(A1_NETLIST, um)
+def plans():
+    return {cell: floorplan.amplifier_plan(text, um, cell) for cell, text in NETLISTS.items()}
 
 
 def row_order(plan, name):
@@ -227,9 +267,10 @@ def row_order(plan, name):
     return [item for item in sorted(plan["instances"], key=lambda item: item["at"][0]) if item.get("row") == row]
 
 
-@pytest.mark.parametrize("first, second", floorplan.A1_PAIRS)
-def test_a1_pairs_abba(a1_plan, first, second):
-    order = row_order(a1_plan, f"{first}_1")
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("first, second", floorplan.AMPLIFIER_PAIRS)
+def test_pairs_abba(plans, cell, first, second):
+    order = row_order(plans[cell], f"{first}_1")
     assert order[0]["role"] == "tap"
     assert [item["name"] for item in order[1:7]] == [
         f"DUMMY_{first}_1", f"{first}_1", f"{second}_1", f"{second}_2", f"{first}_2", f"DUMMY_{first}_2"]
@@ -238,10 +279,11 @@ def test_a1_pairs_abba(a1_plan, first, second):
         assert dummy["params"] == order[2]["params"]
 
 
-@pytest.mark.parametrize("first, second", floorplan.A1_PAIRS)
-def test_a1_centroids(a1_plan, first, second):
-    assert floorplan.centroid_offset(a1_plan["instances"], first, second) == pytest.approx(0.0, abs=1e-9)
-    floorplan.check_pair(a1_plan["instances"], first, second)
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("first, second", floorplan.AMPLIFIER_PAIRS)
+def test_centroids(plans, cell, first, second):
+    assert floorplan.centroid_offset(plans[cell]["instances"], first, second) == pytest.approx(0.0, abs=1e-9)
+    floorplan.check_pair(plans[cell]["instances"], first, second)
 
 
 def units(names, shift=0.0, rows=(0, 0, 0, 0)):
@@ -276,9 +318,11 @@ def test_pair_not_abba(names, rows):
         floorplan.check_pair(units(names, rows=rows), "A", "B")
 
 
-def test_a1_every_device_once(a1_plan):
-    _, devices = schematic.read(A1_NETLIST, "capmult_a1")
-    placed = [item for item in a1_plan["instances"] if item["role"] in ("device", "cap")]
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_once(plans, cell):
+    _, devices = schematic.read(NETLISTS[cell], cell)
+    assert plans[cell]["cell"] == cell
+    placed = [item for item in plans[cell]["instances"] if item["role"] in ("device", "cap")]
     assert sorted(item["name"] for item in placed) == sorted(device.name for device in devices)
     by_name = {item["name"]: item for item in placed}
     for device in devices:
@@ -289,26 +333,43 @@ def test_a1_every_device_once(a1_plan):
 
 def test_a1_sizes_from_netlist():
     text = A1_NETLIST.replace("vsw tp tp sg13_lv_pmos w=11.94u l=0.5u ng=3", "vsw tp tp sg13_lv_pmos w=16u l=0.5u ng=4")
-    switch = next(item for item in floorplan.a1_plan(text, um)["instances"] if item["name"] == "MSW")
+    plan = floorplan.amplifier_plan(text, um, "capmult_a1")
+    switch = next(item for item in plan["instances"] if item["name"] == "MSW")
     assert switch["params"] == {"w": "16.000u", "l": "0.500u", "ng": 4}
     assert switch["size"] == pytest.approx([3.82, 4.0])
 
 
-def test_a1_taps(a1_plan):
-    for index, row in enumerate(a1_plan["rows"]):
-        items = sorted((item for item in a1_plan["instances"] if item.get("row") == index),
+def farthest_from_taps(item, taps):
+    """Largest distance from a point of the device's Activ to the nearest of the taps, on a 10 nm grid."""
+    left, length = item["at"][0], item["size"][0]
+    points = [left + step * 0.01 for step in range(round(length / 0.01) + 1)]
+    return max(min(max(tap["at"][0] - point, point - tap["at"][0] - tap["size"][0], 0.0) for tap in taps)
+               for point in points)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_taps(plans, cell):
+    plan = plans[cell]
+    for index, row in enumerate(plan["rows"]):
+        items = sorted((item for item in plan["instances"] if item.get("row") == index),
                        key=lambda item: item["at"][0])
         assert items[0]["role"] == "tap" and items[-1]["role"] == "tap"
+        assert all(not (one["role"] == other["role"] == "tap" and one["nets"] == other["nets"])
+                   for one, other in zip(items, items[1:]))
         taps = [item for item in items if item["role"] == "tap"]
         assert {tap["pcell"] for tap in taps} == {floorplan.TAPS[row["kind"]]}
         for item in items:
             if item["role"] == "tap":
                 assert min(item["size"]) >= 1.0
                 continue
+            own = [tap for tap in taps if tap["nets"]["tie"] == item["nets"]["b"]]
+            assert own and farthest_from_taps(item, own) <= floorplan.LATCH_UP_REACH
+            if item["size"][0] > floorplan.TAP_REACH:
+                continue
             left, right = item["at"][0], item["at"][0] + item["size"][0]
             reach = [right - tap["at"][0] if tap["at"][0] < left else tap["at"][0] + tap["size"][0] - left
-                     for tap in taps if tap["nets"]["tie"] == item["nets"]["b"]]
-            assert reach and min(reach) <= floorplan.TAP_REACH + floorplan.TAP_WIDTH
+                     for tap in own]
+            assert min(reach) <= floorplan.TAP_REACH + floorplan.TAP_WIDTH
 
 
 @pytest.mark.parametrize("width, length, fingers, size", [
@@ -331,7 +392,7 @@ def test_transistor_size(width, length, fingers, size):
 def test_a1_missing_line(removed, message):
     text = "\n".join(line for line in A1_NETLIST.splitlines() if not line.startswith(removed))
     with pytest.raises(ValueError, match=message):
-        floorplan.a1_plan(text, um)
+        floorplan.amplifier_plan(text, um, "capmult_a1")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -346,7 +407,7 @@ def test_a1_missing_line(removed, message):
 def test_a1_garbled_line(old, new):
     assert old in A1_NETLIST
     with pytest.raises(schematic.SchematicError):
-        floorplan.a1_plan(A1_NETLIST.replace(old, new, 1), um)
+        floorplan.amplifier_plan(A1_NETLIST.replace(old, new, 1), um, "capmult_a1")
 
 
 def test_a1_unknown_cell():
@@ -366,3 +427,122 @@ def test_route_a1_activ_mismatch():
     row = {"gate_tracks": {"ibias": -0.4}, "sd_tracks": {"VSS": 0.4, "ibias": 0.86}}
     with pytest.raises(RouteError, match="MB1"):
         route.wire_transistor(gdstk.Cell("capmult_a1"), device, row, defaultdict(list), 0.24)
+
+
+# Runs between taps, the capacitor's place and A2's netlist
+
+def device(name, length, bulk="VSS", role="device"):
+    return {"name": name, "role": role, "nets": {"b": bulk}, "size": [length, 1.0]}
+
+
+def roles(items):
+    placed, _ = floorplan.place_row(items, "nmos", um)
+    return [item["role"] for item in placed]
+
+
+@pytest.mark.parametrize("length, split", [(9.39, False), (9.41, True)])
+def test_tap_reach(length, split):
+    # the second device would end 5.6 um + length past the first tap
+    expected = ["tap", "device", "tap", "device", "tap"] if split else ["tap", "device", "device", "tap"]
+    assert roles([device("A", 5.0), device("B", length)]) == expected
+
+
+def test_long_device_between_two_taps():
+    assert roles([device("L", 17.06)]) == ["tap", "device", "tap"]
+    assert roles([device("A", 5.0), device("L", 17.06), device("B", 5.0)]) == [
+        "tap", "device", "tap", "device", "tap", "device", "tap"]
+
+
+def test_pair_run_unbroken():
+    run = [device("DUMMY_A_1", 2.68, role="dummy")] + [device(name, 2.68) for name in PAIR] + [
+        device("DUMMY_A_2", 2.68, role="dummy")]
+    assert roles(run) == ["tap", "dummy"] + ["device"] * 4 + ["dummy", "tap"]
+    assert roles([device("B", 5.0)] + run) == ["tap", "device", "tap", "dummy"] + ["device"] * 4 + ["dummy", "tap"]
+
+
+def test_latch_up_reach():
+    # a run's middle lies length / 2 + ROW_GAP from the taps on its two sides
+    assert roles([device("L", 39.35)]) == ["tap", "device", "tap"]
+    with pytest.raises(ValueError, match="L: a run of 39.45 um"):
+        roles([device("L", 39.45)])
+
+
+def facing(plan):
+    cap = next(item for item in plan["instances"] if item["role"] == "cap")
+    low, high = cap["at"][1] - floorplan.CAP_RING, cap["at"][1] + cap["size"][1] + floorplan.CAP_RING
+    return cap, [row for row in plan["rows"] if row["y"] < high and row["y"] + row["height"] > low]
+
+
+def test_a2_cap_in_notch(plans):
+    # the bottom plate is on VSS, so the capacitor may sit over wires, though never over devices
+    plan = plans["capmult_a2"]
+    cap, rows = facing(plan)
+    assert cap["nets"] == {"top": "h", "bottom": "VSS"}
+    assert cap["at"][0] + cap["size"][0] + floorplan.CAP_RING <= plan["slots"][1]
+    assert rows and all(row["end"] < plan["pins"]["bottom"] for row in rows)
+    assert plan["pins"]["top"] == pytest.approx(plan["pins"]["bottom"] + floorplan.AMPLIFIER_PITCH)
+    assert cap["at"][0] == pytest.approx(plan["pins"]["top"] + floorplan.CAP_PIN_SPACE)
+
+
+@pytest.mark.parametrize("cell, text", [
+    ("capmult_a1", A1_NETLIST),
+    ("capmult_a2", A2_NETLIST.replace("XCC h VSS", "XCC h tn")),
+])
+def test_cap_beside_rows(cell, text):
+    plan = floorplan.amplifier_plan(text, um, cell)
+    cap = next(item for item in plan["instances"] if item["role"] == "cap")
+    assert plan["pins"]["top"] <= plan["slots"][1]
+    assert cap["at"][0] > max(row["end"] for row in plan["rows"])
+
+
+def test_a2_sizes_from_netlist():
+    text = A2_NETLIST.replace("XMN3 fa ibias VSS VSS sg13_lv_nmos w=7.92u l=8u ng=2",
+                              "XMN3 fa ibias VSS VSS sg13_lv_nmos w=7.92u l=8u ng=4")
+    sink = next(item for item in floorplan.amplifier_plan(text, um, "capmult_a2")["instances"] if item["name"] == "MN3")
+    assert sink["params"] == {"w": "7.920u", "l": "8.000u", "ng": 4}
+    assert sink["size"] == pytest.approx([33.82, 1.98])
+
+
+@pytest.mark.parametrize("removed, message", [
+    ("XMPB_1 ", "MPB"),
+    ("XMNA_2 ", "MNA"),
+    ("XMO ", "port out"),
+    ("XCC ", "0 capacitors"),
+])
+def test_a2_missing_line(removed, message):
+    text = "\n".join(line for line in A2_NETLIST.splitlines() if not line.startswith(removed))
+    with pytest.raises(ValueError, match=f"capmult_a2: .*{message}"):
+        floorplan.amplifier_plan(text, um, "capmult_a2")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMB2 vbp ibias VSS VSS", "XMB2 vbp ibias VSS"),
+    ("w=2.61u l=2u", "w=2.61q l=2u"),
+    ("h VSS cap_cmim", "h VSS cap_mim"),
+    ("w=5.775u l=5.775u", "w=5.775u"),
+    ("l=8u ng=2", "l=8u ng=0"),
+    (".ends capmult_a2", ""),
+])
+def test_a2_garbled_line(old, new):
+    assert old in A2_NETLIST
+    with pytest.raises(schematic.SchematicError):
+        floorplan.amplifier_plan(A2_NETLIST.replace(old, new, 1), um, "capmult_a2")
+
+
+def test_a2_registered(tmp_path):
+    netlist = tmp_path / "capmult_a2.spice"
+    netlist.write_text(A2_NETLIST)
+    plan = floorplan.PLANS["capmult_a2"](spec.load(DESIGN), um, netlist=netlist)
+    assert plan["cell"] == "capmult_a2" and plan["ports"] == ["inp", "inn", "out", "ibias", "VDD", "VSS"]
+    assert route.ROUTERS["capmult_a2"] is route.ROUTERS["capmult_a1"]
+
+
+def test_a2_netlist_of_other_cell():
+    with pytest.raises(schematic.SchematicError, match="capmult_a2"):
+        floorplan.amplifier_plan(A1_NETLIST, um, "capmult_a2")
+
+
+def test_route_a2_without_capacitor():
+    plan = {"cell": "capmult_a2", "wire": 0.24, "pitch": 0.46, "rows": [], "instances": []}
+    with pytest.raises(RouteError, match="capmult_a2: no capacitor"):
+        route.route_amplifier(gdstk.Cell("capmult_a2"), plan)

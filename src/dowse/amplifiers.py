@@ -72,15 +72,12 @@ class Plan:
     switch_gm_id: float = 8.0
 
     def __post_init__(self):
-        for name, value in vars(self).items():
-            if name in ("rc_parallel", "rc_series"):
-                if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= RC_COUNT_MAX:
-                    raise AmplifierError(f"{name} is a count from 0 (chosen by the sizing) to "
-                                         f"{RC_COUNT_MAX}, not {value!r}")
-                continue
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
-                    or value <= 0:
-                raise AmplifierError(f"{name} must be a positive number, not {value!r}")
+        for name in ("rc_parallel", "rc_series"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= RC_COUNT_MAX:
+                raise AmplifierError(f"{name} is a count from 0 (chosen by the sizing) to "
+                                     f"{RC_COUNT_MAX}, not {value!r}")
+        check_positive(vars(self), AmplifierError, skip=("rc_parallel", "rc_series"))
         if self.i_fold <= self.i_tail / 2:
             raise AmplifierError(f"each folding sink must carry more than half the tail: "
                                  f"{self.i_fold:g} A against {self.i_tail / 2:g} A")
@@ -117,10 +114,7 @@ class A1Sizes:
     ib: float
 
     def part(self, name: str) -> Part:
-        for item in self.parts:
-            if item.name == name:
-                return item
-        raise AmplifierError(f"no part {name!r} in {CELL}")
+        return find_part(self.parts, name, CELL, AmplifierError)
 
     @property
     def cc(self) -> float:
@@ -140,8 +134,24 @@ class A1Sizes:
                      pmos_fold=Device("pmos", self.part("MP3").width, self.plan.load_l, self.plan.i_fold))
 
 
-def _scaled(unit: Device, current: float) -> Device:
+def scaled(unit: Device, current: float) -> Device:
     return Device(unit.kind, unit.w_um * current / unit.current, unit.l_um, current)
+
+
+def find_part(parts, name: str, cell: str, error=ValueError) -> Part:
+    for item in parts:
+        if item.name == name:
+            return item
+    raise error(f"no part {name!r} in {cell}")
+
+
+def check_positive(values: dict, error, skip=()) -> None:
+    for name, value in values.items():
+        if name in skip:
+            continue
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                or value <= 0:
+            raise error(f"{name} must be a positive number, not {value!r}")
 
 
 def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
@@ -194,30 +204,30 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
         Part("MB1", n_ref, ("ibias", "ibias", "VSS", "VSS")),
         Part("MB2", n_ref, ("vbp", "ibias", "VSS", "VSS")),
         Part("MB3", p_ref, ("vbp", "vbp", "VDD", "VDD")),
-        Part("MB4", _scaled(p_ref, plan.i_branch), ("vcn", "vbp", "VDD", "VDD")),
+        Part("MB4", scaled(p_ref, plan.i_branch), ("vcn", "vbp", "VDD", "VDD")),
         Part("MB5", n_bias, ("vcn", "vcn", "VSS", "VSS")),
-        Part("MB6", _scaled(n_ref, plan.i_branch), ("vcp", "ibias", "VSS", "VSS")),
+        Part("MB6", scaled(n_ref, plan.i_branch), ("vcp", "ibias", "VSS", "VSS")),
         Part("MB7", p_bias, ("vcp", "vcp", "VDD", "VDD")),
-        Part("MB8", _scaled(p_ref, plan.i_branch), ("vsw", "vbp", "VDD", "VDD")),
+        Part("MB8", scaled(p_ref, plan.i_branch), ("vsw", "vbp", "VDD", "VDD")),
         Part("MB9", n_switch, ("vsw", "vsw", "VSS", "VSS")),
-        Part("MB10", _scaled(p_ref, plan.i_ref), ("vrc", "vbp", "VDD", "VDD")),
+        Part("MB10", scaled(p_ref, plan.i_ref), ("vrc", "vbp", "VDD", "VDD")),
         Part("MB11", rc_ref, ("vrc", "vrc", "VSS", "VSS"), parallel),
         # input pairs, each device in two halves for a common centroid
-        Part("MPT", _scaled(p_ref, plan.i_tail), ("tp", "vbp", "VDD", "VDD")),
-        Part("MPA_1", _scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
-        Part("MPA_2", _scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
-        Part("MPB_1", _scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
-        Part("MPB_2", _scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
+        Part("MPT", scaled(p_ref, plan.i_tail), ("tp", "vbp", "VDD", "VDD")),
+        Part("MPA_1", scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
+        Part("MPA_2", scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
+        Part("MPB_1", scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
+        Part("MPB_2", scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
         Part("MSW", p_switch, ("nsw", "vsw", "tp", "tp")),
-        Part("MSD", _scaled(n_ref, plan.i_tail), ("nsw", "nsw", "VSS", "VSS")),
-        Part("MNT", _scaled(n_ref, plan.i_tail), ("tn", "nsw", "VSS", "VSS")),
-        Part("MNA_1", _scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
-        Part("MNA_2", _scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
-        Part("MNB_1", _scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
-        Part("MNB_2", _scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
+        Part("MSD", scaled(n_ref, plan.i_tail), ("nsw", "nsw", "VSS", "VSS")),
+        Part("MNT", scaled(n_ref, plan.i_tail), ("tn", "nsw", "VSS", "VSS")),
+        Part("MNA_1", scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
+        Part("MNA_2", scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
+        Part("MNB_1", scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
+        Part("MNB_2", scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
         # folding stage and output
-        Part("MN3", _scaled(n_ref, plan.i_fold), ("fa", "ibias", "VSS", "VSS")),
-        Part("MN4", _scaled(n_ref, plan.i_fold), ("fb", "ibias", "VSS", "VSS")),
+        Part("MN3", scaled(n_ref, plan.i_fold), ("fa", "ibias", "VSS", "VSS")),
+        Part("MN4", scaled(n_ref, plan.i_fold), ("fb", "ibias", "VSS", "VSS")),
         Part("MN5", n_cascode, ("oa", "vcn", "fa", "VSS")),
         Part("MN6", n_cascode, ("a", "vcn", "fb", "VSS")),
         Part("MP3", p_load, ("pa", "oa", "VDD", "VDD")),
@@ -229,9 +239,9 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
           for unit in range(series)),
         # buffer: NMOS follower, then a PMOS follower in its own well onto g
         Part("MBN", level, ("VDD", "a", "y", "VSS")),
-        Part("MBNS", _scaled(n_ref, plan.i_level), ("y", "ibias", "VSS", "VSS")),
+        Part("MBNS", scaled(n_ref, plan.i_level), ("y", "ibias", "VSS", "VSS")),
         Part("MBP", buffer, ("VSS", "y", "g", "g")),
-        Part("MBPS", _scaled(p_ref, plan.i_buffer), ("g", "vbp", "VDD", "VDD")),
+        Part("MBPS", scaled(p_ref, plan.i_buffer), ("g", "vbp", "VDD", "VDD")),
     ]
     return A1Sizes(plan, tuple(parts), cc_side, follower, ib)
 
@@ -247,13 +257,18 @@ def um(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def netlist(sizes: A1Sizes, source: str) -> str:
-    lines = [f"* {CELL}: written by dowse.amplifiers from {source}, do not edit",
-             f".subckt {CELL} {' '.join(PORTS)}"]
-    for part in sizes.parts:
+def transistor_lines(parts) -> list[str]:
+    lines = []
+    for part in parts:
         model = "sg13_lv_nmos" if part.device.kind == "nmos" else "sg13_lv_pmos"
         lines.append(f"X{part.name} {' '.join(part.nets)} {model} w={um(part.width)} "
                      f"l={um(part.device.l_um)} ng={part.fingers}")
+    return lines
+
+
+def netlist(sizes: A1Sizes, source: str) -> str:
+    lines = [f"* {CELL}: written by dowse.amplifiers from {source}, do not edit",
+             f".subckt {CELL} {' '.join(PORTS)}", *transistor_lines(sizes.parts)]
     side = um(sizes.cc_side_um)
     lines.append(f"XCC a rc cap_cmim w={side} l={side}")
     lines.append(f".ends {CELL}")
@@ -433,7 +448,7 @@ GAIN_TOLERANCE_DB = 3.0
 SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
 
 
-def read_runs(text: str) -> dict[str, dict[str, tuple[float, float]]]:
+def read_runs(text: str, pattern: re.Pattern = SIM_LINE) -> dict[str, dict[str, tuple[float, float]]]:
     """Figures of `signoff sim` printouts, as (least, greatest) per corner.
 
     A corner whose run failed keeps the tool's message under the key 'failed'.
@@ -442,7 +457,7 @@ def read_runs(text: str) -> dict[str, dict[str, tuple[float, float]]]:
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
-        match = SIM_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             raise AmplifierError(f"unreadable line in the bench printout: {line!r}")
         bench, corner, rest = match.groups()
@@ -516,6 +531,14 @@ def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float) 
     return rows
 
 
+def print_rows(rows: list[Row], out=None) -> None:
+    out = out or sys.stdout
+    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s} {'simulated':>13s}", file=out)
+    for row in rows:
+        print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s} {row.simulated:>13s}"
+              f"  {'holds' if row.holds else 'MISS'}", file=out)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="dowse amplifiers", description=__doc__.splitlines()[0])
     parser.add_argument("design", type=Path)
@@ -534,11 +557,7 @@ def main(argv=None) -> int:
                 text = args.compare.read_text()
             except OSError as error:
                 raise AmplifierError(str(error)) from None
-            rows = compare(design_sizes(design), dc_rule(design), read_runs(text), core.m, core.base_f)
-            print(f"{'corner':13s} {'figure':44s} {'predicted':>13s} {'simulated':>13s}")
-            for row in rows:
-                print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s} {row.simulated:>13s}"
-                      f"  {'holds' if row.holds else 'MISS'}")
+            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text), core.m, core.base_f))
             return 0
         return report(design)
     except (spec.SpecError, AmplifierError, headroom.HeadroomError, loops.LoopError, kit.KitError,

@@ -2,10 +2,11 @@
 
 import sys
 
-from dowse import amplifiers, loopbench, loopsim, netlist, study, tables, windowsim
+from dowse import a2, amplifiers, loopbench, loopsim, netlist, study, tables, windowsim
 from dowse.layout import route
 
 COMMANDS = {
+    "a2": a2.main,
     "amplifiers": amplifiers.main,
     "loopbench": loopbench.main,
     "loopsim": loopsim.main,

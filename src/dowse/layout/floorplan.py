@@ -2,6 +2,7 @@
 
 import math
 import re
+from functools import partial
 from pathlib import Path
 
 from dowse.layout import schematic
@@ -115,10 +116,10 @@ def followers(design, um):
             "instances": instances}
 
 
-# A1 amplifier
+# Amplifiers A1 and A2
 
-A1_NETLIST = Path(__file__).resolve().parents[3] / "build" / "netlist" / "capmult_a1.spice"
-A1_PAIRS = (("MNA", "MNB"), ("MPA", "MPB"))
+NETLISTS = Path(__file__).resolve().parents[3] / "build" / "netlist"
+AMPLIFIER_PAIRS = (("MNA", "MNB"), ("MPA", "MPB"))
 DUMMY = "DUMMY"
 CENTROID_TOLERANCE = 0.001
 ROW_WIDTHS = range(12, 61)  # um, tried in turn for the least area
@@ -131,6 +132,7 @@ ROW_GAP = 0.3
 TAP_WIDTH = 1.0
 TAP_MIN_HEIGHT = 1.0
 TAP_REACH = 15.0
+LATCH_UP_REACH = 20.0  # um from any point of Activ to a tap of its well (LU.a, LU.b)
 TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
 
 # An ntap1 encloses its Activ by 0.24 um of NWell, a pmos by 0.31 um, so an ntap1 is
@@ -144,14 +146,15 @@ ROW_SPACE = {("nmos", "nmos"): 1.0, ("nmos", "pmos"): 1.5, ("pmos", "nmos"): 1.5
 
 # Tracks may run over the devices, since Metal2 and Metal1 meet only at vias. The source and
 # drain tracks start just above the row's bottom edge, the gate tracks at the gate bars.
-A1_PITCH = 0.46
-A1_WIRE = 0.24
+AMPLIFIER_PITCH = 0.46
+AMPLIFIER_WIRE = 0.24
 SD_START = 0.4
 GATE_DROP = 0.4
 BAND_SPACE = 0.6
 STRIPE_CLEAR = 0.35
 CAP_PIN_SPACE = 1.3
 CAP_RING = 0.6
+SUPPLIES = ("VDD", "VSS")
 
 
 def transistor_size(w: float, l: float, fingers: int) -> tuple[float, float]:
@@ -201,7 +204,7 @@ def check_pair(instances: list[dict], first: str, second: str) -> None:
         raise ValueError(f"the centroids of {first} and {second} are {offset:.4f} um apart")
 
 
-def check_nets(ports: list[str], devices: list) -> None:
+def check_nets(cell: str, ports: list[str], devices: list) -> None:
     """Every port and inner net must reach two terminals, or a device line is missing."""
     count = {port: 0 for port in ports}
     for device in devices:
@@ -209,12 +212,12 @@ def check_nets(ports: list[str], devices: list) -> None:
             count[net] = count.get(net, 0) + 1
     for net, terminals in count.items():
         if terminals == 0:
-            raise ValueError(f"capmult_a1: port {net} reaches no device")
+            raise ValueError(f"{cell}: port {net} reaches no device")
         if terminals == 1 and net not in ports:
-            raise ValueError(f"capmult_a1: net {net} reaches one terminal only")
+            raise ValueError(f"{cell}: net {net} reaches one terminal only")
 
 
-def a1_item(device, um, role: str = "device") -> dict:
+def amplifier_item(device, um, role: str = "device") -> dict:
     entry = {"name": device.name, "pcell": device.pcell, "role": role, "nets": dict(device.nets),
              "params": {"w": um(device.w), "l": um(device.l), "ng": device.ng},
              "size": list(transistor_size(device.w, device.l, device.ng))}
@@ -224,26 +227,40 @@ def a1_item(device, um, role: str = "device") -> dict:
     return entry
 
 
-def a1_pair(transistors: dict, first: str, second: str, um) -> list[dict]:
+def amplifier_pair(cell: str, transistors: dict, first: str, second: str, um) -> list[dict]:
     """Units ABBA, with a shorted dummy copy of the outer unit at each end."""
     for prefix in (first, second):
         units = sorted(name for name in transistors if re.fullmatch(rf"{prefix}_\d+", name))
         if units != [f"{prefix}_1", f"{prefix}_2"]:
-            raise ValueError(f"capmult_a1: pair {prefix} has units {units}, the plan needs {prefix}_1 and {prefix}_2")
+            raise ValueError(f"{cell}: pair {prefix} has units {units}, the plan needs {prefix}_1 and {prefix}_2")
     order = [transistors[name] for name in (f"{first}_1", f"{second}_1", f"{second}_2", f"{first}_2")]
     if len({(unit.pcell, unit.nets["b"]) for unit in order}) != 1:
-        raise ValueError(f"capmult_a1: the units of {first} and {second} differ in type or bulk")
-    return ([a1_item(order[0], um, "dummy")] + [a1_item(unit, um) for unit in order]
-            + [a1_item(order[-1], um, "dummy")])
+        raise ValueError(f"{cell}: the units of {first} and {second} differ in type or bulk")
+    return ([amplifier_item(order[0], um, "dummy")] + [amplifier_item(unit, um) for unit in order]
+            + [amplifier_item(order[-1], um, "dummy")])
 
 
-def a1_add(placed: list, entry: dict, x: float, drop: float = 0.0) -> float:
+def add_item(placed: list, entry: dict, x: float, drop: float = 0.0) -> float:
     placed.append({**entry, "at": [x, drop]})
     return snap(x + entry["size"][0] + ROW_GAP)
 
 
-def a1_place_row(items: list[dict], kind: str, um) -> tuple[list[dict], float]:
-    """Left to right, with a tap at each end of every well and one within TAP_REACH of each device."""
+def unbroken(items: list[dict]) -> list[list[dict]]:
+    """Runs that no tap may split: a pair from dummy to dummy, and every other device alone."""
+    runs = []
+    inside = False
+    for item in items:
+        if inside:
+            runs[-1].append(item)
+        else:
+            runs.append([item])
+        if item["role"] == "dummy":
+            inside = not inside
+    return runs
+
+
+def place_row(items: list[dict], kind: str, um) -> tuple[list[dict], float]:
+    """Left to right, with a tap at each end of every well and one within TAP_REACH of each run."""
     wells = []
     for item in items:
         if wells and wells[-1][-1]["nets"]["b"] == item["nets"]["b"]:
@@ -265,28 +282,35 @@ def a1_place_row(items: list[dict], kind: str, um) -> tuple[list[dict], float]:
         height = snap(max([TAP_MIN_HEIGHT] + [item["size"][1] for item in well]) + 2 * stretch)
         tap = {"pcell": TAPS[kind], "role": "tap", "nets": {"tie": well[0]["nets"]["b"]},
                "params": {"w": um(TAP_WIDTH), "l": um(height)}, "size": [TAP_WIDTH, height]}
-        x = a1_add(placed, tap, x, -stretch)
+        x = add_item(placed, tap, x, -stretch)
         last_tap = x - ROW_GAP
-        for item in well:
-            if x + item["size"][0] - last_tap > TAP_REACH:
-                x = a1_add(placed, tap, x, -stretch)
+        for run in unbroken(well):
+            # A run longer than TAP_REACH (two l = 8 um fingers, or a pair between its dummies)
+            # gets a tap on each side and none inside, so its middle is the point farthest off.
+            length = snap(sum(item["size"][0] for item in run) + (len(run) - 1) * ROW_GAP)
+            if length / 2 + ROW_GAP > LATCH_UP_REACH:
+                raise ValueError(f"{run[0]['name']}: a run of {length} um between two taps leaves its middle "
+                                 f"more than {LATCH_UP_REACH} um from either")
+            if placed[-1]["role"] != "tap" and x + length - last_tap > TAP_REACH:
+                x = add_item(placed, tap, x, -stretch)
                 last_tap = x - ROW_GAP
-            x = a1_add(placed, item, x)
-        x = a1_add(placed, tap, x, -stretch)
+            for item in run:
+                x = add_item(placed, item, x)
+        x = add_item(placed, tap, x, -stretch)
     return placed, snap(x - ROW_GAP)
 
 
-def a1_rows(transistors: dict, width: float, um) -> list[tuple[str, list[dict]]]:
+def amplifier_rows(cell: str, transistors: dict, width: float, um) -> list[tuple[str, list[dict]]]:
     """Rows no longer than width, bottom first.
 
     Each input pair starts a row of its own type, and the devices of its well follow it, then the
     smaller wells, then the rest. Devices on one gate net stay side by side. We stack the NMOS rows
     under their pair row and the PMOS rows over theirs, so the two pairs face each other."""
-    paired = {name for pair in A1_PAIRS for prefix in pair for name in transistors
+    paired = {name for pair in AMPLIFIER_PAIRS for prefix in pair for name in transistors
               if re.fullmatch(rf"{prefix}_\d+", name)}
     sections = []
-    for first, second in A1_PAIRS:
-        pair = a1_pair(transistors, first, second, um)
+    for first, second in AMPLIFIER_PAIRS:
+        pair = amplifier_pair(cell, transistors, first, second, um)
         kind, well = pair[0]["pcell"], pair[0]["nets"]["b"]
         others = [device for device in transistors.values() if device.pcell == kind and device.name not in paired]
         wells = in_order([well] + sorted(in_order(device.nets["b"] for device in others),
@@ -300,19 +324,31 @@ def a1_rows(transistors: dict, width: float, um) -> list[tuple[str, list[dict]]]
                 for device in members:
                     if device.nets["g"] != gate:
                         continue
-                    item = a1_item(device, um)
-                    if a1_place_row(rows[-1] + [item], kind, um)[1] > width:
+                    item = amplifier_item(device, um)
+                    if place_row(rows[-1] + [item], kind, um)[1] > width:
                         rows.append([])
                     rows[-1].append(item)
         sections.append([(kind, row) for row in rows])
     return sections[0][::-1] + sections[1]
 
 
-def a1_layout(ports: list[str], capacitor, rows: list[tuple[str, list[dict]]], um) -> dict:
+def notches(capacitor, rows: list[dict]) -> list[tuple[float, float]]:
+    """Top-plate pin slot and bottom edge of the capacitor level with each row, clear of the rows it faces."""
+    spots = []
+    for row in rows:
+        bottom = snap(row["y"] + CAP_RING)
+        facing = [other["end"] for other in rows
+                  if other["y"] < bottom + capacitor.l + CAP_RING and other["y"] + other["height"] > row["y"]]
+        bottom_pin = math.ceil(max(facing) / AMPLIFIER_PITCH + 1) * AMPLIFIER_PITCH
+        spots.append((snap(bottom_pin + AMPLIFIER_PITCH), bottom))
+    return spots
+
+
+def amplifier_layout(cell: str, ports: list[str], capacitor, rows: list[tuple[str, list[dict]]], um) -> dict:
     plan_rows = []
     instances = []
     for index, (kind, items) in enumerate(rows):
-        placed, end = a1_place_row(items, kind, um)
+        placed, end = place_row(items, kind, um)
         taps = 0
         for entry in placed:
             entry["row"] = index
@@ -334,46 +370,58 @@ def a1_layout(ports: list[str], capacitor, rows: list[tuple[str, list[dict]]], u
             below = plan_rows[index - 1]
             top = below["y"] + below["height"]
             lowest = max(max(below["sd_tracks"].values()) + BAND_SPACE, top + STRIPE_CLEAR)
-            y = snap(max(lowest + GATE_DROP + (len(row["gate_nets"]) - 1) * A1_PITCH,
+            y = snap(max(lowest + GATE_DROP + (len(row["gate_nets"]) - 1) * AMPLIFIER_PITCH,
                          top + ROW_SPACE[below["kind"], row["kind"]]))
         row["y"] = y
-        row["gate_tracks"] = {net: snap(y - GATE_DROP - number * A1_PITCH)
+        row["gate_tracks"] = {net: snap(y - GATE_DROP - number * AMPLIFIER_PITCH)
                               for number, net in enumerate(row.pop("gate_nets"))}
-        row["sd_tracks"] = {net: snap(y + SD_START + number * A1_PITCH)
+        row["sd_tracks"] = {net: snap(y + SD_START + number * AMPLIFIER_PITCH)
                             for number, net in enumerate(row.pop("sd_nets"))}
     for entry in instances:
         entry["at"][1] = snap(plan_rows[entry["row"]]["y"] + entry["at"][1])
 
-    # capacitor beside the rows, with the pins of both plates on the last two Metal3 slots
+    # capacitor beside the rows, with the pins of both plates on the two Metal3 slots left of it
     right = max(row["end"] for row in plan_rows)
-    top_pin = snap(math.floor(right / A1_PITCH) * A1_PITCH)
-    bottom_pin = snap(top_pin - A1_PITCH)
     low = min(min(row["gate_tracks"].values()) for row in plan_rows)
     high = max(max(row["sd_tracks"].values()) for row in plan_rows)
-    at = [snap(top_pin + CAP_PIN_SPACE), snap((low + high - capacitor.l) / 2)]
+    top = max([high + AMPLIFIER_WIRE / 2] + [row["y"] + row["height"] for row in plan_rows])
+    spots = [(snap(math.floor(right / AMPLIFIER_PITCH) * AMPLIFIER_PITCH), snap((low + high - capacitor.l) / 2))]
+
+    # A bottom plate on a supply shields the top plate from the wires below, so such a
+    # capacitor may also sit in a notch left by short rows.
+    if capacitor.nets["bottom"] in SUPPLIES:
+        spots += notches(capacitor, plan_rows)
+
+    best = None
+    for top_pin, bottom in spots:
+        at = [snap(top_pin + CAP_PIN_SPACE), bottom]
+        outline = [0.0, snap(min(low - AMPLIFIER_WIRE / 2, at[1] - CAP_RING)),
+                   snap(max(right, at[0] + capacitor.w + CAP_RING)), snap(max(top, at[1] + capacitor.l + CAP_RING))]
+        area = (outline[2] - outline[0]) * (outline[3] - outline[1])
+        if best is None or area < best[0] - 1e-9:
+            best = (area, top_pin, at, outline)
+    _, top_pin, at, outline = best
     instances.append({
         "name": capacitor.name, "pcell": "cmim", "role": "cap", "nets": dict(capacitor.nets),
         "params": {"w": um(capacitor.w), "l": um(capacitor.l)}, "size": [capacitor.w, capacitor.l], "at": at})
-    top = max([high + A1_WIRE / 2] + [row["y"] + row["height"] for row in plan_rows])
-    outline = [0.0, snap(min(low - A1_WIRE / 2, at[1] - CAP_RING)),
-               snap(at[0] + capacitor.w + CAP_RING), snap(max(top, at[1] + capacitor.l + CAP_RING))]
-    return {"cell": "capmult_a1", "ports": ports, "pitch": A1_PITCH, "wire": A1_WIRE, "rows": plan_rows,
+    bottom_pin = snap(top_pin - AMPLIFIER_PITCH)
+    return {"cell": cell, "ports": ports, "pitch": AMPLIFIER_PITCH, "wire": AMPLIFIER_WIRE, "rows": plan_rows,
             "slots": [0.0, right], "pins": {"bottom": bottom_pin, "top": top_pin}, "outline": outline,
             "instances": instances}
 
 
-def a1_plan(text: str, um) -> dict:
-    ports, devices = schematic.read(text, "capmult_a1")
-    check_nets(ports, devices)
+def amplifier_plan(text: str, um, cell: str) -> dict:
+    ports, devices = schematic.read(text, cell)
+    check_nets(cell, ports, devices)
     capacitors = [device for device in devices if device.pcell == "cmim"]
     transistors = {device.name: device for device in devices if device.pcell != "cmim"}
     if len(capacitors) != 1:
-        raise ValueError(f"capmult_a1: {len(capacitors)} capacitors in the netlist, the plan has room for one")
+        raise ValueError(f"{cell}: {len(capacitors)} capacitors in the netlist, the plan has room for one")
 
     # the row width of least area
     best = None
     for width in ROW_WIDTHS:
-        plan = a1_layout(ports, capacitors[0], a1_rows(transistors, width, um), um)
+        plan = amplifier_layout(cell, ports, capacitors[0], amplifier_rows(cell, transistors, width, um), um)
         left, bottom, right, top = plan["outline"]
         area = (right - left) * (top - bottom)
         if best is None or area < best[0] - 1e-9:
@@ -382,17 +430,18 @@ def a1_plan(text: str, um) -> dict:
 
     placed = [entry["name"] for entry in plan["instances"] if entry["role"] in ("device", "cap")]
     if sorted(placed) != sorted(device.name for device in devices):
-        raise ValueError("capmult_a1: the plan does not place every device of the netlist exactly once")
-    for first, second in A1_PAIRS:
+        raise ValueError(f"{cell}: the plan does not place every device of the netlist exactly once")
+    for first, second in AMPLIFIER_PAIRS:
         check_pair(plan["instances"], first, second)
     return plan
 
 
-def a1(design, um, netlist: Path = A1_NETLIST):
-    return a1_plan(Path(netlist).read_text(), um)
+def amplifier(design, um, cell: str, netlist: Path | None = None):
+    return amplifier_plan(Path(netlist or NETLISTS / f"{cell}.spice").read_text(), um, cell)
 
 
-PLANS = {"capmult_caps": caps, "capmult_followers": followers, "capmult_a1": a1}
+PLANS = {"capmult_caps": caps, "capmult_followers": followers,
+         "capmult_a1": partial(amplifier, cell="capmult_a1"), "capmult_a2": partial(amplifier, cell="capmult_a2")}
 
 
 def plan(cell: str, design, um):

@@ -159,7 +159,7 @@ def route_followers(cell, plan):
             port(cell, "metal1", "VDD", ring[0] + 2.0, (ring[1] + ring[3]) / 2)
 
 
-# A1 amplifier
+# Amplifiers A1 and A2
 
 POLY_BAR = 0.44
 GATE_CONTACT = 0.22
@@ -279,7 +279,7 @@ def slot_of(net, ends, xs, free, pitch):
     raise RouteError(f"no free Metal3 slot for {net}")
 
 
-def route_a1(cell, plan):
+def route_amplifier(cell, plan):
     width = plan["wire"]
     half = width / 2
     pitch = plan["pitch"]
@@ -296,7 +296,7 @@ def route_a1(cell, plan):
         elif device["role"] == "cap":
             capacitor = device
     if capacitor is None:
-        raise RouteError("capmult_a1: no capacitor in the plan")
+        raise RouteError(f"{plan['cell']}: no capacitor in the plan")
 
     # one Metal3 column per net joins its tracks and plate pin
     tracks = defaultdict(list)
@@ -333,7 +333,7 @@ def route_a1(cell, plan):
     # port labels
     for net in plan["ports"]:
         if not tracks.get(net):
-            raise RouteError(f"capmult_a1: port {net} reaches no device")
+            raise RouteError(f"{plan['cell']}: port {net} reaches no device")
         y = min(tracks[net])
         if net in slots:
             port(cell, "metal3", net, slots[net], y)
@@ -341,7 +341,8 @@ def route_a1(cell, plan):
             port(cell, "metal2", net, landings[y, net][0], y)
 
 
-ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers, "capmult_a1": route_a1}
+ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers,
+           "capmult_a1": route_amplifier, "capmult_a2": route_amplifier}
 
 
 def main(argv=None):

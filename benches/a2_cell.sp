@@ -1,0 +1,88 @@
+* A2 cell bench: loop gain with the M2 row at 100 Hz, unity-gain frequency, margin and offset
+* Three copies of A2, each with the follower row and the base capacitors, with IP at the DC level
+* and 0.2 V either side. Core stand-ins are ideal: A1 is a clamped controlled source on g that
+* holds vc on IP, x is held at VDD - 0.2 V and the sinks at vc and vr are 0.4 uA. Each loop is
+* closed at DC by a large inductor from s2 to A2's - input and opened at AC by a large capacitor.
+.param level={0.3462 * vdd}
+VDD VDD 0 {vdd}
+
+* bottom of the swing
+Vip1 ip1 0 {level - 0.2}
+Bg1 g1 0 V = max(min(0.7 + 1e4 * (v(ip1) - v(vc1)), {vdd}), 0)
+IB1 vc1 0 0.4u
+IBR1 vr1 0 0.4u
+Vx1 x1 0 {vdd - 0.2}
+Vxr1 xr1 0 {vdd - 0.2}
+XF1 g1 x1 xr1 vc1 s21 vr1 vc1 VDD 0 capmult_followers
+XC1 vc1 vr1 0 capmult_caps
+Ibias1 VDD ib1 0.25u
+XA1 vc1 inn1 s21 ib1 VDD 0 capmult_a2
+Lopen1 s21 inn1 1e9
+Copen1 inn1 ac1 1
+Vac1 ac1 0 DC 0 AC 1
+
+* DC level
+Vip2 ip2 0 {level}
+Bg2 g2 0 V = max(min(0.7 + 1e4 * (v(ip2) - v(vc2)), {vdd}), 0)
+IB2 vc2 0 0.4u
+IBR2 vr2 0 0.4u
+Vx2 x2 0 {vdd - 0.2}
+Vxr2 xr2 0 {vdd - 0.2}
+XF2 g2 x2 xr2 vc2 s22 vr2 vc2 VDD 0 capmult_followers
+XC2 vc2 vr2 0 capmult_caps
+Ibias2 VDD ib2 0.25u
+XA2 vc2 inn2 s22 ib2 VDD 0 capmult_a2
+Lopen2 s22 inn2 1e9
+Copen2 inn2 ac2 1
+Vac2 ac2 0 DC 0 AC 1
+
+* top of the swing
+Vip3 ip3 0 {level + 0.2}
+Bg3 g3 0 V = max(min(0.7 + 1e4 * (v(ip3) - v(vc3)), {vdd}), 0)
+IB3 vc3 0 0.4u
+IBR3 vr3 0 0.4u
+Vx3 x3 0 {vdd - 0.2}
+Vxr3 xr3 0 {vdd - 0.2}
+XF3 g3 x3 xr3 vc3 s23 vr3 vc3 VDD 0 capmult_followers
+XC3 vc3 vr3 0 capmult_caps
+Ibias3 VDD ib3 0.25u
+XA3 vc3 inn3 s23 ib3 VDD 0 capmult_a2
+Lopen3 s23 inn3 1e9
+Copen3 inn3 ac3 1
+Vac3 ac3 0 DC 0 AC 1
+
+.nodeset v(vc1)={level - 0.2} v(vc2)={level} v(vc3)={level + 0.2}
++ v(s21)={level - 0.2} v(s22)={level} v(s23)={level + 0.2}
+
+.control
+op
+let supply = -i(vdd) * 1e6 / 3
+echo "a2_supply_ua = $&supply"
+let offset = (v(s22) - v(vc2)) * 1e3
+echo "a2_offset_mv = $&offset"
+
+* loop gain -v(s2)/v(inn) of each copy
+ac dec 40 1 1g
+let t1 = -v(s21) / v(inn1)
+let t2 = -v(s22) / v(inn2)
+let t3 = -v(s23) / v(inn3)
+let mag1 = abs(t1)
+let mag2 = abs(t2)
+let mag3 = abs(t3)
+let db1 = db(t1)
+let db2 = db(t2)
+let db3 = db(t3)
+let phase1 = 180 + 180 * cph(t1) / pi
+let phase2 = 180 + 180 * cph(t2) / pi
+let phase3 = 180 + 180 * cph(t3) / pi
+meas ac a2_gain_low_db find db1 at=100
+meas ac a2_gain_mid_db find db2 at=100
+meas ac a2_gain_high_db find db3 at=100
+meas ac a2_fu_low_hz when mag1=1 fall=1
+meas ac a2_fu_mid_hz when mag2=1 fall=1
+meas ac a2_fu_high_hz when mag3=1 fall=1
+meas ac a2_pm_low_deg find phase1 when mag1=1 fall=1
+meas ac a2_pm_mid_deg find phase2 when mag2=1 fall=1
+meas ac a2_pm_high_deg find phase3 when mag3=1 fall=1
+.endc
+.end

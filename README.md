@@ -27,6 +27,9 @@ second simulations. It is not part of `make` and takes about a minute.
 `make a1-bench` runs A1's own bench and loop bench with `signoff sim` at the five corners, on
 the schematic and after extraction, and compares them with the predictions of
 `dowse amplifiers` (`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`.
+`make a2-bench` does the same for A2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40
+mismatch samples and a second simulation of the conductance that A2 adds at IP. It takes about
+12 minutes.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
