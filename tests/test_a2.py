@@ -145,24 +145,16 @@ def term_run(tmp_path_factory):
 @pytest.mark.xfail(strict=True, reason="listed miss dowse:predict:a2_term: the model's loop gain is about "
                                        "5 dB low at tt and it leaves out the first stage's common-mode gain")
 def test_term_against_a_second_simulation(sizes, core, level, term_run):
-    from dowse import loops
-    from dowse.core import lookups
-
-    corner = kit.CORNERS["tt"]
-    gm = loops.stage_gm(lookups(corner), a2.stage(sizes), corner.vdd, level)
-    predicted = a2.term(a2.point(sizes, core, "tt", level, gm), core.m, core.base_f).real * 1e9
+    middle = a2.figures(sizes, core, "tt", level).points[1]
+    predicted = a2.term(middle, core.m, core.base_f).real * 1e9
     assert a2.within_factor(term_run["a2_term_ns"], predicted, a2.TERM_FACTOR)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss dowse:predict:a2_plan_term: the plan's m·gm1/|A2| is "
                                        "for an A2 with a voltage output")
 def test_plan_term_against_a_second_simulation(sizes, core, level, term_run):
-    from dowse import loops
-    from dowse.core import lookups
-
-    corner = kit.CORNERS["tt"]
-    gm = loops.stage_gm(lookups(corner), a2.stage(sizes), corner.vdd, level)
-    predicted = a2.plan_term(a2.point(sizes, core, "tt", level, gm)) * 1e9
+    middle = a2.figures(sizes, core, "tt", level).points[1]
+    predicted = a2.plan_term(middle) * 1e9
     assert a2.within_factor(term_run["a2_term_ns"], predicted, a2.TERM_FACTOR)
 
 

@@ -496,9 +496,8 @@ def compare(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offset
                                 f"{margin[0]:.1f}", abs(margin[0] - p.margin_deg) <= MARGIN_TOLERANCE_DEG))
         value = sim.get("a2_term_ns")
         if value:
-            predicted = term(point(sizes, core, name, level,
-                                   loops.stage_gm(lookups(corner), stage(sizes), corner.vdd, level)),
-                             core.m, core.base_f * kit.CAP_FACTOR[corner.cap]).real * 1e9
+            # the bench holds IP at the DC level, where the middle point of the figures sits
+            predicted = term(f.points[1], core.m, core.base_f * kit.CAP_FACTOR[corner.cap]).real * 1e9
             rows.append(Row(name, "A2 term at 100 Hz, nS", f"{predicted:.4f}", f"{value[0]:.4f}",
                             within_factor(value[0], predicted, TERM_FACTOR)))
     if offsets is not None:
