@@ -1,10 +1,10 @@
 Design review
 =============
 
-The architecture plan was reviewed before any design work started. The reviewers had only the
-requirements and the plan, and each finding came with a failing case worked through ngspice on
-the kit's models. This page keeps the result, with the fix that went into the plan and the test
-or run that covers each finding.
+The architecture plan was reviewed before any design work started, and again after the first
+cells and after A1 and A2 were built. Each finding came with a failing case worked through
+ngspice on the kit's models. This page keeps the result, with the fix that went into the plan
+and the test or run that covers each finding.
 
 Findings
 --------
@@ -231,12 +231,145 @@ land, and the cell names the test or run that will cover the finding.
        prediction on the A2 page. It reaches 71.6 to 86.1 dB and not the 102 dB of this row,
        which stays open in the pending list, for the reason of finding A2-1. Not built yet:
        the phase rows at 100 Hz.
+   * - DR-19
+     - With the zero 1/(Rc·Cc) on the follower pole, T2 is an integrator with a phase error of
+       atan(100 kHz/fu) at 100 kHz, so fu stays near 1 MHz and T1 crosses at 3 to 12 MHz. Rc =
+       C/(gm1·Cc) is then about 400 kOhm at Cc = 2.5 pF. Extraction puts 20.6 fF on the node
+       between Rc and Cc (the cmim's bottom plate) and 9.9 fF on A1's output, which makes a pole
+       near 13 MHz. T1 fell from 49.5 degrees on the schematic to 21.6 degrees after extraction
+       at slow_cold (31.6 at tt and 35.0 at slow_hot). A larger Cc lowers Rc but grows the
+       plate in step.
+     - high
+     - The zero is placed at 3 to 5 times the follower pole. With ωz = 4ω1 a two-pole model
+       gives 3.5 degrees of error at 100 kHz at tt (5.5 at 125 C) against 5.7 and 8.1 for the
+       integrator, 58.7 degrees of T2 before other poles, T1 crossing at 5 MHz rather than
+       11 MHz, and a quarter of the first Rc. The margins are summed with the node capacitances
+       of the extracted cell.
+     - A1's loop bench already runs after extraction at the five corners and three levels, and
+       it shows the loss of this row (the A1 page). ``make a1-bench`` and ``make a2-bench`` print
+       a second prediction of each loop figure, with the node capacitances that
+       ``dowse.simulation.extracted`` reads from the extracted cell netlist, against both
+       benches. The re-sized A1 with the moved zero comes with the A1 repair. Not built yet: the
+       phase rows at 100 kHz. Row t1_margin stays pending.
+   * - DR-20
+     - DR-18 took the A2 term as m·gm1/\|A2|. A controlled source of 63 dB that drove s2 as a
+       voltage gave 68.6 nS at IP at tt and 100 Hz, but the same loop gain through a
+       transconductance, as MO is, gave 0.00 nS. A2 as drawn gave -0.16 to 0.16 nS over the
+       corners with 71.6 to 86.1 dB. Because MO's current feeds s2, the M2 row follows g as M1
+       does, and the term is (gds(MO) - jω·m·C)/(1 + T).
+     - medium
+     - The plan takes that term. A2 then needs about 64 dB at 100 Hz, and fu(A2) of 3.4 MHz or
+       more to keep its 1.5 degrees at 100 kHz (architecture, A2, the m-ratio loop).
+     - ``benches/a2_term.sp`` measures the term at the five corners (``make a2-bench``, the A2
+       page), and ``tests/test_a2.py`` holds the model's term, already in this form, against it.
+       The model still misses by more than a factor of two, as finding A2-1 below says. The A2
+       repair takes this row up, and the A2 rows stay in the pending list until then. Not built
+       yet: phase_ip at 100 Hz and 100 kHz.
+   * - DR-21
+     - A1 with its buffer drew 9.4 to 13.3 uA and A2 2.2 to 2.8 uA. With the 12.8 uA core and
+       IBIAS this left 0.6 uA of the 30 uA row for the seven boosters and the bias section.
+       A1's buffer alone took 4 uA, and each cell ran its own reference diode and bias branches.
+     - high
+     - Every part gets a budget (A1 with its buffer 8 uA, A2 2.5 uA, the boosters 1 uA and the
+       bias section 2 uA), and 3.2 uA is held back. The lower T1 crossover of DR-19 lets the
+       buffer's pole come down with its current.
+     - The cell benches print the supply of A1 and A2 at the five corners (``make a1-bench``,
+       ``make a2-bench``). Both cells are over their budgets, and a1_supply and a2_supply stay in
+       the pending list. The A1 repair brings A1 within its 8 uA, and the boosters and the bias
+       section come with the core cells. Not built yet: the supply row of the whole block.
+   * - DR-22
+     - Above A2's closed-loop bandwidth s2 is fed only by MO's current, so the M2 row stops
+       carrying m·ic and T1's factor falls from about 10.5 toward 2, with A2's lag. With vc
+       copied ideally onto s2, as in the first loop fixture, T1 had 62.4 to 66.2 degrees. With
+       the A2 cell on s2 it had 31.3 (slow_cold), 35.0 (tt), 38.1 (slow_hot), 42.4 (fast_hot)
+       and 42.6 degrees (fast_hot_low). The first A1 drops in the same way, from 60.5 to 25.0
+       degrees at tt on the schematic. The kick row misses it, because the ringing dies within a
+       microsecond.
+     - high
+     - The model takes T1 = T2·(1 + C/(Cp + Cext)·(1 + m·TA2/(1 + TA2))), every loop fixture
+       carries the A2 cell, and the sizing keeps A2's lag out of T1's crossover. In a study
+       after the review, 10 pF in series with 5 kOhm from s2 to VSS, with A2's capacitor at h
+       cut from 100 fF to 25 fF, held T1 at 51.0 to 57.4 degrees at the DC level (ideal parts
+       in the study). The plan takes that series RC (architecture, NFL1).
+     - A1's loop bench still copies vc onto s2 with an ideal source (``benches/a1_loop.sp``), so
+       the T1 figures of the A1 page are too high. The A2 repair adds the series RC on s2, and
+       the A1 repair measures T1 with the new A2 cell in the loop bench at the five corners and
+       three levels. Row t1_margin stays pending.
+   * - DR-23
+     - The A2 term also holds m·gm1·dVos/dVcm. With 2 mV in series with the + gates of the NMOS
+       pair only, the a2term bench moved from 0.026 to -18.1 nS at tt and from -0.158 to
+       -135 nS at slow_cold at 100 Hz, and -2 mV gave +19.0 and +155.8 nS. At tt -18 nS puts
+       phase_ip near -105 degrees. A 10 kHz, 200 mV transient with a behavioural A1 gave -34 dB
+       of THD at slow_cold with 2 mV, against -68 dB with matched pairs. The nominal benches
+       cannot show this because their pairs match, and no row read the phase over mismatch.
+     - high
+     - A2 gets an input stage whose offset does not move over the swing, the model carries the
+       term, and the phase_yield row is added (36 of 40 samples with all four phase rows met,
+       tt, 1.08 V). A study after the review found such a stage in one PMOS pair with its
+       n-well 0.25 V to 0.3 V below its tail. The pair's part stayed under 2e-6 per volt at every
+       corner, and the sinks added -3.4e-6 to -1.7e-5 per volt at the DC level.
+     - ``make a2-bench`` reads A2's offset at the DC level over 40 mismatch samples at tt (the
+       A2 page), but not how it moves over the swing. The A2 repair brings the forward-biased
+       PMOS pair and reads its term over mismatch. Not built yet: the phase at 100 Hz over 40
+       mismatch samples at tt and slow_cold, and the phase_yield row.
+   * - DR-24
+     - At the DC level the first A1 draws 2.02 uA in its own bias branches, 5.74 uA in its tail
+       and folding stage and 3.90 uA in its buffer at tt (2.22, 6.58 and 3.98 uA at fast_hot),
+       with its 0.5 uA reference on top. The constant-gm switch sends the PMOS tail's current to
+       ground and draws it again through the NMOS tail. Cutting the buffer's source from 3 to
+       1 uA took T1 with the A2 cell to 28.2, 31.1 and 38.5 degrees (slow_cold, tt, fast_hot).
+     - high
+     - The steered tail current returns into the fold, the bias branches are shared, and the
+       budget is held at fast_hot with T1 measured with the A2 cell.
+     - A1's cell bench prints its supply at the five corners (``make a1-bench``), and a1_supply
+       stays in the pending list at 9.4 to 13.3 uA. The A1 repair returns the tail current into
+       the fold and brings A1 within 8 uA. Not built yet: the supply row of the whole block.
+   * - DR-25
+     - At the operating point Rc is 344 to 356 kOhm at four corners and 444 kOhm at slow_hot,
+       while gm1 runs from 11.56 to 6.86 uS, so ωz/ω1 spans 0.99 to 1.66. With the zero near
+       4.9ω1 at tt, T2 at fast_hot has 48.9 degrees on the schematic with \|H| peaking at 1.40.
+       At the 0.62 MHz crossover the two-pole model gives 5.85 degrees of error at 100 kHz at
+       slow_hot.
+     - medium
+     - The model takes each corner's own ratio, with the wcs and bcs capacitors, and Rc is
+       biased so that the ratio holds within about 20%.
+     - ``dowse amplifiers`` prints the ratio of the zero to the follower pole at each corner for
+       the present A1 (the A1 page). The Rc bias that holds the ratio, and T2 of the re-sized
+       A1 in the loop bench, come with the A1 repair.
+   * - DR-26
+     - A mirror pole at 3 MHz lags 1.91 degrees at 100 kHz, past its 1.5 degree share, and the
+       first mirror's pole of 2.44 MHz at 125 C lags 2.35 degrees.
+     - low
+     - The mirror pole, with M5's cascode pole, sits at 3.8 MHz or more at every corner. The
+       plan has since moved from the pole to the lag at 100 kHz (the plan's review record,
+       DR-32).
+     - Not built yet: the mirror's lag in the core bench at the five corners, which comes with
+       the step that draws the core cells.
+   * - DR-27
+     - The first A2's loop gain comes back above one near 38 MHz (1.25 at 40 MHz at tt) through
+       its PMOS booster loops. The second crossing has about 22 degrees at tt and 3 to 7 degrees
+       at slow_cold and fast_hot. The peak stays with g grounded and goes with 20 fF on each
+       PMOS booster's output (one crossing, 7.3 MHz and 75.7 degrees at tt). A2's cell bench
+       reads ``when mag=1 fall=1`` and the loop bench took the first crossing from above, so
+       both reported 61.8 degrees or more. The same reading made a review deck report 87 degrees
+       for 10 pF on s2, where the first of three crossings had about 23.
+     - high
+     - Every margin is the least over all crossings of unity, and a loop that crosses more than
+       once says so. Each PMOS booster output of A2 gets 20 fF.
+     - ``dowse.loops.margin`` takes every crossing of unity and returns the least margin and the
+       number of crossings. The loop bench and the loop deck of the design study read their
+       margins through it. ``tests/test_loops.py`` tries it on a loop that crosses three times
+       with its worst margin first and last (``test_margin_three_crossings_worst_first`` and
+       ``test_margin_three_crossings_worst_last``), and on a loop that never crosses and a
+       garbled loop, which must fail. A2's cell bench (``benches/a2_cell.sp``) still reads only
+       the first crossing, so the margins of the A2 page are too high. The A2 repair changes
+       that bench and adds the booster capacitors.
 
 Findings of later work
 ----------------------
 
-This finding came up while A2 was built. It was worked through kit decks, but it has not had a
-review of its own, and the plan is unchanged.
+This finding came up while A2 was built and was worked through kit decks. The third round of
+the plan's review has since taken it up as DR-20 of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -248,18 +381,19 @@ review of its own, and the plan is unchanged.
      - fix or reason for none
      - covered by
    * - A2-1
-     - DR-4 and DR-18 take the A2 term as m·gm1/|A2|, which holds for an A2 with a voltage
+     - DR-4 and DR-18 take the A2 term as m·gm1/\|A2|, which holds for an A2 with a voltage
        output: a controlled source of 63 dB on s2 gave 68.6 nS at IP at tt and 100 Hz
        (``doc/review/a2_term_output.sp``). With the plan's common-source NMOS output, s2 is fed
        by a current, and the M2 row follows g as M1 does, so the error on s2 is set by the
        current that MO must carry, not by v(vc). The same loop gain with a transconductance
        output gave 0.00 nS and a Ceq error of -0.05%. With A2 as drawn the term is 0.026 nS at
-       tt against 8.6 nS from m·gm1/|A2| (``make a2-bench``).
+       tt against 8.6 nS from m·gm1/\|A2| (``make a2-bench``).
      - medium
      - The term is taken as (gds(MO) - jω·m·C)/(1 + T), with T A2's loop gain with the M2 row.
        It asks for about 64 dB and not 102 dB, and above A2's dominant pole it is a phase
        error at 100 kHz of about atan(0.9·f/fu(A2)). The 102 dB of DR-18 stays open in the
-       pending list until the plan takes up this finding.
+       pending list until the plan takes up this finding. The plan's review record has since
+       taken it up as DR-20, where A2 is asked for about 64 dB.
      - ``benches/a2_term.sp`` at the five corners (``make a2-bench``, A2 page) and
        ``tests/test_a2.py``. The model misses the simulated term by more than a factor of two.
        It leaves out A2's common-mode gain, which gives the simulated term either sign. Both
