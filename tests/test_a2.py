@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from dowse import a2, amplifiers, cli, kit, spec
-from dowse.a2 import A2Error, Plan
-from dowse.core import first_sizes
+from dowse import cli, kit, spec
+from dowse.cells import a2, common
+from dowse.cells.a2 import A2Error, Plan
+from dowse.equations.core import first_sizes
 
 DESIGN = "designs/capmult_m9.toml"
 CELLS = [Path("build/netlist") / f"{name}.spice" for name in ("capmult_followers", "capmult_caps", "capmult_a2")]
@@ -30,7 +31,7 @@ def sizes(design):
 
 @pytest.fixture(scope="module")
 def level(design):
-    return amplifiers.dc_rule(design).level(kit.CORNERS["tt"].vdd)
+    return common.dc_rule(design).level(kit.CORNERS["tt"].vdd)
 
 
 # Plan
@@ -159,7 +160,7 @@ def test_plan_term_against_a_second_simulation(sizes, core, level, term_run):
 
 
 def test_term_deck_refuses_a_missing_cell(tmp_path):
-    from dowse.spice import SpiceError
+    from dowse.simulation.spice import SpiceError
 
     with pytest.raises(SpiceError):
         a2.simulate_term("tt", [tmp_path / "nothing.spice"], tmp_path / "run")
@@ -186,23 +187,23 @@ def printout(pm_low=60.0, pm_high=62.0):
 
 
 def test_runs_take_the_least_in_either_order():
-    forward = amplifiers.read_runs(printout(60.0, 62.0), a2.SIM_LINE)
-    backward = amplifiers.read_runs(printout(62.0, 60.0), a2.SIM_LINE)
+    forward = common.read_runs(printout(60.0, 62.0), a2.SIM_LINE)
+    backward = common.read_runs(printout(62.0, 60.0), a2.SIM_LINE)
     assert forward["tt"]["a2_pm_low_deg"] == backward["tt"]["a2_pm_low_deg"] == (60.0, 62.0)
 
 
 def test_a1_lines_are_not_a2_lines():
-    with pytest.raises(amplifiers.AmplifierError, match="unreadable"):
-        amplifiers.read_runs("a1 tt: a1_fu_hz=1e6\n", a2.SIM_LINE)
+    with pytest.raises(common.CellError, match="unreadable"):
+        common.read_runs("a1 tt: a1_fu_hz=1e6\n", a2.SIM_LINE)
 
 
 def test_compare_margin_at_the_tolerance(sizes, core, design):
-    rule = amplifiers.dc_rule(design)
+    rule = common.dc_rule(design)
     predicted = a2.figures(sizes, core, "tt", rule.level(kit.CORNERS["tt"].vdd)).points[0].margin_deg
     inside = predicted + a2.MARGIN_TOLERANCE_DEG - 0.01
     outside = predicted + a2.MARGIN_TOLERANCE_DEG + 0.01
     for value, holds in ((inside, True), (outside, False)):
-        runs = amplifiers.read_runs(printout(value, value), a2.SIM_LINE)
+        runs = common.read_runs(printout(value, value), a2.SIM_LINE)
         rows = [row for row in a2.compare(sizes, core, rule, runs)
                 if row.corner == "tt" and row.figure.startswith("phase margin") and "0.215" in row.figure]
         assert len(rows) == 1 and rows[0].holds is holds
@@ -211,16 +212,16 @@ def test_compare_margin_at_the_tolerance(sizes, core, design):
 def test_failed_run_is_a_miss(sizes, core, design):
     text = printout().replace("a2 tt: a2_supply_ua", "a2 tt: ngspice: Error: unknown subckt #", 1)
     text = text.replace("a2 tt: ngspice: Error: unknown subckt #", "a2 tt: ngspice failed\na2 tt: a2_supply_ua", 1)
-    rows = a2.compare(sizes, core, amplifiers.dc_rule(design), amplifiers.read_runs(text, a2.SIM_LINE))
+    rows = a2.compare(sizes, core, common.dc_rule(design), common.read_runs(text, a2.SIM_LINE))
     assert any(row.figure == "run" and not row.holds for row in rows)
 
 
 # Offsets
 
 def test_offsets_sigma_at_the_tolerance(sizes, core, design):
-    rule = amplifiers.dc_rule(design)
+    rule = common.dc_rule(design)
     predicted = a2.figures(sizes, core, "tt", rule.level(kit.CORNERS["tt"].vdd)).offset_mv
-    runs = amplifiers.read_runs(printout(), a2.SIM_LINE)
+    runs = common.read_runs(printout(), a2.SIM_LINE)
     for factor, holds in ((1 + a2.OFFSET_TOLERANCE - 0.01, True), (1 + a2.OFFSET_TOLERANCE + 0.01, False)):
         sigma = predicted * factor
         offsets = [sigma, -sigma]  # two samples, so their sigma is sigma times sqrt(2)
@@ -230,9 +231,9 @@ def test_offsets_sigma_at_the_tolerance(sizes, core, design):
 
 
 def test_offsets_need_two_samples(sizes, core, design):
-    runs = amplifiers.read_runs(printout(), a2.SIM_LINE)
+    runs = common.read_runs(printout(), a2.SIM_LINE)
     with pytest.raises(A2Error, match="two Monte Carlo"):
-        a2.compare(sizes, core, amplifiers.dc_rule(design), runs, [0.5])
+        a2.compare(sizes, core, common.dc_rule(design), runs, [0.5])
 
 
 def test_read_offsets():

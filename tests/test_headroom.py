@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from dowse import headroom, kit, loops, spec
-from dowse.core import first_sizes, lookups, operating_point
-from dowse.headroom import HeadroomError, Window
+from dowse import kit, spec
+from dowse.equations import headroom, loops
+from dowse.equations.core import first_sizes, lookups, operating_point
+from dowse.equations.headroom import HeadroomError, Window
 
 DESIGN = "designs/capmult_m9.toml"
 

@@ -114,7 +114,7 @@ def test_model_sections_exist(name, mismatch):
 
 
 def test_crossings_are_swept_and_apart_from_the_corners():
-    from dowse import tables
+    from dowse.devices import tables
 
     swept = set(tables.SWEEPS)
     assert not set(kit.CROSSINGS) & set(CORNERS)

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from dowse import tables
-from dowse.lookup import Lookup, mix
-from dowse.tables import TableError
+from dowse.devices import tables
+from dowse.devices.lookup import Lookup, mix
+from dowse.devices.tables import TableError
 
 UT = 0.025
 SLOPE = 1.3

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from dowse import kit, spice
+from dowse import kit
+from dowse.simulation import spice
 
 CASES = Path(__file__).parent / "cases" / "loopbench"
 PROJECT_ROOT = Path(__file__).parents[1]
@@ -30,7 +31,7 @@ SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 def bench(*args, environment=None, timeout=120):
     clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, "-m", "dowse.loopbench", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "dowse.simulation.loopbench", *map(str, args)],
                           cwd=PROJECT_ROOT, env=clean | (environment or {}), capture_output=True,
                           text=True, timeout=timeout)
 

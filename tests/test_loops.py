@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from dowse import loops
-from dowse.loops import LoopError, LoopModel
+from dowse.equations import loops
+from dowse.equations.loops import LoopError, LoopModel
 
 GM1 = 10e-6
 C = 10e-12

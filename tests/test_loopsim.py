@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dowse import kit, loops, loopsim, spec
-from dowse.loopsim import LoopSimError
+from dowse import kit, spec
+from dowse.equations import loops
+from dowse.study import loopsim
+from dowse.study.loopsim import LoopSimError
 
 # the behavioural A1 of the deck was tuned on the first 10/4 um follower units
 DESIGN = Path(__file__).parent / "cases" / "designs" / "followers_10x4.toml"

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from dowse import mismatch, tables
-from dowse.tables import TableError
+from dowse.devices import mismatch, tables
+from dowse.devices.tables import TableError
 
 # A size the fit never saw, and a seed of its own
 SIZE = (3.0, 0.7)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from dowse import raw
-from dowse.raw import RawError
+from dowse.simulation import raw
+from dowse.simulation.raw import RawError
 
 
 def plot_bytes(names, rows, flags="real", points=None, count=None):

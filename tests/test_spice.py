@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from dowse import kit, spice
-from dowse.spice import SpiceError
+from dowse import kit
+from dowse.simulation import spice
+from dowse.simulation.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "spice"
 

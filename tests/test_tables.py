@@ -3,10 +3,11 @@ import json
 import numpy as np
 import pytest
 
-from dowse import spice, tables
+from dowse.devices import sweep, tables
+from dowse.simulation import spice
 from dowse.kit import KitError
-from dowse.lookup import Lookup
-from dowse.tables import TableError
+from dowse.devices.lookup import Lookup
+from dowse.devices.tables import TableError
 
 # An off-grid point: L between 0.5 and 1 um, every voltage between two grid values
 LENGTH_UM = 0.7
@@ -203,5 +204,5 @@ def test_index_records_the_sweep():
 
 def test_command_fails_without_the_kit(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert tables.main(["--jobs", "1"]) == 1
+    assert sweep.main(["--jobs", "1"]) == 1
     assert "does not exist" in capsys.readouterr().err

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dowse import kit, spice, windowsim
-from dowse.windowsim import Edges, WindowError
+from dowse import kit
+from dowse.simulation import spice
+from dowse.study import windowsim
+from dowse.study.windowsim import Edges, WindowError
 
 # Agreement of the simulated window with the prediction, fixed before the first comparison
 TOP_TOLERANCE = 0.025

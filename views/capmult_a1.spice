@@ -1,4 +1,4 @@
-* capmult_a1: written by dowse.amplifiers from designs/capmult_m9.toml, do not edit
+* capmult_a1: written by dowse.cells.a1 from designs/capmult_m9.toml, do not edit
 .subckt capmult_a1 inp inn g ibias VDD VSS
 XMB1 ibias ibias VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 XMB2 vbp ibias VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1

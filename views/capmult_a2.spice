@@ -1,4 +1,4 @@
-* capmult_a2: written by dowse.a2 from designs/capmult_m9.toml, do not edit
+* capmult_a2: written by dowse.cells.a2 from designs/capmult_m9.toml, do not edit
 .subckt capmult_a2 inp inn out ibias VDD VSS
 XMB1 ibias ibias VSS VSS sg13_lv_nmos w=3.96u l=8u ng=1
 XMB2 vbp ibias VSS VSS sg13_lv_nmos w=3.96u l=8u ng=1

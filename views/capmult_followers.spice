@@ -1,4 +1,4 @@
-* capmult_followers: written by dowse.netlist from designs/capmult_m9.toml, do not edit
+* capmult_followers: written by dowse.cells.followers from designs/capmult_m9.toml, do not edit
 .subckt capmult_followers g x xr vc s2 vr bw VDD VSS
 XM2_1 x g s2 bw sg13_lv_nmos w=2u l=2u ng=1
 XM2_2 x g s2 bw sg13_lv_nmos w=2u l=2u ng=1

@@ -2,18 +2,21 @@
 
 import sys
 
-from dowse import a2, amplifiers, loopbench, loopsim, netlist, study, tables, windowsim
+from dowse.cells import a1, a2, followers
+from dowse.devices import sweep
+from dowse.simulation import loopbench
+from dowse.study import design, loopsim, windowsim
 from dowse.layout import route
 
 COMMANDS = {
     "a2": a2.main,
-    "amplifiers": amplifiers.main,
+    "amplifiers": a1.main,
     "loopbench": loopbench.main,
     "loopsim": loopsim.main,
-    "netlist": netlist.main,
+    "netlist": followers.main,
     "route": route.main,
-    "study": study.main,
-    "tables": tables.main,
+    "study": design.main,
+    "tables": sweep.main,
     "windowsim": windowsim.main,
 }
 

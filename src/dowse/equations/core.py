@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 
 from dowse import kit, spec
-from dowse.lookup import Lookup
-from dowse.tables import TableError
+from dowse.devices.lookup import Lookup
+from dowse.devices.tables import TableError
 
 SIZING_PROCESS = "tt"
 SIZING_TEMP = 27.0
@@ -198,21 +198,3 @@ def first_sizes(design: spec.DesignSpec, ib: float = IB, ik: float = IK,
                        bottom_vds=0.2),
         stages={kind: stage(kind) for kind in Stage.KINDS},
     )
-
-
-def budgeted_gds(look: dict[str, Lookup], device: Device, vds: float, vsb: float = 0.0) -> float:
-    """Output conductance of a device as the budget takes it.
-
-    A PMOS is read at the greater of its own gds and the NMOS gds per amp at the same L and
-    gm/ID, because the kit's lv PMOS model gives too little.
-    """
-    from dowse import loops
-
-    point = operating_point(look[device.kind], device, vds, vsb)
-    if device.kind == "nmos":
-        return point.gds
-    nmos = look["nmos"]
-    gm_id = point.gm / device.current
-    per_amp = (nmos("gds", device.l_um, vds=vds, vsb=vsb, gm_id=gm_id)
-               / nmos("id", device.l_um, vds=vds, vsb=vsb, gm_id=gm_id))
-    return loops.budgeted_gds(point.gds, per_amp * device.current, "pmos")

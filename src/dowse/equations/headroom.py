@@ -8,10 +8,11 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from dowse import kit, loops
-from dowse.core import CoreSizes, Sink, Stage, lookups, operating_point
-from dowse.lookup import Lookup
-from dowse.tables import TableError
+from dowse import kit
+from dowse.equations import loops
+from dowse.equations.core import CoreSizes, Sink, Stage, lookups, operating_point
+from dowse.devices.lookup import Lookup
+from dowse.devices.tables import TableError
 
 PEAK_V = 0.2
 FLAT_SHARE = 0.003

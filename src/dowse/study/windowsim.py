@@ -11,9 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from dowse import core, headroom, kit, loops, raw, spec, spice, tables
-from dowse.core import CoreSizes, Device
-from dowse.tables import TableError
+from dowse import kit, spec
+from dowse.devices import tables
+from dowse.equations import core, headroom, loops
+from dowse.simulation import raw, spice
+from dowse.equations.core import CoreSizes, Device
+from dowse.devices.tables import TableError
 
 DESIGN = tables.PROJECT_ROOT / "designs" / "capmult_m9.toml"
 CORNER_NAMES = ("slow_hot", "fast_hot_low")

@@ -3,8 +3,10 @@ import re
 
 import pytest
 
-from dowse import amplifiers, cli, kit, spec, spice
-from dowse.amplifiers import AmplifierError, Plan
+from dowse import cli, kit, spec
+from dowse.cells import a1, common
+from dowse.simulation import spice
+from dowse.cells.a1 import AmplifierError, Plan
 
 DESIGN = "designs/capmult_m9.toml"
 
@@ -16,7 +18,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def sizes(design):
-    return amplifiers.design_sizes(design)
+    return a1.design_sizes(design)
 
 
 # Plan
@@ -36,14 +38,14 @@ def test_fold_must_exceed_half_the_tail():
 
 def test_size_refuses_bad_ib_and_base(sizes):
     with pytest.raises(AmplifierError):
-        amplifiers.size(Plan(), sizes.follower, 0.0, 10e-12)
+        a1.size(Plan(), sizes.follower, 0.0, 10e-12)
     with pytest.raises(AmplifierError):
-        amplifiers.size(Plan(), sizes.follower, 0.4e-6, -1.0)
+        a1.size(Plan(), sizes.follower, 0.4e-6, -1.0)
 
 
 def test_rc_out_of_reach_raises(sizes):
     with pytest.raises(AmplifierError, match="no count"):
-        amplifiers.size(Plan(cc=0.1e-12), sizes.follower, sizes.ib, 10e-12)
+        a1.size(Plan(cc=0.1e-12), sizes.follower, sizes.ib, 10e-12)
 
 
 def test_unknown_part(sizes):
@@ -71,22 +73,22 @@ def test_pair_halves_are_equal(sizes):
 def test_widths_on_the_finger_step(sizes):
     for part in sizes.parts:
         finger = part.width / part.fingers
-        assert finger >= amplifiers.WIDTH_MIN_UM - 1e-9
-        assert finger <= amplifiers.FINGER_MAX_UM + 1e-9
-        assert abs(finger / amplifiers.FINGER_STEP_UM - round(finger / amplifiers.FINGER_STEP_UM)) < 1e-6
+        assert finger >= common.WIDTH_MIN_UM - 1e-9
+        assert finger <= common.FINGER_MAX_UM + 1e-9
+        assert abs(finger / common.FINGER_STEP_UM - round(finger / common.FINGER_STEP_UM)) < 1e-6
 
 
 def test_rc_zero_on_the_follower_pole_at_tt(sizes, design):
-    figures = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
-    assert figures.rc_zero_hz == pytest.approx(figures.follower_pole_hz, rel=amplifiers.RC_TOLERANCE)
+    figures = a1.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    assert figures.rc_zero_hz == pytest.approx(figures.follower_pole_hz, rel=a1.RC_TOLERANCE)
 
 
 def test_rc_tracks_gm1_better_than_a_fixed_resistor(sizes, design):
     # the spread of zero over follower pole from -40 C to 125 C, with the cmim corner taken out
     zero, fixed = [], []
-    tt = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    tt = a1.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
     for corner in ("slow_cold", "tt", "slow_hot"):
-        f = amplifiers.figures(sizes, corner, 0.374, design.m, design.base_pf * 1e-12)
+        f = a1.figures(sizes, corner, 0.374, design.m, design.base_pf * 1e-12)
         pole = f.follower_pole_hz * kit.CAP_FACTOR[kit.CORNERS[corner].cap]
         zero.append(f.rc_zero_hz / pole)
         fixed.append(tt.rc_zero_hz / pole)
@@ -95,7 +97,7 @@ def test_rc_tracks_gm1_better_than_a_fixed_resistor(sizes, design):
 
 
 def test_figures_in_order(sizes, design):
-    f = amplifiers.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
+    f = a1.figures(sizes, "tt", 0.4154, design.m, design.base_pf * 1e-12)
     assert f.gm_least <= f.gm_greatest
     assert f.fu_least <= f.fu_greatest
     assert f.t1.crossover_hz > 5 * f.t2.crossover_hz
@@ -106,7 +108,7 @@ def test_figures_in_order(sizes, design):
 # Netlist
 
 def test_netlist_lists_every_part_once(sizes):
-    text = amplifiers.netlist(sizes, DESIGN)
+    text = a1.netlist(sizes, DESIGN)
     lines = text.splitlines()
     assert lines[1] == ".subckt capmult_a1 inp inn g ibias VDD VSS"
     names = [line.split()[0] for line in lines if line.startswith("X")]
@@ -145,7 +147,7 @@ def test_rc_against_ngspice(sizes, tmp_path):
         ".end",
     ])
     simulated = spice.run(deck, tmp_path, ["rc_ohm"])["rc_ohm"]
-    predicted = amplifiers.figures(sizes, "tt", 0.4154, 9, 10e-12).rc_ohm
+    predicted = a1.figures(sizes, "tt", 0.4154, 9, 10e-12).rc_ohm
     assert simulated == pytest.approx(predicted, rel=0.1)
 
 
@@ -180,8 +182,8 @@ def printout(t1_low=40.0, t1_high=50.0):
 
 
 def test_read_runs_takes_least_of_a_range_in_either_order():
-    forward = amplifiers.read_runs(printout(40.0, 50.0))
-    backward = amplifiers.read_runs(printout(50.0, 40.0))
+    forward = common.read_runs(printout(40.0, 50.0), a1.SIM_LINE)
+    backward = common.read_runs(printout(50.0, 40.0), a1.SIM_LINE)
     assert forward["tt"]["t1_pm_deg"] == backward["tt"]["t1_pm_deg"] == (40.0, 50.0)
 
 
@@ -193,18 +195,18 @@ def test_read_runs_takes_least_of_a_range_in_either_order():
     ("a1 tt: a1_fu_hz=1\n", "no bench figures"),
 ])
 def test_read_runs_refuses_garbled_printouts(text, message):
-    with pytest.raises(AmplifierError, match=message):
-        amplifiers.read_runs(text)
+    with pytest.raises(common.CellError, match=message):
+        common.read_runs(text, a1.SIM_LINE)
 
 
 def test_compare_margin_at_the_tolerance(sizes, design):
-    rule = amplifiers.dc_rule(design)
-    predicted = amplifiers.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).t1.margin_deg
-    tolerance = amplifiers.MARGIN_TOLERANCE_DEG
+    rule = common.dc_rule(design)
+    predicted = a1.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).t1.margin_deg
+    tolerance = a1.MARGIN_TOLERANCE_DEG
 
     def t1_row(simulated):
-        runs = amplifiers.read_runs(printout(simulated, simulated + 1))
-        rows = amplifiers.compare(sizes, rule, runs, design.m, design.base_pf * 1e-12)
+        runs = common.read_runs(printout(simulated, simulated + 1), a1.SIM_LINE)
+        rows = a1.compare(sizes, rule, runs, design.m, design.base_pf * 1e-12)
         return next(row for row in rows if row.corner == "tt" and row.figure.startswith("T1"))
 
     assert t1_row(predicted - tolerance + 0.01).holds
@@ -214,7 +216,7 @@ def test_compare_margin_at_the_tolerance(sizes, design):
 def test_compare_lists_a_failed_run(sizes, design):
     text = printout().replace("a1loop tt: t2_pm_deg=85..88, t1_pm_deg=40.0..50.0",
                               "a1loop tt: the command of bench a1loop exited with 1")
-    rows = amplifiers.compare(sizes, amplifiers.dc_rule(design), amplifiers.read_runs(text),
+    rows = a1.compare(sizes, common.dc_rule(design), common.read_runs(text, a1.SIM_LINE),
                               design.m, design.base_pf * 1e-12)
     assert any(row.corner == "tt" and row.figure == "run" and not row.holds for row in rows)
 
@@ -224,13 +226,13 @@ def test_compare_missing_file_fails(capsys):
 
 
 def test_compare_gain_at_the_tolerance(sizes, design):
-    rule = amplifiers.dc_rule(design)
-    predicted = amplifiers.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).gain_db
-    tolerance = amplifiers.GAIN_TOLERANCE_DB
+    rule = common.dc_rule(design)
+    predicted = a1.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12).gain_db
+    tolerance = a1.GAIN_TOLERANCE_DB
 
     def gain_row(simulated):
         text = printout().replace("a1 tt: a1_fu_hz=1.0e6", f"a1 tt: a1_gain_db={simulated}, a1_fu_hz=1.0e6")
-        rows = amplifiers.compare(sizes, rule, amplifiers.read_runs(text), design.m, design.base_pf * 1e-12)
+        rows = a1.compare(sizes, rule, common.read_runs(text, a1.SIM_LINE), design.m, design.base_pf * 1e-12)
         return next(row for row in rows if row.corner == "tt" and row.figure.startswith("open-loop"))
 
     assert gain_row(predicted + tolerance - 0.01).holds
@@ -238,17 +240,17 @@ def test_compare_gain_at_the_tolerance(sizes, design):
     assert not gain_row(predicted - tolerance - 0.01).holds
 
 
-@pytest.mark.parametrize("value", [-1, amplifiers.RC_COUNT_MAX + 1, 1.5, True])
+@pytest.mark.parametrize("value", [-1, a1.RC_COUNT_MAX + 1, 1.5, True])
 def test_rc_counts_refused(value):
     with pytest.raises(AmplifierError, match="rc_series"):
         Plan(rc_series=value)
 
 
 def test_rc_counts_as_asked(sizes):
-    asked = amplifiers.size(Plan(rc_parallel=2, rc_series=3), sizes.follower, sizes.ib, 10e-12)
+    asked = a1.size(Plan(rc_parallel=2, rc_series=3), sizes.follower, sizes.ib, 10e-12)
     assert asked.part("MB11").fingers == 2
     assert [part.name for part in asked.parts if part.name.startswith("MRC_")] == ["MRC_1", "MRC_2", "MRC_3"]
-    assert Plan(rc_series=amplifiers.RC_COUNT_MAX).rc_series == amplifiers.RC_COUNT_MAX
+    assert Plan(rc_series=a1.RC_COUNT_MAX).rc_series == a1.RC_COUNT_MAX
 
 
 def test_budget_cc_by_hand():
@@ -256,20 +258,20 @@ def test_budget_cc_by_hand():
     # fu = 100 kHz / tan(5 degrees) = 1.143 MHz and Cc = gm / (2 pi fu)
     from types import SimpleNamespace
 
-    from dowse import loops
+    from dowse.equations import loops
 
     gm1, c, cc = 10e-6, 10e-12, 2e-12
     model = loops.LoopModel(gm_a1=20e-6, cc=cc, rc=loops.rc_on_follower_pole(gm1, 0.0, c, cc), cg=0.0,
                             gm1=gm1, c=c, m=9)
     hand = 20e-6 / (2 * math.pi * 100e3 / math.tan(math.radians(5.0)))
     figures = SimpleNamespace(slow=model)
-    assert amplifiers.budget_cc(figures) == pytest.approx(hand, rel=0.01)
-    assert amplifiers.budget_cc(figures, 4.0) < amplifiers.budget_cc(figures, 6.0)
+    assert a1.budget_cc(figures) == pytest.approx(hand, rel=0.01)
+    assert a1.budget_cc(figures, 4.0) < a1.budget_cc(figures, 6.0)
 
 
 def test_benches_carry_the_chosen_dc_rule(design):
     # the A1 benches write the DC level by hand, so they must follow the design's rule
-    rule = amplifiers.dc_rule(design)
+    rule = common.dc_rule(design)
     assert rule.kind == "fraction"
     written = f"{rule.value:.4f}"
     assert f"{{{written} * vdd}}" in open("benches/a1_cell.sp").read()

@@ -14,11 +14,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from dowse import amplifiers, headroom, kit, loops, mismatch, spec, spice
-from dowse.amplifiers import CMIM_F_PER_UM2, GRID_UM, Part, scaled, um
-from dowse.core import (CoreError, CoreSizes, Device, Stage, budgeted_gds, first_sizes, lookups,
+from dowse import kit, spec
+from dowse.cells import common
+from dowse.devices import mismatch
+from dowse.equations import headroom, loops
+from dowse.simulation import spice
+from dowse.cells.common import CMIM_F_PER_UM2, GRID_UM, Part, scaled, um
+from dowse.equations.core import (CoreError, CoreSizes, Device, Stage, first_sizes, lookups,
                         operating_point, sized)
-from dowse.tables import TableError
+from dowse.devices.tables import TableError
 
 CELL = "capmult_a2"
 PORTS = ("inp", "inn", "out", "ibias", "VDD", "VSS")
@@ -54,7 +58,7 @@ class Plan:
     out_l: float = 1.0
 
     def __post_init__(self):
-        amplifiers.check_positive(vars(self), A2Error)
+        common.check_positive(vars(self), A2Error)
         if self.i_sink <= self.i_tail / 2:
             raise A2Error(f"each folding sink must carry more than half the tail: "
                           f"{self.i_sink:g} A against {self.i_tail / 2:g} A")
@@ -68,7 +72,7 @@ class A2Sizes:
     out_current: float
 
     def part(self, name: str) -> Part:
-        return amplifiers.find_part(self.parts, name, CELL, A2Error)
+        return common.find_part(self.parts, name, CELL, A2Error)
 
     @property
     def cc(self) -> float:
@@ -141,8 +145,8 @@ def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A2Sizes:
 # Netlist
 
 def netlist(sizes: A2Sizes, source: str) -> str:
-    lines = [f"* {CELL}: written by dowse.a2 from {source}, do not edit",
-             f".subckt {CELL} {' '.join(PORTS)}", *amplifiers.transistor_lines(sizes.parts)]
+    lines = [f"* {CELL}: written by dowse.cells.a2 from {source}, do not edit",
+             f".subckt {CELL} {' '.join(PORTS)}", *common.transistor_lines(sizes.parts)]
     side = um(sizes.cc_side_um)
     lines.append(f"XCC h VSS cap_cmim w={side} l={side}")
     lines.append(f".ends {CELL}")
@@ -211,7 +215,7 @@ def mirrored(look, device: Device, reference: Device, vds: float) -> float:
 
 def _gds(look, device: Device, vds: float, vsb: float, budgeted: bool) -> float:
     if budgeted:
-        return budgeted_gds(look, device, vds, vsb)
+        return loops.device_gds(look, device, vds, vsb)
     return operating_point(look[device.kind], device, vds, vsb).gds
 
 
@@ -412,7 +416,7 @@ def _figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, sw
 
 # Second simulation of the A2 term
 
-TERM_BENCH = Path(__file__).resolve().parents[2] / "benches" / "a2_term.sp"
+TERM_BENCH = Path(__file__).resolve().parents[3] / "benches" / "a2_term.sp"
 TERM_FIGURES = ("a2_term_ns", "a2_term_ratio_pct", "a2_term_100k_us")
 
 
@@ -439,7 +443,7 @@ def report(design: spec.DesignSpec, out=None) -> int:
     out = out or sys.stdout
     core = first_sizes(design)
     sizes = design_sizes(design)
-    rule = amplifiers.dc_rule(design)
+    rule = common.dc_rule(design)
     share = loops.IP_SHARES["a2"]
     print(f"A2 with tails of {sizes.plan.i_tail * 1e6:.2f} uA, sinks of {sizes.plan.i_sink * 1e6:.2f} uA, "
           f"boosters of {sizes.plan.i_booster * 1e6:.2f} uA, Cc = {sizes.cc * 1e15:.0f} fF, "
@@ -472,8 +476,8 @@ SIM_LINE = re.compile(r"^(a2|a2term) (\w+): (.*)$")
 
 
 def compare(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets: list[float] | None = None
-            ) -> list[amplifiers.Row]:
-    Row = amplifiers.Row
+            ) -> list[common.Row]:
+    Row = common.Row
     rows = []
     for name, corner in kit.CORNERS.items():
         level = rule.level(corner.vdd)
@@ -557,12 +561,12 @@ def main(argv=None) -> int:
                 offsets = read_offsets(args.offsets.read_text()) if args.offsets else None
             except OSError as error:
                 raise A2Error(str(error)) from None
-            runs = amplifiers.read_runs(text, SIM_LINE)
-            rows = compare(design_sizes(design), first_sizes(design), amplifiers.dc_rule(design), runs, offsets)
-            amplifiers.print_rows(rows)
+            runs = common.read_runs(text, SIM_LINE)
+            rows = compare(design_sizes(design), first_sizes(design), common.dc_rule(design), runs, offsets)
+            common.print_rows(rows)
             return 0
         return report(design)
-    except (spec.SpecError, A2Error, amplifiers.AmplifierError, headroom.HeadroomError, loops.LoopError,
+    except (spec.SpecError, A2Error, common.CellError, headroom.HeadroomError, loops.LoopError,
             kit.KitError, CoreError, TableError) as error:
         print(f"dowse a2: {error}", file=sys.stderr)
         return 1

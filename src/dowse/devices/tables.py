@@ -2,13 +2,10 @@
 
 from __future__ import annotations
 
-import argparse
 import hashlib
-import json
 import os
 import resource
 import shutil
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dowse import kit, raw, spice
+from dowse import kit
+from dowse.simulation import raw, spice
 
 # Grid
 L_UM = (0.13, 0.2, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
@@ -49,7 +47,7 @@ KIT_FILES = (
     "libs.tech/ngspice/osdi/psp103.osdi",
 )
 RAW_NAME = "sweep.raw"
-PROJECT_ROOT = Path(__file__).resolve().parents[2]
+PROJECT_ROOT = Path(__file__).resolve().parents[3]
 
 
 class TableError(Exception):
@@ -288,37 +286,3 @@ def prune(folder: Path) -> None:
     for other in folder.parent.glob(f"{kit.KIT}-*"):
         if other.is_dir() and other.name != folder.name:
             shutil.rmtree(other)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sweep the gm/ID tables and fit the mismatch.")
-    parser.add_argument("--folder", type=Path, help="table folder (default: build/tables/<kit version>)")
-    parser.add_argument("--jobs", type=int, default=jobs_default())
-    args = parser.parse_args(argv)
-
-    from dowse import mismatch
-
-    try:
-        folder = args.folder or default_folder()
-        if args.folder is None:
-            prune(folder)
-        index = build(folder, args.jobs)
-        try:
-            mismatch.load(folder)
-            fitted = False
-        except TableError:
-            mismatch.build(folder)
-            fitted = True
-    except (TableError, spice.SpiceError, kit.KitError) as error:
-        print(f"dowse.tables: {error}", file=sys.stderr)
-        return 1
-
-    if index["swept"]:
-        (folder / "index.json").write_text(json.dumps(index, indent=1) + "\n")
-        print(f"tables {index['version']}: {index['swept']} swept in {index['wall_s']} s "
-              f"on {index['jobs']} jobs, {index['bytes'] / 1e6:.1f} MB")
-    else:
-        print(f"tables {index['version']}: up to date")
-    if fitted:
-        print(f"mismatch of {folder.name} fitted again")
-    return 0

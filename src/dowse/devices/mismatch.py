@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from dowse import raw, spice, tables
-from dowse.tables import DEVICES, TableError
+from dowse.devices import tables
+from dowse.simulation import raw, spice
+from dowse.devices.tables import DEVICES, TableError
 
 # Pairs of equal devices, (W, L) in um, biased at VGS = 0.8 V and VDS = 0.6 V (magnitudes)
 SIZES = ((1.0, 1.0), (4.0, 0.5), (2.0, 2.0), (4.0, 4.0))

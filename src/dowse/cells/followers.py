@@ -7,7 +7,7 @@ from pathlib import Path
 from dowse import spec
 from dowse.layout.floorplan import FOLLOWER_NETS, follower_order
 
-HEADER = "* {cell}: written by dowse.netlist from {source}, do not edit"
+HEADER = "* {cell}: written by dowse.cells.followers from {source}, do not edit"
 
 
 def um(value: float) -> str:

@@ -8,8 +8,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dowse import headroom, kit, loops, spec
-from dowse.core import CoreSizes, Device, budgeted_gds, first_sizes, lookups, operating_point
+from dowse import kit, spec
+from dowse.equations import headroom, loops
+from dowse.equations.core import CoreSizes, Device, first_sizes, lookups, operating_point
 
 PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
 CEXT = 10e-12
@@ -149,10 +150,10 @@ def ip_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[s
 
     # x sees only the regulated IX: a move of x shifts M1 and M2 alike, and NFL2 takes it out
     # of both through g, so their drains add nothing to first order
-    ix_gds = budgeted_gds(look, sizes.ix, 0.2)
+    ix_gds = loops.device_gds(look, sizes.ix, 0.2)
     g_x = loops.cascode_conductance(ix_gds, ix_gds, ix.gm, ix.gmb, sizes.ip_sink.gain)
     m3 = operating_point(look["pmos"], sizes.m3, x - level, corner.vdd - x)
-    m3_gds = budgeted_gds(look, sizes.m3, x - level, corner.vdd - x)
+    m3_gds = loops.device_gds(look, sizes.m3, x - level, corner.vdd - x)
     return {
         "vc_sink": (m + 1) * headroom.sink_conductance(nmos, sizes.vc_sink, level),
         "ip_sink": headroom.sink_conductance(nmos, sizes.ip_sink, level),
@@ -170,9 +171,9 @@ def in_conductance(sizes: CoreSizes, corner: kit.Corner, level: float) -> dict[s
 
     # regulated PMOS source of (m+1)Ik into IN
     source = sizes.in_source
-    bottom = budgeted_gds(look, source.bottom, source.bottom_vds)
+    bottom = loops.device_gds(look, source.bottom, source.bottom_vds)
     cascode = operating_point(look["pmos"], source.cascode, out - source.bottom_vds, source.bottom_vds)
-    cascode_gds = budgeted_gds(look, source.cascode, out - source.bottom_vds, source.bottom_vds)
+    cascode_gds = loops.device_gds(look, source.cascode, out - source.bottom_vds, source.bottom_vds)
     g_source = loops.cascode_conductance(bottom, cascode_gds, cascode.gm, cascode.gmb, source.gain)
 
     # M5, m+1 units under a plain cascode, its bottom at the cascode bias

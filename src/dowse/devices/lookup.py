@@ -7,8 +7,8 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from dowse import tables
-from dowse.tables import TableError
+from dowse.devices import tables
+from dowse.devices.tables import TableError
 
 # Figures that are ratios of two stored quantities
 RATIOS = {

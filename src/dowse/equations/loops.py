@@ -8,16 +8,13 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.optimize import brentq
 
-from dowse.core import Device, operating_point
-from dowse.tables import TableError
+from dowse.equations.core import Device, operating_point
+from dowse.margins import LoopError, Margin, margin
+from dowse.devices.tables import TableError
 
 TARGET_MARGIN_DEG = 45.0
 PHASE_ROW_DEG = 10.0
 THD_HZ = 10e3
-
-
-class LoopError(ValueError):
-    pass
 
 
 def _positive(name: str, value: float, allow_infinite: bool = False) -> float:
@@ -149,35 +146,6 @@ def phase_error_deg(model: LoopModel, frequency: float = 100e3) -> float:
 
 
 # Margins
-
-@dataclass(frozen=True)
-class Margin:
-    crossover_hz: float
-    margin_deg: float
-
-
-def margin(loop, low_hz: float = 1.0, high_hz: float = 1e10, points: int = 4001) -> Margin:
-    """Crossover and phase margin of a loop gain given as a function of frequency.
-
-    The first crossing of unity from above is taken. A loop that never crosses raises.
-    """
-    frequency = np.logspace(math.log10(low_hz), math.log10(high_hz), points)
-    gain = np.abs(loop(frequency))
-    if not np.all(np.isfinite(gain)):
-        raise LoopError("loop gain is not finite")
-    above = gain >= 1
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
-    if not above[0] or len(crossings) == 0:
-        raise LoopError(f"loop gain does not cross unity between {low_hz:g} and {high_hz:g} Hz")
-    index = crossings[0]
-    low, high = math.log(frequency[index]), math.log(frequency[index + 1])
-    log_f = brentq(lambda x: math.log(abs(loop(math.exp(x)))), low, high, xtol=1e-9)
-    crossover = math.exp(log_f)
-
-    # phase unwrapped from the low end, so a lag past 180 degrees reads as such
-    phase = np.unwrap(np.angle(loop(np.append(frequency[:index + 1], crossover))))
-    return Margin(crossover, float(180 + np.degrees(phase[-1])))
-
 
 def t2_margin(model: LoopModel) -> Margin:
     return margin(lambda f: t2(model, f))
@@ -342,6 +310,23 @@ def budgeted_gds(gds_model: float, gds_nmos: float, kind: str) -> float:
         if not isinstance(value, (int, float)) or math.isnan(value) or value < 0 or math.isinf(value):
             raise LoopError(f"{name} = {value!r} is not a conductance")
     return max(gds_model, gds_nmos) if kind == "pmos" else gds_model
+
+
+def device_gds(look: dict, device: Device, vds: float, vsb: float = 0.0) -> float:
+    """Output conductance of a device as the budget takes it.
+
+    A PMOS is read at the greater of its own gds and the NMOS gds per amp at the same L and
+    gm/ID, because the kit's lv PMOS model gives too little.
+    """
+    point = operating_point(look[device.kind], device, vds, vsb)
+    if device.kind == "nmos":
+        return point.gds
+    nmos = look["nmos"]
+    gm_id = point.gm / device.current
+    per_amp = (nmos("gds", device.l_um, vds=vds, vsb=vsb, gm_id=gm_id)
+               / nmos("id", device.l_um, vds=vds, vsb=vsb, gm_id=gm_id))
+    return budgeted_gds(point.gds, per_amp * device.current, "pmos")
+
 
 
 def cascode_conductance(gds_bottom: float, gds_cascode: float, gm_cascode: float,

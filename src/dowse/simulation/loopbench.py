@@ -10,11 +10,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dowse import spice
+from dowse.simulation import spice
 from dowse.kit import KitError
-from dowse.loops import LoopError
-from dowse.loopsim import (DATA_NAME, LoopSimError, injection_runs, middlebrook, read_injection,
-                           sampled_margin)
+from dowse.margins import LoopError
+from dowse.simulation.injection import (DATA_NAME, LoopSimError, injection_runs, middlebrook, read_injection,
+                                       sampled_margin)
 
 START_HZ = 1.0
 STOP_HZ = 1e9

@@ -18,17 +18,15 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from dowse import headroom, kit, loops, spec
-from dowse.core import (CoreError, Device, Stage, first_sizes, lookups, operating_point, sized)
-from dowse.tables import TableError
+from dowse import kit, spec
+from dowse.equations import headroom, loops
+from dowse.equations.core import (CoreError, Device, Stage, first_sizes, lookups, operating_point, sized)
+from dowse.devices.tables import TableError
+from dowse.cells.common import (CMIM_F_PER_UM2, GRID_UM, CellError, Part, Row, check_positive, dc_rule,
+                                find_part, print_rows, read_runs, scaled, transistor_lines, um)
 
 CELL = "capmult_a1"
 PORTS = ("inp", "inn", "g", "ibias", "VDD", "VSS")
-CMIM_F_PER_UM2 = 1.5e-15
-GRID_UM = 0.005
-FINGER_MAX_UM = 4.0
-FINGER_STEP_UM = 0.01
-WIDTH_MIN_UM = 0.15
 RC_COUNT_MAX = 8
 RC_TOLERANCE = 0.1
 
@@ -38,7 +36,7 @@ BAND_TOP_HZ = 100e3
 CEXT = 10e-12
 
 
-class AmplifierError(ValueError):
+class AmplifierError(CellError):
     pass
 
 
@@ -84,28 +82,6 @@ class Plan:
 
 
 @dataclass(frozen=True)
-class Part:
-    """One transistor of the cell: its size, current and nets (drain, gate, source, bulk)."""
-
-    name: str
-    device: Device
-    nets: tuple[str, str, str, str]
-    finger_count: int = 0
-
-    @property
-    def fingers(self) -> int:
-        if self.finger_count:
-            return self.finger_count
-        return max(1, math.ceil(self.device.w_um / FINGER_MAX_UM - 1e-9))
-
-    @property
-    def width(self) -> float:
-        """Total width with each finger on the 10 nm step."""
-        finger = max(WIDTH_MIN_UM, round(self.device.w_um / self.fingers / FINGER_STEP_UM) * FINGER_STEP_UM)
-        return round(finger * self.fingers, 3)
-
-
-@dataclass(frozen=True)
 class A1Sizes:
     plan: Plan
     parts: tuple[Part, ...]
@@ -132,26 +108,6 @@ class A1Sizes:
                      pmos_tail=Device("pmos", self.part("MPT").width, self.plan.mirror_l, self.plan.i_tail),
                      nmos_fold=Device("nmos", self.part("MN3").width, self.plan.mirror_l, self.plan.i_fold),
                      pmos_fold=Device("pmos", self.part("MP3").width, self.plan.load_l, self.plan.i_fold))
-
-
-def scaled(unit: Device, current: float) -> Device:
-    return Device(unit.kind, unit.w_um * current / unit.current, unit.l_um, current)
-
-
-def find_part(parts, name: str, cell: str, error=ValueError) -> Part:
-    for item in parts:
-        if item.name == name:
-            return item
-    raise error(f"no part {name!r} in {cell}")
-
-
-def check_positive(values: dict, error, skip=()) -> None:
-    for name, value in values.items():
-        if name in skip:
-            continue
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
-                or value <= 0:
-            raise error(f"{name} must be a positive number, not {value!r}")
 
 
 def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
@@ -253,21 +209,8 @@ def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A1Sizes:
 
 # Netlist
 
-def um(value: float) -> str:
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
-
-
-def transistor_lines(parts) -> list[str]:
-    lines = []
-    for part in parts:
-        model = "sg13_lv_nmos" if part.device.kind == "nmos" else "sg13_lv_pmos"
-        lines.append(f"X{part.name} {' '.join(part.nets)} {model} w={um(part.width)} "
-                     f"l={um(part.device.l_um)} ng={part.fingers}")
-    return lines
-
-
 def netlist(sizes: A1Sizes, source: str) -> str:
-    lines = [f"* {CELL}: written by dowse.amplifiers from {source}, do not edit",
+    lines = [f"* {CELL}: written by dowse.cells.a1 from {source}, do not edit",
              f".subckt {CELL} {' '.join(PORTS)}", *transistor_lines(sizes.parts)]
     side = um(sizes.cc_side_um)
     lines.append(f"XCC a rc cap_cmim w={side} l={side}")
@@ -409,10 +352,6 @@ def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:
 
 
 @lru_cache(maxsize=None)
-def dc_rule(design: spec.DesignSpec) -> headroom.DcRule:
-    return headroom.chosen_rule(first_sizes(design))
-
-
 def report(design: spec.DesignSpec, out=None) -> int:
     out = out or sys.stdout
     sizes = design_sizes(design)
@@ -446,49 +385,6 @@ MARGIN_TOLERANCE_DEG = 5.0
 FU_TOLERANCE = 0.10
 GAIN_TOLERANCE_DB = 3.0
 SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
-
-
-def read_runs(text: str, pattern: re.Pattern = SIM_LINE) -> dict[str, dict[str, tuple[float, float]]]:
-    """Figures of `signoff sim` printouts, as (least, greatest) per corner.
-
-    A corner whose run failed keeps the tool's message under the key 'failed'.
-    """
-    runs: dict[str, dict] = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = pattern.match(line)
-        if not match:
-            raise AmplifierError(f"unreadable line in the bench printout: {line!r}")
-        bench, corner, rest = match.groups()
-        if corner not in kit.CORNERS:
-            raise AmplifierError(f"unknown corner {corner!r} in the bench printout")
-        figures = runs.setdefault(corner, {})
-        if "=" not in rest:
-            figures.setdefault("failed", []).append(f"{bench}: {rest}")
-            continue
-        for item in rest.split(", "):
-            name, _, value = item.partition("=")
-            try:
-                numbers = [float(part) for part in value.split("..")]
-            except ValueError:
-                raise AmplifierError(f"{corner}: {name} is not a number: {value!r}") from None
-            if not all(math.isfinite(number) for number in numbers) or len(numbers) > 2:
-                raise AmplifierError(f"{corner}: {name} is not a number or a range: {value!r}")
-            figures[name] = (min(numbers), max(numbers))
-    missing = set(kit.CORNERS) - set(runs)
-    if missing:
-        raise AmplifierError(f"no bench figures for {', '.join(sorted(missing))}")
-    return runs
-
-
-@dataclass(frozen=True)
-class Row:
-    corner: str
-    figure: str
-    predicted: str
-    simulated: str
-    holds: bool
 
 
 def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float) -> list[Row]:
@@ -531,14 +427,6 @@ def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float) 
     return rows
 
 
-def print_rows(rows: list[Row], out=None) -> None:
-    out = out or sys.stdout
-    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s} {'simulated':>13s}", file=out)
-    for row in rows:
-        print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s} {row.simulated:>13s}"
-              f"  {'holds' if row.holds else 'MISS'}", file=out)
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="dowse amplifiers", description=__doc__.splitlines()[0])
     parser.add_argument("design", type=Path)
@@ -557,10 +445,10 @@ def main(argv=None) -> int:
                 text = args.compare.read_text()
             except OSError as error:
                 raise AmplifierError(str(error)) from None
-            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text), core.m, core.base_f))
+            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text, SIM_LINE), core.m, core.base_f))
             return 0
         return report(design)
-    except (spec.SpecError, AmplifierError, headroom.HeadroomError, loops.LoopError, kit.KitError,
+    except (spec.SpecError, CellError, headroom.HeadroomError, loops.LoopError, kit.KitError,
             TableError) as error:
         print(f"dowse amplifiers: {error}", file=sys.stderr)
         return 1
