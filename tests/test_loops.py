@@ -118,7 +118,7 @@ def test_least_cext_needs_t2_above_45(margin_deg, possible):
             loops.least_cext(model)
 
 
-def test_margin_picks_first_crossing_and_unwraps():
+def test_margin_unwraps_past_180_degrees():
     # three poles well below the crossing put the phase past -180 degrees
     def loop(f):
         return 1e3 / (1 + 1j * f / 1e3) ** 3
@@ -127,13 +127,75 @@ def test_margin_picks_first_crossing_and_unwraps():
     assert result.crossover_hz == pytest.approx(crossover, rel=1e-5)
     assert result.margin_deg == pytest.approx(180 - 3 * math.degrees(math.atan(crossover / 1e3)), abs=1e-3)
     assert result.margin_deg < 0
+    assert result.count == 1
+
+
+def three_crossings(first, second, third):
+    """A loop whose gain crosses unity at 100 Hz (falling), 10 kHz (rising) and 1 MHz (falling),
+    with the margins given at each crossing."""
+    def loop(f):
+        x = np.log10(f)
+        gain_db = -2 * (x - 2) * (x - 4) * (x - 6)
+        phase = np.interp(x, [2, 4, 6], [first - 180, second - 180, third - 180])
+        return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+    return loop
+
+
+def test_margin_three_crossings_worst_first():
+    result = loops.margin(three_crossings(30.0, 60.0, 70.0))
+    assert result.count == 3
+    assert [c.frequency_hz for c in result.crossings] == pytest.approx([1e2, 1e4, 1e6], rel=1e-6)
+    assert [c.falling for c in result.crossings] == [True, False, True]
+    assert result.margin_deg == pytest.approx(30.0, abs=1e-3)
+    assert result.worst_hz == pytest.approx(1e2, rel=1e-6)
+    assert result.crossover_hz == pytest.approx(1e2, rel=1e-6)
+
+
+def test_margin_three_crossings_worst_last():
+    result = loops.margin(three_crossings(70.0, 60.0, 30.0))
+    assert result.count == 3
+    assert result.margin_deg == pytest.approx(30.0, abs=1e-3)
+    assert result.worst_hz == pytest.approx(1e6, rel=1e-6)
+    assert result.crossover_hz == pytest.approx(1e2, rel=1e-6)
+
+
+def test_margin_worst_at_the_rising_crossing():
+    result = loops.margin(three_crossings(70.0, 20.0, 60.0))
+    assert result.margin_deg == pytest.approx(20.0, abs=1e-3)
+    assert result.worst_hz == pytest.approx(1e4, rel=1e-6)
+
+
+def test_margin_notes_name_every_crossing_only_when_there_are_more():
+    from dowse import margins
+    single = loops.margin(lambda f: 1e3 / (1 + 1j * f))
+    several = loops.margin(three_crossings(70.0, 60.0, 30.0))
+    assert margins.notes("tt", {"T1": single}) == []
+    [note] = margins.notes("tt", {"T1": single, "T2": several})
+    assert note.startswith("tt: T2 margin 30.0 deg at 1 MHz, least of 3 crossings of unity")
+    assert "70.0 deg at 0.0001 MHz" in note
 
 
 def test_margin_without_crossing_fails():
-    with pytest.raises(LoopError):
+    with pytest.raises(LoopError, match="does not cross"):
+        loops.margin(lambda f: 1e12 / (1 + 1j * f))
+    with pytest.raises(LoopError, match="below unity"):
         loops.margin(lambda f: 0.5 / (1 + 1j * f))
+
+
+@pytest.mark.parametrize("loop", [
+    lambda f: np.full_like(f, np.nan, dtype=complex),
+    lambda f: np.where(f > 1e5, np.inf, 1e3 / (1 + 1j * f)),
+    lambda f: np.zeros_like(f, dtype=complex),
+    lambda f: np.ones(3, dtype=complex),
+])
+def test_garbled_loop_fails(loop):
     with pytest.raises(LoopError):
-        loops.margin(lambda f: np.full_like(f, np.nan, dtype=complex))
+        loops.margin(loop)
+
+
+def test_margin_refuses_an_empty_band():
+    with pytest.raises(LoopError):
+        loops.margin(lambda f: 1e3 / (1 + 1j * f), low_hz=1e6, high_hz=1e3)
 
 
 @pytest.mark.parametrize("field, value", [("gm_a1", 0.0), ("cc", -1e-12), ("rc", float("nan")),
@@ -267,3 +329,17 @@ def test_gm_range_fails_where_stage_turns_off(monkeypatch):
         loops.gm_range({}, None, 1.2, 0.2, 0.6)
     with pytest.raises(LoopError):
         loops.gm_range({}, None, 1.2, 0.6, 0.2)
+
+
+def test_rc_node_capacitance_by_hand():
+    # Cc in series with Rc, which has crc across it, and cg beside the pair
+    model = LoopModel(gm_a1=10e-6, cc=2e-12, rc=100e3, cg=10e-15, gm1=10e-6, c=10e-12, m=9, crc=20e-15)
+    frequency = 5e6
+    s = 2j * math.pi * frequency
+    rc_part = 100e3 / (1 + s * 100e3 * 20e-15)
+    expected = 1 / (s * 10e-15 + 1 / (rc_part + 1 / (s * 2e-12)))
+    assert complex(loops.output_impedance(model, frequency)) == pytest.approx(expected, rel=1e-12)
+    # the pole sits at 1/(2 pi Rc crc), 80 MHz, so at 5 MHz Rc has lost 3.6 degrees
+    assert math.degrees(-np.angle(rc_part)) == pytest.approx(math.degrees(math.atan(5 / 79.577)), abs=1e-3)
+    with pytest.raises(LoopError):
+        LoopModel(gm_a1=10e-6, cc=2e-12, rc=100e3, cg=10e-15, gm1=10e-6, c=10e-12, m=9, crc=-1e-15)

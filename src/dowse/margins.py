@@ -48,7 +48,7 @@ class Margin:
         if self.count > 1:
             listed = ", ".join(f"{c.margin_deg:.1f} deg at {c.frequency_hz / 1e6:.3g} MHz"
                                for c in self.crossings)
-            text += f" (crosses unity {self.count} times: {listed})"
+            text += f", least of {self.count} crossings of unity ({listed})"
         return text
 
 
@@ -79,8 +79,14 @@ def margin(loop, low_hz: float = 1.0, high_hz: float = 1e10, points: int = 4001)
     crossings = []
     for index in indices:
         low, high = math.log(frequency[index]), math.log(frequency[index + 1])
-        log_f = brentq(lambda x: math.log(abs(complex(loop(math.exp(x))))), low, high, xtol=1e-9)
-        at = math.exp(log_f)
+        gain_low, gain_high = math.log(gain[index]), math.log(gain[index + 1])
+
+        # A crossing that falls on a sample leaves no change of sign to bracket.
+        if gain_low * gain_high >= 0:
+            at = float(frequency[index] if abs(gain_low) <= abs(gain_high) else frequency[index + 1])
+        else:
+            at = math.exp(brentq(lambda x: math.log(abs(complex(loop(math.exp(x))))), low, high,
+                                 xtol=1e-9))
 
         # phase carried from the sample below, so the unwrapping of the grid holds
         step = np.angle(complex(loop(at)) / values[index])
@@ -88,3 +94,9 @@ def margin(loop, low_hz: float = 1.0, high_hz: float = 1e10, points: int = 4001)
 
     worst = min(crossing.margin_deg for crossing in crossings)
     return Margin(crossings[0].frequency_hz, worst, tuple(crossings))
+
+
+def notes(label: str, loops: dict[str, Margin]) -> list[str]:
+    """A report line for each loop that crosses unity more than once."""
+    return [f"{label}: {name} margin {margin.describe()}"
+            for name, margin in loops.items() if margin.count > 1]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from dowse.simulation import spice
 from dowse.kit import KitError
-from dowse.margins import LoopError
+from dowse.margins import LoopError, Margin
 from dowse.simulation.injection import (DATA_NAME, LoopSimError, injection_runs, middlebrook, read_injection,
                                        sampled_margin)
 
@@ -514,7 +514,7 @@ class Setup:
     servo_node: str
 
 
-def run_loop(setup: Setup, loop: str, level: float, folder: Path) -> dict[str, float]:
+def run_loop(setup: Setup, loop: str, level: float, folder: Path) -> tuple[dict[str, float], Margin]:
     level_text = f"{level:.9g}"
     servo = LOOPS[loop] == 1
     folder.mkdir(parents=True, exist_ok=True)
@@ -550,13 +550,14 @@ def run_loop(setup: Setup, loop: str, level: float, folder: Path) -> dict[str, f
     except (LoopSimError, LoopError) as error:
         raise LoopBenchError(f"{loop} at level {level:.4f} V: {error}, see {folder}") from None
 
-    results = {f"{loop}_pm_deg": margin.margin_deg, f"{loop}_fc_hz": margin.crossover_hz}
+    results = {f"{loop}_pm_deg": margin.margin_deg, f"{loop}_fc_hz": margin.crossover_hz,
+               f"{loop}_crossings": float(margin.count), f"{loop}_worst_hz": margin.worst_hz}
     if servo:
         results[f"{loop}_servo_na"] = figures["servo_na"]
     for name, value in results.items():
         if not math.isfinite(value):
             raise LoopBenchError(f"{loop} at level {level:.4f} V: {name} is not finite")
-    return results
+    return results, margin
 
 
 def levels(fraction: float, swing: float, vdd: float) -> list[float]:
@@ -627,7 +628,9 @@ def measure(args) -> list[str]:
         for loop in loops:
             at = f" ({corner})" if corner else ""
             output.append(f"# {loop} at level {level:.4f} V{at}")
-            results = run_loop(setup, loop, level, folder / f"{loop}_{label}")
+            results, margin = run_loop(setup, loop, level, folder / f"{loop}_{label}")
+            if margin.count > 1:
+                output.append(f"# {loop} margin {margin.describe()}")
             output += [f"{name} = {value:.6g}" for name, value in results.items()]
     return output
 

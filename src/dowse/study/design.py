@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dowse import kit, spec
+from dowse import kit, margins, spec
 from dowse.equations import headroom, loops
 from dowse.equations.core import CoreSizes, Device, first_sizes, lookups, operating_point
 
@@ -266,6 +266,9 @@ def report(design: spec.DesignSpec, out=sys.stdout) -> int:
               f"{p.fu_least / 1e6:5.2f}-{p.fu_greatest / 1e6:<5.2f} {p.phase_error_deg:7.2f} "
               f"{p.t2.margin_deg:6.1f} {p.t1.margin_deg:6.1f} {p.t1.crossover_hz / 1e6:6.2f} "
               f"{cext:>8s} {p.a2_gain_db:6.1f}", file=out)
+    for p in predictions:
+        for note in margins.notes(p.corner, {"T2": p.t2, "T1": p.t1}):
+            print(note, file=out)
 
     plan = loops.budget(loops.least_ceq((sizes.m + 1) * sizes.base_f, kit.CAP_FACTOR.values()),
                         100.0, loops.IP_SHARES)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dowse import kit, spec
+from dowse import kit, margins, spec
 from dowse.equations import core, headroom, loops
 from dowse.simulation import spice
 from dowse.cells.followers import um
@@ -153,9 +153,11 @@ def predict(corner: kit.Corner, design: spec.DesignSpec | None = None) -> loops.
 # Report
 
 def line(name: str, predicted: loops.Margin, simulated: loops.Margin) -> str:
-    return (f"{name}: crossover {predicted.crossover_hz / 1e6:.3f} MHz predicted, "
+    text = (f"{name}: crossover {predicted.crossover_hz / 1e6:.3f} MHz predicted, "
             f"{simulated.crossover_hz / 1e6:.3f} MHz simulated; margin "
             f"{predicted.margin_deg:.1f} deg predicted, {simulated.margin_deg:.1f} deg simulated")
+    notes = margins.notes(name, {"predicted T2": predicted, "simulated T2": simulated})
+    return "\n".join([text, *notes])
 
 
 def main(argv=None):
