@@ -276,3 +276,55 @@ def test_benches_carry_the_chosen_dc_rule(design):
     written = f"{rule.value:.4f}"
     assert f"{{{written} * vdd}}" in open("benches/a1_cell.sp").read()
     assert f"--level-fraction {written} " in open("signoff/capmult.toml").read()
+
+
+# The second prediction, with the extracted wiring
+
+WIRING = {"a": 14.6e-15, "rc": 22.3e-15, "fold": 12.3e-15, "level": 10.1e-15, "gate": 7.8e-15}
+
+
+def test_extracted_wiring_lowers_t1_and_the_rc_node_costs_most(sizes, design):
+    rule = common.dc_rule(design)
+    level, base_f = rule.level(1.2), design.base_pf * 1e-12
+    bare = a1.figures(sizes, "tt", level, design.m, base_f)
+    wired = a1.figures(sizes, "tt", level, design.m, base_f, loads=WIRING)
+    only_rc = a1.figures(sizes, "tt", level, design.m, base_f, loads=dict.fromkeys(WIRING, 0.0) | {"rc": 22.3e-15})
+    only_gate = a1.figures(sizes, "tt", level, design.m, base_f, loads=dict.fromkeys(WIRING, 0.0) | {"gate": 7.8e-15})
+    assert wired.t1.margin_deg < only_rc.t1.margin_deg < bare.t1.margin_deg
+    assert bare.t1.margin_deg - only_rc.t1.margin_deg > 5 * (bare.t1.margin_deg - only_gate.t1.margin_deg)
+
+
+def test_extracted_view_held_to_the_wired_prediction(sizes, design):
+    rule = common.dc_rule(design)
+    base_f = design.base_pf * 1e-12
+    predicted = a1.figures(sizes, "tt", rule.level(1.2), design.m, base_f, loads=WIRING).t1.margin_deg
+    tolerance = a1.MARGIN_TOLERANCE_DEG
+
+    def t1_row(simulated, view):
+        runs = common.read_runs(printout(simulated, simulated + 1), a1.SIM_LINE)
+        rows = a1.compare(sizes, rule, runs, design.m, base_f, WIRING, view)
+        return next(row for row in rows if row.corner == "tt" and row.figure.startswith("T1"))
+
+    assert t1_row(predicted + tolerance - 0.01, "extracted").holds
+    assert not t1_row(predicted + tolerance + 0.01, "extracted").holds
+    assert not t1_row(predicted - tolerance - 0.01, "extracted").holds
+    # the schematic prediction is some 30 degrees higher, so the same figure misses there
+    row = t1_row(predicted + tolerance - 0.01, "schematic")
+    assert not row.holds and row.extracted == f"{predicted:.1f}"
+
+
+def test_wiring_of_the_wrong_nodes_fails(sizes, design):
+    rule = common.dc_rule(design)
+    with pytest.raises(AmplifierError):
+        a1.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12, loads={"a": 1e-15})
+    with pytest.raises(AmplifierError):
+        a1.figures(sizes, "tt", rule.level(1.2), design.m, design.base_pf * 1e-12,
+                   loads=WIRING | {"rc": float("nan")})
+
+
+def test_extracted_view_needs_the_netlist(tmp_path):
+    bench = tmp_path / "bench.txt"
+    bench.write_text(printout())
+    assert cli.main(["amplifiers", DESIGN, "--compare", str(bench), "--view", "extracted"]) == 1
+    assert cli.main(["amplifiers", DESIGN, "--compare", str(bench), "--extracted",
+                     "tests/cases/nothing_here.spice"]) == 1

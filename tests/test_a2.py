@@ -268,3 +268,36 @@ def test_bad_design_fails(case, capsys):
 def test_compare_with_a_missing_printout_fails(capsys, tmp_path):
     assert cli.main(["a2", DESIGN, "--compare", str(tmp_path / "none.txt")]) == 1
     assert "dowse a2:" in capsys.readouterr().err
+
+
+# The second prediction, with the extracted wiring
+
+WIRING = {"h": 13.2e-15, "s2": 0.2e-15, "fold_n": 18e-15, "fold_p": 8e-15, "booster_n": 14e-15,
+          "booster_p": 13e-15, "mirror": 9e-15}
+
+
+def test_extracted_wiring_lowers_fu_and_margin(sizes, core, level):
+    bare = a2.figures(sizes, core, "tt", level).points[1]
+    wired = a2.figures(sizes, core, "tt", level, loads=WIRING).points[1]
+    assert wired.fu_hz < bare.fu_hz and wired.margin_deg < bare.margin_deg
+    # fu falls as the capacitance at h grows: gm·k/(2 pi c_h)
+    assert wired.fu_hz / bare.fu_hz == pytest.approx(bare.c_h / wired.c_h, rel=1e-6)
+    assert wired.c_h - bare.c_h == pytest.approx(WIRING["h"], rel=1e-6)
+
+
+def test_extracted_view_held_to_the_wired_prediction(sizes, core, design):
+    rule = common.dc_rule(design)
+    predicted = a2.figures(sizes, core, "tt", rule.level(kit.CORNERS["tt"].vdd), loads=WIRING).points[0].margin_deg
+    for value, holds in ((predicted - a2.MARGIN_TOLERANCE_DEG + 0.01, True),
+                         (predicted - a2.MARGIN_TOLERANCE_DEG - 0.01, False)):
+        runs = common.read_runs(printout(value, value), a2.SIM_LINE)
+        rows = [row for row in a2.compare(sizes, core, rule, runs, None, WIRING, "extracted")
+                if row.corner == "tt" and row.figure.startswith("phase margin") and "0.215" in row.figure]
+        assert len(rows) == 1 and rows[0].holds is holds and rows[0].extracted == f"{predicted:.1f}"
+
+
+def test_wiring_of_the_wrong_nodes_fails(sizes, core, level):
+    with pytest.raises(a2.A2Error):
+        a2.figures(sizes, core, "tt", level, loads={"h": 1e-15})
+    with pytest.raises(a2.A2Error):
+        a2.figures(sizes, core, "tt", level, loads=WIRING | {"h": -1e-15})

@@ -18,12 +18,13 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from dowse import kit, spec
+from dowse import kit, margins, spec
 from dowse.equations import headroom, loops
 from dowse.equations.core import (CoreError, Device, Stage, first_sizes, lookups, operating_point, sized)
 from dowse.devices.tables import TableError
-from dowse.cells.common import (CMIM_F_PER_UM2, GRID_UM, CellError, Part, Row, check_positive, dc_rule,
-                                find_part, print_rows, read_runs, scaled, transistor_lines, um)
+from dowse.cells.common import (CMIM_F_PER_UM2, GRID_UM, VIEWS, CellError, Part, Row, check_positive, dc_rule,
+                                find_part, merged, print_rows, read_runs, scaled, transistor_lines, um)
+from dowse.simulation import extracted
 
 CELL = "capmult_a1"
 PORTS = ("inp", "inn", "g", "ibias", "VDD", "VSS")
@@ -34,6 +35,14 @@ RC_TOLERANCE = 0.1
 PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
 BAND_TOP_HZ = 100e3
 CEXT = 10e-12
+
+
+# Nets of the drawn cell behind each node of the model. The model's fold node stands for both
+# NMOS fold nodes and takes the worse of them.
+NODES = {"a": ("a",), "rc": ("rc",), "fold": ("fa", "fb"), "level": ("y",), "gate": ("g",)}
+
+# Wiring between the plates of Cc adds to Cc and loads neither node.
+ACROSS = (("a", "rc"),)
 
 
 class AmplifierError(CellError):
@@ -266,7 +275,11 @@ def rc_conductance(look, length: float, vgs: float, unit_current: float) -> floa
 
 
 def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: float,
-            cext: float = CEXT, swing: float = headroom.PEAK_V) -> Figures:
+            cext: float = CEXT, swing: float = headroom.PEAK_V, loads: dict[str, float] | None = None
+            ) -> Figures:
+    """The model's figures at one corner, from the tables alone or with the wiring capacitance
+    of the extracted cell on each node of NODES (loads, in farads)."""
+    loads = wiring(loads)
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     nmos, pmos = look["nmos"], look["pmos"]
@@ -289,10 +302,10 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     level_gain = level_point.gm / (level_point.gm + level_point.gmb + level_point.gds + level_sink.gds)
     out_gain = out.gm / (out.gm + out.gds + out_source.gds)
     buffer_gain = level_gain * out_gain
-    gates = (m + 2) * m1.cgg + out_source.cdd + out.cdd
+    gates = (m + 2) * m1.cgg + out_source.cdd + out.cdd + loads["gate"]
     f_buffer = out.gm / (2 * math.pi * gates)
     # g is held by the follower gates at these frequencies, so MBP's gate is a full load on y
-    y_load = out.cgg + level_sink.cdd
+    y_load = out.cgg + level_sink.cdd + loads["level"]
     f_level = level_point.gm / (2 * math.pi * y_load)
 
     # folding node, and the load on the compensation node
@@ -300,13 +313,14 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     cascode = operating_point(nmos, sizes.part("MN5").device, 0.3)
     pair = operating_point(pmos, Device("pmos", 2 * sizes.part("MPA_1").width, plan.pair_l,
                                         plan.i_tail / 2), 0.3)
-    f_fold = cascode.gm / (2 * math.pi * (sink.cdd + pair.cdd + cascode.cgg))
+    f_fold = cascode.gm / (2 * math.pi * (sink.cdd + pair.cdd + cascode.cgg + loads["fold"]))
     p_cascode = operating_point(pmos, sizes.part("MP6").device, 0.3)
 
     # the follower's input: its gate-drain part, and the rest bootstrapped by its gain
     level_device = sizes.part("MBN").device
     level_cgd = level_device.w_um * nmos("cgd", level_device.l_um, vgs=level_point.vgs, vds=0.5, vsb=0.3)
-    cg = cascode.cdd + p_cascode.cdd + level_cgd + (level_point.cgg - level_cgd) * (1 - level_gain)
+    cg = (cascode.cdd + p_cascode.cdd + level_cgd + (level_point.cgg - level_cgd) * (1 - level_gain)
+          + loads["a"])
 
     # open-loop gain from the output conductance of both cascodes, the PMOS pair carrying the tail
     n_sink = operating_point(nmos, sizes.part("MN4").device, 0.2)
@@ -319,7 +333,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
 
     def model(gm):
         return loops.LoopModel(gm_a1=gm * buffer_gain, cc=sizes.cc, rc=rc, cg=cg, gm1=m1.gm, c=c, m=m,
-                               f_fold=f_fold, f_buffer=f_buffer, f_level=f_level, cext=cext)
+                               f_fold=f_fold, f_buffer=f_buffer, f_level=f_level, cext=cext, crc=loads["rc"])
 
     slow, fast = model(gm_least), model(gm_greatest)
 
@@ -340,6 +354,18 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
         rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
         g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db, slow=slow)
+
+
+def wiring(loads: dict[str, float] | None) -> dict[str, float]:
+    """Wiring capacitance on each model node, none where no extraction is given."""
+    if loads is None:
+        return dict.fromkeys(NODES, 0.0)
+    if set(loads) != set(NODES):
+        raise AmplifierError(f"wiring capacitances for {sorted(loads)}, expected {sorted(NODES)}")
+    for node, farads in loads.items():
+        if not (isinstance(farads, float) and math.isfinite(farads) and farads >= 0):
+            raise AmplifierError(f"wiring capacitance on {node} must be a capacitance, not {farads!r}")
+    return loads
 
 
 def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:
@@ -364,8 +390,10 @@ def report(design: spec.DesignSpec, out=None) -> int:
           f"{'T1 MHz':>6s} {'Rc kOhm':>7s} {'zero/fol':>8s} {'buf MHz':>7s} {'lvl MHz':>7s} "
           f"{'RcCg MHz':>8s} {'g V':>11s} {'a V':>11s}", file=out)
     largest = []
+    notes = []
     for name, corner in kit.CORNERS.items():
         f = figures(sizes, name, rule.level(corner.vdd), core.m, core.base_f)
+        notes += margins.notes(name, {"T2": f.t2, "T1": f.t1})
         print(f"{name:13s} {f.gm_least * 1e6:6.2f}-{f.gm_greatest * 1e6:<6.2f} "
               f"{f.fu_least / 1e6:5.2f}-{f.fu_greatest / 1e6:<5.2f} {f.phase_error_deg:7.2f} "
               f"{f.t2.margin_deg:6.1f} {f.t1.margin_deg:6.1f} {f.t1.crossover_hz / 1e6:6.2f} "
@@ -373,6 +401,8 @@ def report(design: spec.DesignSpec, out=None) -> int:
               f"{f.f_level / 1e6:7.1f} {f.rc_cg_hz / 1e6:8.1f} {f.g_low:5.3f}-{f.g_high:5.3f} "
               f"{f.a_low:5.3f}-{f.a_high:5.3f}", file=out)
         largest.append((budget_cc(f), name))
+    for note in notes:
+        print(note, file=out)
     cc, corner_name = min(largest)
     print(f"Largest Cc for {PHASE_BUDGET_DEG:g} degrees of phase error at 100 kHz: {cc * 1e12:.2f} pF "
           f"({corner_name}); Cc is {sizes.cc * 1e12:.2f} pF", file=out)
@@ -387,11 +417,21 @@ GAIN_TOLERANCE_DB = 3.0
 SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
 
 
-def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float) -> list[Row]:
+def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
+            loads: dict[str, float] | None = None, view: str = "schematic") -> list[Row]:
+    """Rows of the bench against the prediction from the tables, and against the one with the
+    extracted wiring where loads are given. The view names the prediction each row is held to."""
+    tables = _rows(sizes, rule, runs, m, base_f, None)
+    extracted = None if loads is None else _rows(sizes, rule, runs, m, base_f, loads)
+    return merged(tables, extracted, view)
+
+
+def _rows(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
+          loads: dict[str, float] | None) -> list[Row]:
     rows = []
     for name, corner in kit.CORNERS.items():
         level = rule.level(corner.vdd)
-        f = figures(sizes, name, level, m, base_f)
+        f = figures(sizes, name, level, m, base_f, loads=loads)
         sim = runs[name]
         for failure in sim.get("failed", []):
             rows.append(Row(name, "run", "", failure, False))
@@ -432,6 +472,9 @@ def main(argv=None) -> int:
     parser.add_argument("design", type=Path)
     parser.add_argument("--netlist", type=Path, help="write the cell's netlist into this folder")
     parser.add_argument("--compare", type=Path, help="hold the predictions against this bench printout")
+    parser.add_argument("--extracted", type=Path, help="the extracted cell netlist, for the second prediction")
+    parser.add_argument("--view", choices=VIEWS, default="schematic",
+                        help="the view the bench ran on, which names the prediction it is held to")
     args = parser.parse_args(argv)
     try:
         design = spec.load(args.design)
@@ -445,11 +488,15 @@ def main(argv=None) -> int:
                 text = args.compare.read_text()
             except OSError as error:
                 raise AmplifierError(str(error)) from None
-            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text, SIM_LINE), core.m, core.base_f))
+            loads = None
+            if args.extracted:
+                loads = extracted.node_loads(extracted.capacitances(args.extracted, CELL, ACROSS), NODES)
+            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text, SIM_LINE), core.m,
+                               core.base_f, loads, args.view))
             return 0
         return report(design)
     except (spec.SpecError, CellError, headroom.HeadroomError, loops.LoopError, kit.KitError,
-            TableError) as error:
+            TableError, extracted.ExtractedError) as error:
         print(f"dowse amplifiers: {error}", file=sys.stderr)
         return 1
 

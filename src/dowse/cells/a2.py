@@ -18,7 +18,7 @@ from dowse import kit, spec
 from dowse.cells import common
 from dowse.devices import mismatch
 from dowse.equations import headroom, loops
-from dowse.simulation import spice
+from dowse.simulation import extracted, spice
 from dowse.cells.common import CMIM_F_PER_UM2, GRID_UM, Part, scaled, um
 from dowse.equations.core import (CoreError, CoreSizes, Device, Stage, first_sizes, lookups,
                         operating_point, sized)
@@ -157,6 +157,11 @@ def netlist(sizes: A2Sizes, source: str) -> str:
 
 X_DROP = 0.2  # x sits this far below VDD in the cell benches
 SOLVE_STEPS = 4
+# Nets of the drawn cell behind each node of the model. Where the model has one node for a
+# matched pair of nets, it takes the worse of the two.
+NODES = {"h": ("h",), "s2": ("out",), "fold_n": ("fa", "fb"), "fold_p": ("pa", "pb"),
+         "booster_n": ("gna", "gnb"), "booster_p": ("gpa", "gpb"), "mirror": ("oa",)}
+
 MARGIN_TOLERANCE_DEG = 5.0
 GAIN_TOLERANCE_DB = 3.0
 FU_TOLERANCE = 0.10
@@ -197,6 +202,18 @@ class Point:
         return loops.db(abs(self.loop(frequency)))
 
 
+def wiring(loads: dict[str, float] | None) -> dict[str, float]:
+    """Wiring capacitance on each model node, none where no extraction is given."""
+    if loads is None:
+        return dict.fromkeys(NODES, 0.0)
+    if set(loads) != set(NODES):
+        raise A2Error(f"wiring capacitances for {sorted(loads)}, expected {sorted(NODES)}")
+    for node, farads in loads.items():
+        if not (isinstance(farads, float) and math.isfinite(farads) and farads >= 0):
+            raise A2Error(f"wiring capacitance on {node} must be a capacitance, not {farads!r}")
+    return loads
+
+
 def stage(sizes: A2Sizes) -> Stage:
     plan = sizes.plan
     return Stage("complementary",
@@ -220,11 +237,13 @@ def _gds(look, device: Device, vds: float, vsb: float, budgeted: bool) -> float:
 
 
 def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in: float,
-          budgeted: bool = False) -> Point:
+          budgeted: bool = False, loads: dict[str, float] | None = None) -> Point:
     """A2's loop at common mode level, with the input stage's gm given.
 
-    budgeted takes every PMOS output conductance at the NMOS value where that is greater.
+    budgeted takes every PMOS output conductance at the NMOS value where that is greater, and
+    loads adds the extracted wiring capacitance on each node of NODES.
     """
+    loads = wiring(loads)
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     nmos, pmos = look["nmos"], look["pmos"]
@@ -293,7 +312,7 @@ def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in
 
     # the dominant pole at h
     r_h = 1 / (g_n + g_p)
-    c_h = sizes.cc * kit.CAP_FACTOR[corner.cap] + out.cgg + point_n.cdd + point_p.cdd
+    c_h = sizes.cc * kit.CAP_FACTOR[corner.cap] + out.cgg + point_n.cdd + point_p.cdd + loads["h"]
     t0 = gm_in * r_h * k
     pole_hz = 1 / (2 * math.pi * r_h * c_h)
     fu_hz = gm_in * k / (2 * math.pi * c_h)
@@ -301,19 +320,23 @@ def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in
     # The other poles: s2, the mirror (a doublet with its zero at twice the pole) and both fold
     # nodes. Each fold node's conductance is its cascode's gm times one plus its booster's gain,
     # which at fu is the booster's unity-gain frequency over fu.
-    c_s2 = m * unit.cgg + out.cdd + pair_n_point.cgg / 2 + pair_p_point.cgg / 2
+    c_s2 = m * unit.cgg + out.cdd + pair_n_point.cgg / 2 + pair_p_point.cgg / 2 + loads["s2"]
     f_s2 = g_s2 / (2 * math.pi * c_s2)
     load_n = operating_point(pmos, part("MGNB_L", booster_n.current), vdd - gnb)
-    boost_n = booster_point.gm / (2 * math.pi * (point_n.cgg + booster_point.cdd + load_n.cdd))
+    boost_n = booster_point.gm / (2 * math.pi * (point_n.cgg + booster_point.cdd + load_n.cdd
+                                                 + loads["booster_n"]))
     sink_point = operating_point(nmos, sink_n, fb)
     f_fold_n = (point_n.gm * (1 + boost_n / fu_hz)
-                / (2 * math.pi * (sink_point.cdd + pair_p_point.cdd / 2 + point_n.cgg + booster_point.cgg)))
+                / (2 * math.pi * (sink_point.cdd + pair_p_point.cdd / 2 + point_n.cgg + booster_point.cgg
+                                  + loads["fold_n"])))
     load_b = operating_point(nmos, part("MGPB_L", booster_p.current), max(gpb, 0.05))
-    boost_p = booster_p_point.gm / (2 * math.pi * (point_p.cgg + booster_p_point.cdd + load_b.cdd))
+    boost_p = booster_p_point.gm / (2 * math.pi * (point_p.cgg + booster_p_point.cdd + load_b.cdd
+                                                   + loads["booster_p"]))
     load_point = operating_point(pmos, load_p, vdd - pb)
     f_fold_p = (point_p.gm * (1 + boost_p / fu_hz)
-                / (2 * math.pi * (load_point.cdd + pair_n_point.cdd / 2 + point_p.cgg + booster_p_point.cgg)))
-    f_mirror = load_point.gm / (2 * math.pi * (2 * load_point.cgg + point_n.cdd + point_p.cdd))
+                / (2 * math.pi * (load_point.cdd + pair_n_point.cdd / 2 + point_p.cgg + booster_p_point.cgg
+                                  + loads["fold_p"])))
+    f_mirror = load_point.gm / (2 * math.pi * (2 * load_point.cgg + point_n.cdd + point_p.cdd + loads["mirror"]))
 
     def lag(pole):
         return math.degrees(math.atan(fu_hz / pole))
@@ -376,10 +399,12 @@ def offset_sigma(sizes: A2Sizes, corner_name: str, level: float, gm_n: float, gm
 
 
 def figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float,
-            swing: float = headroom.PEAK_V) -> Figures:
-    key = (sizes, core.m, core.ib, core.base_f, core.follower, corner_name, level, swing)
+            swing: float = headroom.PEAK_V, loads: dict[str, float] | None = None) -> Figures:
+    loads = wiring(loads)
+    key = (sizes, core.m, core.ib, core.base_f, core.follower, corner_name, level, swing,
+           tuple(sorted(loads.items())))
     if key not in _FIGURES:
-        _FIGURES[key] = _figures(sizes, core, corner_name, level, swing)
+        _FIGURES[key] = _figures(sizes, core, corner_name, level, swing, loads)
     return _FIGURES[key]
 
 
@@ -387,17 +412,19 @@ def figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float,
 _FIGURES: dict[tuple, Figures] = {}
 
 
-def _figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, swing: float) -> Figures:
+def _figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, swing: float,
+             loads: dict[str, float]) -> Figures:
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     base_f = core.base_f * kit.CAP_FACTOR[corner.cap]
     cell_stage = stage(sizes)
     least_gm, greatest_gm = loops.gm_range(look, cell_stage, corner.vdd, level - swing, level + swing)
-    points = tuple(point(sizes, core, corner_name, v, loops.stage_gm(look, cell_stage, corner.vdd, v))
+    points = tuple(point(sizes, core, corner_name, v, loops.stage_gm(look, cell_stage, corner.vdd, v),
+                         loads=loads)
                    for v in (level - swing, level, level + swing))
-    least = point(sizes, core, corner_name, level, least_gm)
-    greatest = point(sizes, core, corner_name, level, greatest_gm)
-    budgeted = point(sizes, core, corner_name, level, least_gm, budgeted=True)
+    least = point(sizes, core, corner_name, level, least_gm, loads=loads)
+    greatest = point(sizes, core, corner_name, level, greatest_gm, loads=loads)
+    budgeted = point(sizes, core, corner_name, level, least_gm, budgeted=True, loads=loads)
 
     # the A2 term and its phase at the top of the band, at the least gm
     band_top = 100e3
@@ -475,13 +502,22 @@ def report(design: spec.DesignSpec, out=None) -> int:
 SIM_LINE = re.compile(r"^(a2|a2term) (\w+): (.*)$")
 
 
-def compare(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets: list[float] | None = None
-            ) -> list[common.Row]:
+def compare(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets: list[float] | None = None,
+            loads: dict[str, float] | None = None, view: str = "schematic") -> list[common.Row]:
+    """Rows of the bench against the prediction from the tables, and against the one with the
+    extracted wiring where loads are given. The view names the prediction each row is held to."""
+    tables = _rows(sizes, core, rule, runs, offsets, None)
+    extracted_rows = None if loads is None else _rows(sizes, core, rule, runs, offsets, loads)
+    return common.merged(tables, extracted_rows, view)
+
+
+def _rows(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets: list[float] | None,
+          loads: dict[str, float] | None) -> list[common.Row]:
     Row = common.Row
     rows = []
     for name, corner in kit.CORNERS.items():
         level = rule.level(corner.vdd)
-        f = figures(sizes, core, name, level)
+        f = figures(sizes, core, name, level, loads=loads)
         sim = runs[name]
         for failure in sim.get("failed", []):
             rows.append(Row(name, "run", "", failure, False))
@@ -510,7 +546,7 @@ def compare(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offset
         mean = sum(offsets) / len(offsets)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
         tt = kit.CORNERS["tt"]
-        predicted = figures(sizes, core, "tt", rule.level(tt.vdd)).offset_mv
+        predicted = figures(sizes, core, "tt", rule.level(tt.vdd), loads=loads).offset_mv
         rows.append(Row("tt", f"offset sigma over {len(offsets)} samples, mV", f"{predicted:.2f}",
                         f"{sigma:.2f}", abs(sigma / predicted - 1) <= OFFSET_TOLERANCE))
     return rows
@@ -548,6 +584,9 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", type=Path, help="write the cell's netlist into this folder")
     parser.add_argument("--compare", type=Path, help="hold the predictions against this bench printout")
     parser.add_argument("--offsets", type=Path, help="and the offset against this Monte Carlo printout")
+    parser.add_argument("--extracted", type=Path, help="the extracted cell netlist, for the second prediction")
+    parser.add_argument("--view", choices=common.VIEWS, default="schematic",
+                        help="the view the bench ran on, which names the prediction it is held to")
     args = parser.parse_args(argv)
     try:
         design = spec.load(args.design)
@@ -562,12 +601,16 @@ def main(argv=None) -> int:
             except OSError as error:
                 raise A2Error(str(error)) from None
             runs = common.read_runs(text, SIM_LINE)
-            rows = compare(design_sizes(design), first_sizes(design), common.dc_rule(design), runs, offsets)
+            loads = None
+            if args.extracted:
+                loads = extracted.node_loads(extracted.capacitances(args.extracted, CELL), NODES)
+            rows = compare(design_sizes(design), first_sizes(design), common.dc_rule(design), runs, offsets,
+                           loads, args.view)
             common.print_rows(rows)
             return 0
         return report(design)
     except (spec.SpecError, A2Error, common.CellError, headroom.HeadroomError, loops.LoopError,
-            kit.KitError, CoreError, TableError) as error:
+            kit.KitError, CoreError, TableError, extracted.ExtractedError) as error:
         print(f"dowse a2: {error}", file=sys.stderr)
         return 1
 

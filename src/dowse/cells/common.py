@@ -123,11 +123,34 @@ class Row:
     predicted: str
     simulated: str
     holds: bool
+    extracted: str = ""
+
+
+VIEWS = ("schematic", "extracted")
+
+
+def merged(tables: list[Row], extracted: list[Row] | None, view: str) -> list[Row]:
+    """Rows with both predictions, each judged against the prediction of the bench's view:
+    the tables alone for the schematic, the tables with the extracted wiring for the layout."""
+    if view not in VIEWS:
+        raise CellError(f"view {view!r} is none of {', '.join(VIEWS)}")
+    if extracted is None:
+        if view == "extracted":
+            raise CellError("the extracted view needs the extracted netlist's capacitances")
+        return tables
+    if [(row.corner, row.figure) for row in tables] != [(row.corner, row.figure) for row in extracted]:
+        raise CellError("the two predictions give different rows")
+    return [Row(row.corner, row.figure, row.predicted, row.simulated,
+                other.holds if view == "extracted" else row.holds, other.predicted)
+            for row, other in zip(tables, extracted)]
 
 
 def print_rows(rows: list[Row], out=None) -> None:
     out = out or sys.stdout
-    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s} {'simulated':>13s}", file=out)
+    both = any(row.extracted for row in rows)
+    second = f" {'extracted':>13s}" if both else ""
+    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s}{second} {'simulated':>13s}", file=out)
     for row in rows:
-        print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s} {row.simulated:>13s}"
+        second = f" {row.extracted:>13s}" if both else ""
+        print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s}{second} {row.simulated:>13s}"
               f"  {'holds' if row.holds else 'MISS'}", file=out)

@@ -48,6 +48,7 @@ class LoopModel:
     ideal integrator), cg the capacitance left on the compensation node and f_buffer the pole of
     the buffer driving the follower gates, f_level that of a first buffer stage. gm1 and gmb1 are those of the M1 unit, c the
     capacitance at vc, f_x the pole of node x (gm3/Cx) and cp the terminal's own capacitance.
+    crc is the capacitance on the node between Rc and Cc.
     """
 
     gm_a1: float
@@ -65,13 +66,14 @@ class LoopModel:
     f_x: float = math.inf
     cp: float = 0.0
     cext: float = 10e-12
+    crc: float = 0.0
 
     def __post_init__(self):
         for name in ("gm_a1", "cc", "rc", "gm1", "c"):
             _positive(name, getattr(self, name))
         for name in ("ro_a1", "f_fold", "f_buffer", "f_level", "f_x"):
             _positive(name, getattr(self, name), allow_infinite=True)
-        for name in ("cg", "gmb1", "cp", "cext"):
+        for name in ("cg", "gmb1", "cp", "cext", "crc"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or math.isnan(value) or value < 0 or math.isinf(value):
                 raise LoopError(f"{name} must be zero or positive, not {value!r}")
@@ -104,7 +106,9 @@ def rc_on_follower_pole(gm1: float, gmb1: float, c: float, cc: float) -> float:
 
 def output_impedance(model: LoopModel, frequency):
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    admittance = s * model.cg + 1.0 / (model.rc + 1.0 / (s * model.cc))
+    # the node between Rc and Cc carries crc, in parallel with Rc
+    branch = model.rc / (1.0 + s * model.rc * model.crc) + 1.0 / (s * model.cc)
+    admittance = s * model.cg + 1.0 / branch
     if not math.isinf(model.ro_a1):
         admittance = admittance + 1.0 / model.ro_a1
     return 1.0 / admittance
