@@ -42,7 +42,7 @@ whose gate sits on a diode carrying 0.5 uA. The diode and Rc are made of one uni
 unit's conductance at VDS = 0 is its diode current over UT, so Rc follows 1/gm1 over
 temperature, as the zero at 1/(Rc·Cc) must follow the follower pole gm1/C. Because both are
 built of the same unit, a narrow-width shift of the threshold cancels. The search in
-``dowse.amplifiers`` picks the unit counts that put the zero closest to the follower pole at tt
+``dowse.cells.a1`` picks the unit counts that put the zero closest to the follower pole at tt
 (within 10%).
 
 The buffer is an NMOS follower (MBN, 1 uA) into a PMOS follower (MBP, 3 uA, in its own n-well
@@ -94,7 +94,7 @@ a copy of vc onto s2, and 0.5 uA comes into ibias.
   v(g)/v(vc) at 100 Hz, the unity-gain frequency of T2 (the follower loop opened at g by a large
   inductor and capacitor), the range of g with A1 open, and the range of v(IP) over which vc
   follows within 5 mV.
-- ``a1loop`` is the loop bench, ``dowse.loopbench`` as a signoff command bench. It writes its
+- ``a1loop`` is the loop bench, ``dowse.simulation.loopbench`` as a signoff command bench. It writes its
   decks from the netlist it is given and the fixture ``benches/a1_loop.sp``, cuts g between the
   buffer and the follower gates, and measures the loop gain there with Middlebrook's voltage and
   current injection. It runs NFL2 with IP voltage-driven and NFL1 with IP on 10 pF and the

@@ -4,7 +4,7 @@ Central cells
 The multiplier's two largest parts are drawn first, because their size and matching set the
 floorplan of the whole block. Both are generated from ``designs/capmult_m9.toml``. The kit's
 PCells are placed by ``dowse.layout.place`` inside KLayout, ``dowse.layout.route`` adds the
-wiring and port labels with gdstk, and ``dowse.netlist`` writes the schematic that LVS holds
+wiring and port labels with gdstk, and ``dowse.cells.followers`` writes the schematic that LVS holds
 the layout to. The transistor sizes are still picked by hand in the design file's ``[hand]``
 table, until the sizing stage writes them.
 

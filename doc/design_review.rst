@@ -34,7 +34,7 @@ land, and the cell names the test or run that will cover the finding.
        VDD. One DC rule for IP holds for all corners, and thd_in is measured as well.
      - The isolated p-well is drawn in the capmult_followers layout, which goes through
        signoff's DRC, LVS and extraction. A first VGS run of the M1 unit is in the next
-       section. ``dowse.headroom`` reads every device at its own current, VSB and corner and
+       section. ``dowse.equations.headroom`` reads every device at its own current, VSB and corner and
        computes the window at the 5 corners and 7 crossings, with ``tests/test_headroom.py``
        (the design study page). Not built yet: the window figures in predictions.json and the
        tran bench at each corner.
@@ -56,7 +56,7 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - Cg enters the NFL1 and NFL2 equations, a buffer drives the gate line, and A1 is sized
        against the kick row at 10 pF.
-     - The loop equations in ``dowse.loops`` carry Cg, the buffer pole and Rc·Cg
+     - The loop equations in ``dowse.equations.loops`` carry Cg, the buffer pole and Rc·Cg
        (``tests/test_loops.py``). A Middlebrook run on the kit follower row with a
        behavioural A1 agreed with them within 3.4 degrees at tt and slow_cold (the design study
        page). A1, its Rc·Cc and a buffer that keeps the gate load off the compensation node are
@@ -149,7 +149,7 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - Two rows, t1_margin and t2_margin (at least 45 degrees), measured by a loop bench that
        injects both a voltage and a current at a cut in a copy of the netlist under test.
-     - The loop bench (``dowse.loopbench``, with ``tests/test_loopbench.py`` against a hand
+     - The loop bench (``dowse.simulation.loopbench``, with ``tests/test_loopbench.py`` against a hand
        two-pole loop) runs as a signoff command bench on A1 with the follower row at the five
        corners, compared with the prediction (the A1 page). Not built yet: the bench on the whole
        block. Rows t1_margin and t2_margin are pending.
@@ -169,7 +169,7 @@ land, and the cell names the test or run that will cover the finding.
      - Every PMOS output conductance is budgeted at the greater of the model's value and the
        NMOS value at the same L and gm/ID, and the datasheet gives the phase at 100 Hz both
        ways. The signoff benches keep the kit's models as they are.
-     - ``dowse.loops.budgeted_gds`` and its test in both orders. Not built yet: its use on
+     - ``dowse.equations.loops.budgeted_gds`` and its test in both orders. Not built yet: its use on
        every PMOS of the sized block, and the two columns of the datasheet.
    * - DR-14
      - At slow_cold an 8 uA IX sized for the 0.645 V top at slow_hot puts x at 0.90 V. An NMOS
@@ -201,7 +201,7 @@ land, and the cell names the test or run that will cover the finding.
      - A1 gets a constant-gm input stage. The margins are summed at the greatest gm with Rc·Cg
        included, fu is set no higher than the phase row at 100 kHz needs (about 1 to 1.5 MHz),
        and the follower units stay small.
-     - ``dowse.loops`` takes the least and greatest gm of each input stage over the swing, and
+     - ``dowse.equations.loops`` takes the least and greatest gm of each input stage over the swing, and
        the study shows the plain complementary stage doubling it (9.3 to 17.4 uS at slow_hot)
        where the constant-gm stage stays within 15%. A1 is drawn with that stage, and its loop
        bench runs at the DC level of IP and 0.2 V either side at the five corners (the A1 page).
@@ -226,7 +226,7 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - A2's gain follows from its 1 nS share at the least gm over the swing, about 102 dB at
        100 Hz, with a gain-boosted first stage.
-     - ``dowse.loops.a2_gain_needed`` gives 97 to 102 dB over the five corners (the design
+     - ``dowse.equations.loops.a2_gain_needed`` gives 97 to 102 dB over the five corners (the design
        study page). A2's loop gain in its cell bench at the five corners stands beside the
        prediction on the A2 page. It reaches 71.6 to 86.1 dB and not the 102 dB of this row,
        which stays open in the pending list, for the reason of finding A2-1. Not built yet:
@@ -356,7 +356,7 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - Every margin is the least over all crossings of unity, and a loop that crosses more than
        once says so. Each PMOS booster output of A2 gets 20 fF.
-     - ``dowse.loops.margin`` takes every crossing of unity and returns the least margin and the
+     - ``dowse.margins.margin`` takes every crossing of unity and returns the least margin and the
        number of crossings. The loop bench and the loop deck of the design study read their
        margins through it. ``tests/test_loops.py`` tries it on a loop that crosses three times
        with its worst margin first and last (``test_margin_three_crossings_worst_first`` and

@@ -13,7 +13,7 @@ on this page comes from that run, with the tables ihp-sg13g2-7c37a1f1d831.
 First sizes
 -----------
 
-The study needs a design point, so ``dowse.core`` picks one by gm/ID at tt and 27 C. Each device
+The study needs a design point, so ``dowse.equations.core`` picks one by gm/ID at tt and 27 C. Each device
 then keeps its width at every corner, and its VGS, VSG and VDSsat are read there at its own
 current, VDS and VSB. These sizes are a starting point for the sizing stage, not its result.
 
@@ -126,7 +126,7 @@ is still above the 598 mV of slow_hot, so slow_hot keeps setting the DC rule.
 DC rule of IP
 -------------
 
-``dowse.headroom.choose_rule`` tries a fixed level and a fixed fraction of VDD, each placed to
+``dowse.equations.headroom.choose_rule`` tries a fixed level and a fixed fraction of VDD, each placed to
 leave the most room beyond the swing at the worst case, and prints the margin or the shortfall.
 
 .. list-table:: Best DC rule over all 12 cases, margin (+) or shortfall (-) in mV
@@ -177,7 +177,7 @@ Loops with the first sizes
 Apart from the 2/2 um follower unit of the design file, the loops here keep the first sizes (a
 1 uA buffer with a PMOS output device and 1 uA tails in A1), so they are not the loops of the
 sized A1, which the A1 page gives.
-``dowse.loops`` holds T2 and T1 as transfer functions. A1 is a transconductance into its output
+``dowse.equations.loops`` holds T2 and T1 as transfer functions. A1 is a transconductance into its output
 node, which carries Rc in series with Cc and the buffer's input capacitance Cg. The buffer adds a
 pole gm(buffer)/C(gates), the folding node of A1 adds one, and the follower gives
 gm1/(gm1 + sC). T1 multiplies T2 by 1 + (m+1)C·P_x(s)/(Cp + Cext), where P_x is the pole of node

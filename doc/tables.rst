@@ -47,7 +47,7 @@ that, and we read it only as a trend.
 Reading the tables
 ------------------
 
-``dowse.lookup.Lookup`` gives any figure at a device, process, temperature, L, VDS, VSB and
+``dowse.devices.lookup.Lookup`` gives any figure at a device, process, temperature, L, VDS, VSB and
 either VGS or gm/ID. It interpolates currents, conductances and capacitances in their logarithm
 and voltages linearly, across VSB, VDS and VGS. Across L it uses a cubic spline in log L, because
 the short-channel effects bend every figure between the coarse lengths of the grid. In a scratch

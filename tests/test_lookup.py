@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dowse.devices import tables
-from dowse.devices import benchmark
+from dowse import benchmark
 from dowse.devices.lookup import RATIOS, Lookup, ScalarLookup, mix
 from dowse.devices.tables import TableError
 

@@ -157,7 +157,7 @@ def report_times(design: Path) -> list[tuple[str, float, float]]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m dowse.devices.benchmark",
+    parser = argparse.ArgumentParser(prog="python -m dowse.benchmark",
                                      description=__doc__.splitlines()[0])
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("--points", type=int, default=POINTS)

@@ -25,11 +25,16 @@ crossing, the DC rule of IP and the predicted loop margins, `doc/study.rst`) and
 second simulations. It is not part of `make` and takes about a minute.
 
 `make a1-bench` runs A1's own bench and loop bench with `signoff sim` at the five corners, on
-the schematic and after extraction, and compares them with the predictions of
-`dowse amplifiers` (`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`.
-`make a2-bench` does the same for A2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40
-mismatch samples and a second simulation of the conductance that A2 adds at IP. It takes about
-12 minutes.
+the schematic and after extraction, and holds them against the two predictions of
+`dowse amplifiers`: one from the gm/ID tables alone for the schematic bench, and one with the
+wiring capacitance of the extracted cell (`signoff extract`) for the bench after extraction
+(`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`. `make a2-bench` does
+the same for A2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40 mismatch samples and
+a second simulation of the conductance that A2 adds at IP. It takes about 12 minutes.
+`make a1-compare` and `make a2-compare` redo only the comparisons from the committed printouts.
+
+`make bench` times the gm/ID lookup and the three reports on the array path against the scalar
+reference path and writes `doc/bench.txt`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
 failed stands in `signoff/pending`, which lists what is not built or not met yet.
@@ -63,7 +68,13 @@ runs inside the KLayout application, which loads the kit's PCell library.
 | folder | holds |
 |---|---|
 | `designs/` | design files |
-| `src/dowse/` | the sizing tool, netlist writer and layout generators |
+| `src/dowse/` | the `dowse` command, the kit (`kit.py`), the design file (`spec.py`) and loop margins (`margins.py`) |
+| `src/dowse/devices/` | the gm/ID tables, their lookup and the mismatch fit |
+| `src/dowse/equations/` | the design equations: operating points, headroom and loops |
+| `src/dowse/cells/` | A1, A2, the capacitors and the followers, with their shared parts |
+| `src/dowse/simulation/` | the ngspice runner, its readers, the loop bench and the extracted-netlist reader |
+| `src/dowse/study/` | the design study and its two second simulations |
+| `src/dowse/layout/` | placement, wiring and the floorplans |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `views/` | the written netlists, committed and held equal to the build by signoff |
 | `doc/` | the design review table, the gm/ID tables and the notes on each cell |
