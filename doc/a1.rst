@@ -193,8 +193,29 @@ What does not:
 - The loop model. ``dowse amplifiers`` takes fu as the crossover of its T2, with the zero where
   Rc puts it. It holds fu within 10% at the hot corners but predicts it 13% high at tt and 19%
   high at slow_cold, holds T1 within the plan's 5 degrees of the schematic at fast_hot and
-  slow_hot only, predicts the open-loop gain 3 dB to 8 dB low (within the 3 dB it is held to
-  at tt only), and carries no layout parasitics. Each miss is a row of the pending list.
+  slow_hot only, and predicts the open-loop gain 3 dB to 8 dB low (within the 3 dB it is held
+  to at tt only). Each miss is a row of the pending list.
+
+Prediction after extraction
+---------------------------
+
+The model is also run a second time with the wiring of the extracted cell. ``signoff extract``
+writes the cell as the benches after extraction simulate it, and ``dowse.simulation.extracted``
+sums the wiring capacitance on each net, over every capacitor that touches it. Each node of the
+model then takes the capacitance of its nets: a (the compensation node), rc (between Rc and Cc,
+a new capacitance across Rc in the model), the NMOS fold nodes fa and fb (the greater of the
+two), y (the buffer's middle node) and g. Wiring between a and rc lies across Cc, so it is left
+out of both. We count coupling to any other net as a load to ground. The cell as drawn gives
+14.6 fF on a, 22.3 fF on rc, 12.3 fF on the fold, 10.1 fF on y and 7.8 fF on g.
+
+``make a1-bench`` holds the schematic bench against the prediction from the tables and the bench
+after extraction against the one with the wiring (``doc/a1/compare_schematic.txt`` and
+``doc/a1/compare_extracted.txt``, both with both predictions). The wiring takes 26 to 30 degrees
+from the model's T1 and 21 to 28 degrees from the bench's, and nearly all of it comes from rc
+and a, as the analysis above expects. The model's T1 after extraction is 9.3 to 38.2 degrees
+against 21.6 to 46.8 degrees in the bench, 6.7 to 12.3 degrees low, which is about the error
+the model already has on the schematic. T2 after extraction holds within 5 degrees except at
+slow_cold (74.3 against 83.1 degrees). Every loop of the runs crossed unity once.
 
 Attempts at T1
 --------------
