@@ -199,13 +199,33 @@ What does not:
   slow_cold and 1.005 nS at fast_hot_low, past the 1 nS share. The model reads the gain 2.3 dB
   to 10.4 dB below the bench, most at slow_cold. MN6 and the boosters are 0.28 um to 0.37 um
   wide, and the tables, swept at one 2 um finger, read their output conductance too high.
-- The margin model, 4.2 to 6.8 degrees above the schematic bench and 5.9 to 14.7 above the
-  extracted one, past the plan's 5 degrees. It carries no layout parasitics, and it also puts
-  fu 9% to 29% above the extracted bench.
+- The margin model, 4.2 to 6.8 degrees above the schematic bench, past the plan's 5 degrees.
+  With the extracted wiring (below) it is still 5.7 to 7.2 degrees above the bench after
+  extraction at fast_hot and fast_hot_low, and it puts fu there 10% to 15% low.
 - The supply, 2.24 uA to 2.76 uA. With A1 at up to 13.3 uA, the 12.8 uA core and IBIAS, about
   0.6 uA of the supply row is left for the boosters of the sinks and the bias section.
 
 Each miss is a row of the pending list.
+
+Prediction after extraction
+---------------------------
+
+``dowse a2`` also predicts each figure with the wiring of the extracted cell (``signoff
+extract``), read by ``dowse.simulation.extracted`` as on the A1 page. The model's nodes take h,
+out (s2), the greater of the fold nodes fa and fb and of pa and pb, the greater of the boosters'
+outputs gna and gnb and of gpa and gpb, and oa for the mirror. Coupling between two nets counts
+as a load to ground on both, which is rough for the 8.6 fF between fb and gnb, the input and
+output of one booster. The cell as drawn gives 13.2 fF on h and 13 fF to 18 fF on the fold and
+booster nodes.
+
+In the same run of ``make a2-bench`` the prediction without wiring was 5.9 to 14.7 degrees
+above the bench after extraction, and with it the margin holds within 5 degrees at tt,
+slow_cold and slow_hot and is 5.7 to 7.2 degrees high at the fast corners. fu falls with the
+wiring by the ratio of the capacitance at h, from 9% to 29% high to within 10% except at the
+fast corners. Gain and the A2 term barely move. Both predictions stand in
+``doc/a2/compare_schematic.txt`` and ``doc/a2/compare_extracted.txt``, each row held to the
+prediction of its own view. Note that the bench ``a2`` still reads only the first crossing of
+unity (design review DR-27).
 
 Attempts at the margin after extraction
 ---------------------------------------
