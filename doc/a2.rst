@@ -215,8 +215,8 @@ extract``), read by ``dowse.simulation.extracted`` as on the A1 page. The model'
 out (s2), the greater of the fold nodes fa and fb and of pa and pb, the greater of the boosters'
 outputs gna and gnb and of gpa and gpb, and oa for the mirror. Coupling between two nets counts
 as a load to ground on both, which is rough for the 8.6 fF between fb and gnb, the input and
-output of one booster. The cell as drawn gives 13.2 fF on h and 13 fF to 18 fF on the fold and
-booster nodes.
+output of one booster. The cell as drawn gives 27.5 fF on h, 17.7 fF to 27.2 fF on the fold and
+booster nodes and 10.3 fF on oa.
 
 In the same run of ``make a2-bench`` the prediction without wiring was 5.9 to 14.7 degrees
 above the bench after extraction, and with it the margin holds within 5 degrees at tt,
