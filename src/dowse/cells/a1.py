@@ -23,7 +23,8 @@ from dowse.equations import headroom, loops
 from dowse.equations.core import (CoreError, Device, Stage, first_sizes, lookups, operating_point, sized)
 from dowse.devices.tables import TableError
 from dowse.cells.common import (CMIM_F_PER_UM2, GRID_UM, VIEWS, CellError, Part, Row, check_positive, dc_rule,
-                                find_part, merged, print_rows, read_runs, scaled, transistor_lines, um)
+                                find_part, merged, print_rows, read_runs, scaled, transistor_lines, um,
+                                wiring)
 from dowse.simulation import extracted
 
 CELL = "capmult_a1"
@@ -279,7 +280,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
             ) -> Figures:
     """The model's figures at one corner, from the tables alone or with the wiring capacitance
     of the extracted cell on each node of NODES (loads, in farads)."""
-    loads = wiring(loads)
+    loads = wiring(loads, NODES, AmplifierError)
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     nmos, pmos = look["nmos"], look["pmos"]
@@ -354,18 +355,6 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
         rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
         g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db, slow=slow)
-
-
-def wiring(loads: dict[str, float] | None) -> dict[str, float]:
-    """Wiring capacitance on each model node, none where no extraction is given."""
-    if loads is None:
-        return dict.fromkeys(NODES, 0.0)
-    if set(loads) != set(NODES):
-        raise AmplifierError(f"wiring capacitances for {sorted(loads)}, expected {sorted(NODES)}")
-    for node, farads in loads.items():
-        if not (isinstance(farads, float) and math.isfinite(farads) and farads >= 0):
-            raise AmplifierError(f"wiring capacitance on {node} must be a capacitance, not {farads!r}")
-    return loads
 
 
 def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:

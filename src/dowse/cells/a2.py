@@ -202,18 +202,6 @@ class Point:
         return loops.db(abs(self.loop(frequency)))
 
 
-def wiring(loads: dict[str, float] | None) -> dict[str, float]:
-    """Wiring capacitance on each model node, none where no extraction is given."""
-    if loads is None:
-        return dict.fromkeys(NODES, 0.0)
-    if set(loads) != set(NODES):
-        raise A2Error(f"wiring capacitances for {sorted(loads)}, expected {sorted(NODES)}")
-    for node, farads in loads.items():
-        if not (isinstance(farads, float) and math.isfinite(farads) and farads >= 0):
-            raise A2Error(f"wiring capacitance on {node} must be a capacitance, not {farads!r}")
-    return loads
-
-
 def stage(sizes: A2Sizes) -> Stage:
     plan = sizes.plan
     return Stage("complementary",
@@ -243,7 +231,7 @@ def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in
     budgeted takes every PMOS output conductance at the NMOS value where that is greater, and
     loads adds the extracted wiring capacitance on each node of NODES.
     """
-    loads = wiring(loads)
+    loads = common.wiring(loads, NODES, A2Error)
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     nmos, pmos = look["nmos"], look["pmos"]
@@ -400,7 +388,7 @@ def offset_sigma(sizes: A2Sizes, corner_name: str, level: float, gm_n: float, gm
 
 def figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float,
             swing: float = headroom.PEAK_V, loads: dict[str, float] | None = None) -> Figures:
-    loads = wiring(loads)
+    loads = common.wiring(loads, NODES, A2Error)
     key = (sizes, core.m, core.ib, core.base_f, core.follower, corner_name, level, swing,
            tuple(sorted(loads.items())))
     if key not in _FIGURES:

@@ -129,6 +129,18 @@ class Row:
 VIEWS = ("schematic", "extracted")
 
 
+def wiring(loads: dict[str, float] | None, nodes: dict, error) -> dict[str, float]:
+    """Wiring capacitance on each model node, none where no extraction is given."""
+    if loads is None:
+        return dict.fromkeys(nodes, 0.0)
+    if set(loads) != set(nodes):
+        raise error(f"wiring capacitances for {sorted(loads)}, expected {sorted(nodes)}")
+    for node, farads in loads.items():
+        if not (isinstance(farads, float) and math.isfinite(farads) and farads >= 0):
+            raise error(f"wiring capacitance on {node} must be a capacitance, not {farads!r}")
+    return loads
+
+
 def merged(tables: list[Row], extracted: list[Row] | None, view: str) -> list[Row]:
     """Rows with both predictions, each judged against the prediction of the bench's view:
     the tables alone for the schematic, the tables with the extracted wiring for the layout."""
