@@ -3,6 +3,8 @@
 import re
 from dataclasses import dataclass
 
+from dowse.simulation import spice
+
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim": ("top", "bottom")}
 SCALE_TO_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
@@ -31,21 +33,6 @@ def length_um(text: str, line: str) -> float:
     if value <= 0:
         raise SchematicError(f"size {text!r} is not positive in: {line}")
     return value
-
-
-def logical_lines(text: str) -> list[str]:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SchematicError(f"continuation with nothing to continue: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def device(line: str) -> Device:
@@ -83,7 +70,7 @@ def read(text: str, cell: str) -> tuple[list[str], list[Device]]:
     ports = None
     devices = []
     closed = False
-    for line in logical_lines(text):
+    for line in spice.cards(text, SchematicError):
         keyword = line.split()[0].lower()
         if ports is None:
             if keyword == ".subckt" and line.split()[1:2] == [cell]:

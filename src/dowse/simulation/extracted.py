@@ -7,6 +7,8 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
+from dowse.simulation import spice
+
 # With wire resistance the extraction splits a net into pieces named NET__PIECE.
 PIECE_SEPARATOR = "__"
 
@@ -36,21 +38,6 @@ def net_of(node: str) -> str:
     return node.split(PIECE_SEPARATOR, 1)[0]
 
 
-def cards(text: str) -> list[str]:
-    joined: list[str] = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise ExtractedError(f"continuation with nothing to continue: {line!r}")
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def capacitances(path: Path, cell: str | None = None, across: tuple[tuple[str, str], ...] = ()
                  ) -> dict[str, float]:
     """Capacitance on every net of the cell, summed over its pieces and over every capacitor
@@ -69,7 +56,7 @@ def capacitances(path: Path, cell: str | None = None, across: tuple[tuple[str, s
     totals: dict[str, float] = defaultdict(float)
     inside = None
     seen_cell = False
-    for card in cards(text):
+    for card in spice.cards(text, ExtractedError):
         fields = card.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":

@@ -17,6 +17,22 @@ class SpiceError(Exception):
     pass
 
 
+def cards(text: str, error=SpiceError) -> list[str]:
+    """The cards of a netlist, with comments dropped and continuation lines joined."""
+    joined: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise error(f"continuation with nothing to continue: {raw}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
