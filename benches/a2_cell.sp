@@ -1,8 +1,9 @@
-* A2 cell bench: loop gain with the M2 row at 100 Hz, unity-gain frequency, margin and offset
-* Three copies of A2, each with the follower row and the base capacitors, with IP at the DC level
-* and 0.2 V either side. Core stand-ins are ideal: A1 is a clamped controlled source on g that
-* holds vc on IP, x is held at VDD - 0.2 V and the sinks at vc and vr are 0.4 uA. Each loop is
-* closed at DC by a large inductor from s2 to A2's - input and opened at AC by a large capacitor.
+* A2 cell bench: loop gain with the M2 row and the RC on s2, every crossing of unity, offset and well bias
+* Three copies of A2, each with the follower row, the base capacitors and the RC on s2, with IP at
+* the DC level and 0.2 V either side. Core stand-ins are ideal: A1 is a clamped controlled source on
+* g that holds vc on IP, x is held at VDD - 0.2 V and the sinks at vc and vr are 0.4 uA. Each loop
+* is closed at DC by a large inductor from s2 to A2's - input and opened at AC by a large capacitor.
+* The loops are written to loop_*.dat, whose crossings of unity the post script reads.
 .param level={0.3462 * vdd}
 VDD VDD 0 {vdd}
 
@@ -15,6 +16,7 @@ Vx1 x1 0 {vdd - 0.2}
 Vxr1 xr1 0 {vdd - 0.2}
 XF1 g1 x1 xr1 vc1 s21 vr1 vc1 VDD 0 capmult_followers
 XC1 vc1 vr1 0 capmult_caps
+XR1 s21 0 capmult_rc
 Ibias1 VDD ib1 0.25u
 XA1 vc1 inn1 s21 ib1 VDD 0 capmult_a2
 Lopen1 s21 inn1 1e9
@@ -30,6 +32,7 @@ Vx2 x2 0 {vdd - 0.2}
 Vxr2 xr2 0 {vdd - 0.2}
 XF2 g2 x2 xr2 vc2 s22 vr2 vc2 VDD 0 capmult_followers
 XC2 vc2 vr2 0 capmult_caps
+XR2 s22 0 capmult_rc
 Ibias2 VDD ib2 0.25u
 XA2 vc2 inn2 s22 ib2 VDD 0 capmult_a2
 Lopen2 s22 inn2 1e9
@@ -45,6 +48,7 @@ Vx3 x3 0 {vdd - 0.2}
 Vxr3 xr3 0 {vdd - 0.2}
 XF3 g3 x3 xr3 vc3 s23 vr3 vc3 VDD 0 capmult_followers
 XC3 vc3 vr3 0 capmult_caps
+XR3 s23 0 capmult_rc
 Ibias3 VDD ib3 0.25u
 XA3 vc3 inn3 s23 ib3 VDD 0 capmult_a2
 Lopen3 s23 inn3 1e9
@@ -55,34 +59,36 @@ Vac3 ac3 0 DC 0 AC 1
 + v(s21)={level - 0.2} v(s22)={level} v(s23)={level + 0.2}
 
 .control
+set wr_singlescale
 op
 let supply = -i(vdd) * 1e6 / 3
 echo "a2_supply_ua = $&supply"
 let offset = (v(s22) - v(vc2)) * 1e3
 echo "a2_offset_mv = $&offset"
 
+* the well's forward bias below the replica of the tail, and the tail's headroom, at each level
+let well1 = (v(xa1.tr) - v(xa1.nw)) * 1e3
+let well2 = (v(xa2.tr) - v(xa2.nw)) * 1e3
+let well3 = (v(xa3.tr) - v(xa3.nw)) * 1e3
+echo "a2_well_low_mv = $&well1"
+echo "a2_well_mid_mv = $&well2"
+echo "a2_well_high_mv = $&well3"
+let tail3 = (v(vdd) - v(xa3.tp)) * 1e3
+echo "a2_tail_high_mv = $&tail3"
+
 * loop gain -v(s2)/v(inn) of each copy
 ac dec 40 1 1g
 let t1 = -v(s21) / v(inn1)
 let t2 = -v(s22) / v(inn2)
 let t3 = -v(s23) / v(inn3)
-let mag1 = abs(t1)
-let mag2 = abs(t2)
-let mag3 = abs(t3)
 let db1 = db(t1)
 let db2 = db(t2)
 let db3 = db(t3)
-let phase1 = 180 + 180 * cph(t1) / pi
-let phase2 = 180 + 180 * cph(t2) / pi
-let phase3 = 180 + 180 * cph(t3) / pi
 meas ac a2_gain_low_db find db1 at=100
 meas ac a2_gain_mid_db find db2 at=100
 meas ac a2_gain_high_db find db3 at=100
-meas ac a2_fu_low_hz when mag1=1 fall=1
-meas ac a2_fu_mid_hz when mag2=1 fall=1
-meas ac a2_fu_high_hz when mag3=1 fall=1
-meas ac a2_pm_low_deg find phase1 when mag1=1 fall=1
-meas ac a2_pm_mid_deg find phase2 when mag2=1 fall=1
-meas ac a2_pm_high_deg find phase3 when mag3=1 fall=1
+wrdata loop_low.dat real(t1) imag(t1)
+wrdata loop_mid.dat real(t2) imag(t2)
+wrdata loop_high.dat real(t3) imag(t3)
 .endc
 .end

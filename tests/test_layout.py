@@ -479,9 +479,9 @@ def test_a2_cap_in_notch(plans):
     cap, rows = facing(plan)
     assert cap["nets"] == {"top": "h", "bottom": "VSS"}
     assert cap["at"][0] + cap["size"][0] + floorplan.CAP_RING <= plan["slots"][1]
-    assert rows and all(row["end"] < plan["pins"]["bottom"] for row in rows)
-    assert plan["pins"]["top"] == pytest.approx(plan["pins"]["bottom"] + floorplan.AMPLIFIER_PITCH)
-    assert cap["at"][0] == pytest.approx(plan["pins"]["top"] + floorplan.CAP_PIN_SPACE)
+    assert rows and all(row["end"] < cap["pins"]["bottom"] for row in rows)
+    assert cap["pins"]["top"] == pytest.approx(cap["pins"]["bottom"] + floorplan.AMPLIFIER_PITCH)
+    assert cap["at"][0] == pytest.approx(cap["pins"]["top"] + floorplan.CAP_PIN_SPACE)
 
 
 @pytest.mark.parametrize("cell, text", [
@@ -491,7 +491,7 @@ def test_a2_cap_in_notch(plans):
 def test_cap_beside_rows(cell, text):
     plan = floorplan.amplifier_plan(text, um, cell)
     cap = next(item for item in plan["instances"] if item["role"] == "cap")
-    assert plan["pins"]["top"] <= plan["slots"][1]
+    assert cap["pins"]["top"] <= plan["slots"][1]
     assert cap["at"][0] > max(row["end"] for row in plan["rows"])
 
 
@@ -546,3 +546,254 @@ def test_route_a2_without_capacitor():
     plan = {"cell": "capmult_a2", "wire": 0.24, "pitch": 0.46, "rows": [], "instances": []}
     with pytest.raises(RouteError, match="capmult_a2: no capacitor"):
         route.route_amplifier(gdstk.Cell("capmult_a2"), plan)
+
+
+# One input pair on a well of its own, several capacitors and a resistor
+
+CASES = Path(__file__).parent / "cases" / "layout"
+ONE_PAIR = (CASES / "capmult_a2.spice").read_text()
+RC_NETLIST = (CASES / "capmult_rc.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def one_pair():
+    return floorplan.amplifier_plan(ONE_PAIR, um, "capmult_a2")
+
+
+def outer(item):
+    left, bottom, right, top = item.get("box", [0.0, 0.0, *item["size"]])
+    return [item["at"][0] + left, item["at"][1] + bottom, item["at"][0] + right, item["at"][1] + top]
+
+
+def test_one_pair_abba(one_pair):
+    _, devices = schematic.read(ONE_PAIR, "capmult_a2")
+    assert floorplan.present_pairs({device.name: device for device in devices}) == [("MPA", "MPB")]
+    order = row_order(one_pair, "MPA_1")
+    assert [item["name"] for item in order[1:7]] == [
+        "DUMMY_MPA_1", "MPA_1", "MPB_1", "MPB_2", "MPA_2", "DUMMY_MPA_2"]
+    taps = [item for item in order if item["role"] == "tap"]
+    assert taps and {tap["nets"]["tie"] for tap in taps} == {"nw"}
+    floorplan.check_pair(one_pair["instances"], "MPA", "MPB")
+
+
+def test_one_pair_capacitors(one_pair):
+    caps = {item["name"]: item for item in one_pair["instances"] if item["role"] == "cap"}
+    assert sorted(caps) == ["CC", "CPA", "CPB"]
+    assert {name: cap["nets"]["top"] for name, cap in caps.items()} == {"CC": "h", "CPA": "gpa", "CPB": "gpb"}
+    tops = [cap["pins"]["top"] for cap in caps.values()]
+    assert len(set(tops)) == 3
+    for cap in caps.values():
+        assert cap["pins"]["top"] == pytest.approx(cap["pins"]["bottom"] + floorplan.AMPLIFIER_PITCH)
+        assert cap["at"][0] == pytest.approx(cap["pins"]["top"] + floorplan.CAP_PIN_SPACE)
+
+
+def test_one_pair_nothing_overlaps(one_pair):
+    items = [item for item in one_pair["instances"] if item["role"] != "tap"]
+    for index, one in enumerate(items):
+        for other in items[index + 1:]:
+            a, b = outer(one), outer(other)
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (one["name"], other["name"])
+
+
+def test_one_pair_outline(one_pair):
+    left, bottom, right, top = one_pair["outline"]
+    for item in one_pair["instances"]:
+        box = outer(item)
+        assert left - 1e-9 <= box[0] and box[2] <= right + 1e-9
+        assert bottom - 1e-9 <= box[1] and box[3] <= top + 1e-9
+
+
+def test_long_device_in_parts(one_pair):
+    # MPT's 20 fingers of 8 um would leave its middle 84 um from a tap
+    parts = [item for item in one_pair["instances"] if item.get("device") == "MPT"]
+    assert len(parts) == 5
+    assert sum(item["params"]["ng"] for item in parts) == 20
+    assert {item["params"]["w"] for item in parts} == {"8.800u"}
+    assert all(item["nets"] == parts[0]["nets"] for item in parts)
+    assert all(item["size"][0] / 2 + floorplan.ROW_GAP <= floorplan.LATCH_UP_REACH for item in parts)
+
+
+def test_part_missing(one_pair):
+    _, devices = schematic.read(ONE_PAIR, "capmult_a2")
+    instances = [item for item in one_pair["instances"] if item["name"] != "MPT.3"]
+    with pytest.raises(ValueError, match="exactly once"):
+        floorplan.check_once("capmult_a2", devices, instances)
+
+
+def test_resistor_placed_once(one_pair):
+    resistors = [item for item in one_pair["instances"] if item["role"] == "resistor"]
+    assert [item["name"] for item in resistors] == ["RW"]
+    resistor = resistors[0]
+    assert resistor["pcell"] == "rppd"
+    assert resistor["params"] == {"w": "0.500u", "l": "40.000u", "b": 52, "ps": "0.180u"}
+    assert resistor["nets"] == {"plus": "tp", "minus": "nw", "b": "VSS"}
+    assert set(resistor["pins"]) == {"plus", "minus"}
+    assert resistor["pins"]["plus"] != resistor["pins"]["minus"]
+
+
+@pytest.mark.parametrize("w, l, bends, space, box", [
+    # read from the kit's rppd PCell
+    (0.5, 40.0, 52, 0.18, [-0.2, -0.61, 36.06, 42.17]),
+    (1.0, 19.0, 0, 0.18, [-0.2, -0.61, 1.2, 19.61]),
+    (1.0, 4.0, 4, 0.18, [-0.2, -0.61, 5.92, 6.55]),
+    (0.5, 10.0, 1, 0.18, [-0.2, -0.61, 1.38, 10.7]),
+    (0.5, 10.0, 3, 0.3, [-0.2, -0.63, 3.1, 11.045]),
+    (2.0, 13.0, 7, 0.25, [-0.2, -0.65, 17.95, 16.845]),
+    (0.5, 10.0, 5, 1.0, [-0.2, -0.7, 8.2, 10.7]),
+])
+def test_resistor_box(w, l, bends, space, box):
+    assert floorplan.resistor_box(w, l, bends, space) == pytest.approx(box)
+
+
+RESISTOR = {"name": "RW", "pcell": "rppd", "role": "resistor", "at": [1.76, -46.99],
+            "box": [-0.2, -0.61, 36.06, 42.17], "bbox": [1.56, -47.6, 37.82, -4.82],
+            "nets": {"plus": "tp", "minus": "nw", "b": "VSS"}, "pins": {"plus": 0.46, "minus": 0.0},
+            "shapes": {"metal1": [[37.14, -5.3, 37.6, -5.0], [1.78, -47.42, 2.24, -47.12]]}}
+
+
+def boxes(cell, layer):
+    return [[*polygon.bounding_box()[0], *polygon.bounding_box()[1]] for polygon in cell.polygons
+            if polygon.layer == layer]
+
+
+def test_resistor_both_ends_reached():
+    cell = gdstk.Cell("capmult_a2")
+    found = route.resistor_pins(cell, RESISTOR, RESISTOR["pins"], {"tp": [1.0], "nw": [2.0]}, 0.24)
+    assert found == [("tp", 0.46, pytest.approx(-47.27)), ("nw", 0.0, pytest.approx(-5.15))]
+    for head in RESISTOR["shapes"]["metal1"]:
+        cuts = [cut for cut in boxes(cell, 19) if head[0] <= cut[0] and cut[2] <= head[2]
+                and head[1] <= cut[1] and cut[3] <= head[3]]
+        assert len(cuts) == 1
+        arm = [box for box in boxes(cell, 50) if box[1] <= cuts[0][1] and cuts[0][3] <= box[3]]
+        assert max(box[2] - box[0] for box in arm) > 1.0
+    for (net, slot, y) in found:
+        assert any(box[0] < slot < box[2] and box[1] < y < box[3] for box in boxes(cell, 49))
+
+
+def test_resistor_heads_at_foot():
+    # three bends: both heads at the foot, the second arm one ARM_APART higher
+    resistor = {**RESISTOR, "at": [10.0, 0.63], "box": [-0.2, -0.63, 2.74, 11.045], "bbox": [9.8, 0.0, 12.74, 11.675],
+                "pins": {"plus": 8.7, "minus": 8.24},
+                "shapes": {"metal1": [[10.02, 0.2, 10.48, 0.5], [12.06, 0.18, 12.52, 0.48]]}}
+    cell = gdstk.Cell("capmult_a2")
+    found = route.resistor_pins(cell, resistor, resistor["pins"], {"tp": [20.0], "nw": [30.0]}, 0.24)
+    assert [y for _, _, y in found] == [pytest.approx(0.35), pytest.approx(0.33 + route.ARM_APART)]
+    arms = sorted(boxes(cell, 50), key=lambda box: box[1])
+    assert arms[0][3] < arms[-1][1]
+
+
+def test_resistor_drawn_otherwise():
+    resistor = {**RESISTOR, "bbox": [1.56, -47.6, 37.82, -4.5]}
+    with pytest.raises(RouteError, match="RW: the kit drew"):
+        route.resistor_pins(gdstk.Cell("capmult_a2"), resistor, resistor["pins"], {"tp": [1.0], "nw": [2.0]}, 0.24)
+
+
+def test_resistor_end_without_device():
+    with pytest.raises(RouteError, match="nw"):
+        route.resistor_pins(gdstk.Cell("capmult_a2"), RESISTOR, RESISTOR["pins"], {"tp": [1.0]}, 0.24)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("VSS rppd w=0.5u", "VSS rppx w=0.5u"),
+    ("XMO out h VSS VSS sg13_lv_nmos", "XMO out h VSS VSS sg13_hv_nmos"),
+    ("rppd w=0.5u l=40u b=52", "rppd l=40u b=52"),
+    ("rppd w=0.5u l=40u b=52", "rppd w=0.5u b=52"),
+    ("b=52", "b=-2"),
+    ("b=52", "b=many"),
+    ("XRW tp nw VSS rppd", "XRW tp nw rppd"),
+])
+def test_one_pair_garbled_line(old, new):
+    assert old in ONE_PAIR
+    with pytest.raises(schematic.SchematicError):
+        floorplan.amplifier_plan(ONE_PAIR.replace(old, new, 1), um, "capmult_a2")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("b=52", "b=52 ps=0.5u", "even number of bends"),
+    ("w=0.5u l=40u b=52", "w=0.4u l=40u b=52", "least rppd"),
+    ("XRW tp nw VSS", "XRW tp nw VDD", "the bulk of RW is VDD"),
+])
+def test_one_pair_resistor_refused(old, new, message):
+    with pytest.raises(ValueError, match=message):
+        floorplan.amplifier_plan(ONE_PAIR.replace(old, new, 1), um, "capmult_a2")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMPB_2 fb inp tp nw sg13_lv_pmos w=5.22u", "XMPB_2 fb inp tp nw sg13_lv_pmos w=5.2u"),
+    ("XMPA_1 fa inn tp nw sg13_lv_pmos w=5.22u l=2u", "XMPA_1 fa inn tp nw sg13_lv_pmos w=5.22u l=2.5u"),
+    ("XMPA_2 fa inn tp nw sg13_lv_pmos w=5.22u l=2u ng=2", "XMPA_2 fa inn tp nw sg13_lv_pmos w=5.22u l=2u ng=3"),
+    ("XMPB_1 fb inp tp nw", "XMPB_1 fb inp tp VDD"),
+])
+def test_pair_units_differ(old, new):
+    assert old in ONE_PAIR
+    with pytest.raises(ValueError, match="capmult_a2: the units of MPA and MPB differ"):
+        floorplan.amplifier_plan(ONE_PAIR.replace(old, new, 1), um, "capmult_a2")
+
+
+# RC branch
+
+@pytest.fixture(scope="module")
+def rc_plan():
+    return floorplan.rc_plan(RC_NETLIST, um)
+
+
+def test_rc_units(rc_plan):
+    units = [item for item in rc_plan["instances"] if item["role"] == "cap"]
+    assert [item["name"] for item in units] == ["C1", "C2"]
+    assert all(item["params"] == {"w": "57.735u", "l": "57.735u"} for item in units)
+    assert all(item["nets"] == {"top": "s2", "bottom": "mid"} for item in units)
+    assert units[1]["at"][0] == pytest.approx(57.735 + rc_plan["gap"])
+    assert rc_plan["gap"] == pytest.approx(1.4 + 2 * floorplan.RC_CLEAR)
+    assert rc_plan["nets"] == {"top": "s2", "bottom": "mid", "ground": "VSS"}
+
+
+def test_rc_resistor_in_gap(rc_plan):
+    resistor = next(item for item in rc_plan["instances"] if item["role"] == "resistor")
+    tap = next(item for item in rc_plan["instances"] if item["role"] == "tap")
+    assert resistor["params"] == {"w": "1.000u", "l": "19.000u", "b": 0, "ps": "0.180u"}
+    box = outer(resistor)
+    assert 57.735 < box[0] and box[2] < 57.735 + rc_plan["gap"]
+    assert 0.0 <= box[1] and box[3] < tap["at"][1]
+    assert tap["pcell"] == "ptap1" and tap["nets"] == {"tie": "VSS"}
+    assert tap["at"][1] + tap["size"][1] <= 57.735
+
+
+def test_rc_registered(tmp_path):
+    netlist = tmp_path / "capmult_rc.spice"
+    netlist.write_text(RC_NETLIST)
+    plan = floorplan.PLANS["capmult_rc"](spec.load(DESIGN), um, netlist=netlist)
+    assert plan["cell"] == "capmult_rc" and plan["ports"] == ["s2", "VSS"]
+    assert route.ROUTERS["capmult_rc"] is route.route_rc
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XC2 s2 mid cap_cmim w=57.735u l=57.735u", "XC2 s2 mid cap_cmim w=50u l=50u", "units differ"),
+    ("XR mid VSS VSS", "XR mid s2 VSS", "must join the bottom plates"),
+    ("w=1u l=19u", "w=1u l=60u", "does not fit"),
+    ("XR mid VSS VSS rppd w=1u l=19u", "XM mid VSS VSS VSS sg13_lv_nmos w=1u l=1u", "not M"),
+])
+def test_rc_refused(old, new, message):
+    assert old in RC_NETLIST
+    with pytest.raises(ValueError, match=message):
+        floorplan.rc_plan(RC_NETLIST.replace(old, new, 1), um)
+
+
+def test_route_rc():
+    plan = {"cell": "capmult_rc", "ports": ["s2", "VSS"], "strap": 2.0,
+            "nets": {"top": "s2", "bottom": "mid", "ground": "VSS"},
+            "instances": [
+                {"name": "C1", "role": "cap", "shapes": {"metal5": [[-0.6, -0.6, 58.335, 58.335]],
+                                                         "topmetal1": [[0.515, 0.515, 57.215, 57.215]]}},
+                {"name": "C2", "role": "cap", "shapes": {"metal5": [[63.135, -0.6, 122.07, 58.335]],
+                                                         "topmetal1": [[64.25, 0.515, 120.95, 57.215]]}},
+                {"name": "R", "role": "resistor", "at": [60.235, 0.61], "box": [-0.2, -0.61, 1.2, 19.61],
+                 "bbox": [60.035, 0.0, 61.435, 20.22], "nets": {"plus": "mid", "minus": "VSS", "b": "VSS"},
+                 "shapes": {"metal1": [[60.255, 0.18, 61.215, 0.48], [60.255, 19.74, 61.215, 20.04]]}},
+                {"name": "TAP", "role": "tap", "nets": {"tie": "VSS"},
+                 "shapes": {"metal1": [[60.315, 21.25, 61.155, 22.19]]}}]}
+    cell = gdstk.Cell("capmult_rc")
+    route.route_rc(cell, plan)
+    assert {label.text for label in cell.labels} == {"s2", "VSS"}
+    assert [box[:2] for box in boxes(cell, 67)] == [pytest.approx([-0.6, -0.6])]
+    assert any(box[0] < 60.735 < box[2] and box[1] < 0.33 < box[3] for box in boxes(cell, 66))
+    assert any(box[1] <= 19.74 and box[3] >= 22.19 for box in boxes(cell, 8))

@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import replace
 from functools import partial
 from pathlib import Path
 
@@ -116,6 +117,59 @@ def followers(design, um):
             "instances": instances}
 
 
+# Resistors, drawn by the kit's rppd PCell
+
+RESISTOR_SPACE = 0.18  # um, the kit's poly space when the netlist gives none
+RESISTOR_LEAST = 0.5  # um, the kit's least width and length, which its PCell would draw instead
+RESISTOR_HEAD = 0.61
+SALBLOCK_OVER = 0.2
+
+# A poly space under this pushes the rppd PCell's contacts out past the bends, and with an even
+# number of bends the PCell fails on any space above it, so such a resistor is refused here.
+SALBLOCK_REACH = 0.4
+
+
+def resistor_space(device) -> float:
+    return RESISTOR_SPACE if device.space is None else device.space
+
+
+def grid_floor(value: float) -> float:
+    return math.floor(value / GRID + 0.001) * GRID
+
+
+def resistor_box(w: float, l: float, bends: int, space: float) -> list[float]:
+    """Left, bottom, right and top of the kit's rppd PCell, after its own code, around the first stripe's foot."""
+    stripes = bends + 1
+    if bends and bends % 2 == 0 and snap(space) >= SALBLOCK_REACH:
+        raise ValueError(f"rppd with {bends} bends and a poly space of {space} um: the kit's PCell draws "
+                         f"an even number of bends only with a space under {SALBLOCK_REACH} um")
+    right = stripes * (w + space) - space + SALBLOCK_OVER
+    if snap(space) < SALBLOCK_REACH and stripes > 2:
+        push = w + SALBLOCK_OVER
+        short = grid_floor(2 * push / stripes) + GRID
+        extra = stripes * short - 2 * push
+        if stripes % 2:
+            box = [-RESISTOR_HEAD, l + bends * short + RESISTOR_HEAD]
+        else:
+            box = [-extra - RESISTOR_HEAD, push + l - short + w + SALBLOCK_OVER]
+    elif stripes == 1:
+        box = [-RESISTOR_HEAD, l + RESISTOR_HEAD]
+    else:
+        box = [-RESISTOR_HEAD if stripes == 2 else -w - SALBLOCK_OVER, l + w + SALBLOCK_OVER]
+    return [-SALBLOCK_OVER, snap(box[0]), snap(right), snap(box[1])]
+
+
+def resistor_item(device, um) -> dict:
+    space = resistor_space(device)
+    if min(device.w, device.l) < RESISTOR_LEAST or space < RESISTOR_SPACE:
+        raise ValueError(f"{device.name}: w, l or ps under the kit's least rppd of w = l = {RESISTOR_LEAST} um, "
+                         f"ps = {RESISTOR_SPACE} um")
+    box = resistor_box(device.w, device.l, device.bends, space)
+    return {"name": device.name, "pcell": "rppd", "role": "resistor", "nets": dict(device.nets),
+            "params": {"w": um(device.w), "l": um(device.l), "b": device.bends, "ps": um(space)},
+            "box": box, "size": [snap(box[2] - box[0]), snap(box[3] - box[1])]}
+
+
 # Amplifiers A1 and A2
 
 NETLISTS = Path(__file__).resolve().parents[3] / "build" / "netlist"
@@ -155,6 +209,15 @@ STRIPE_CLEAR = 0.35
 CAP_PIN_SPACE = 1.3
 CAP_RING = 0.6
 SUPPLIES = ("VDD", "VSS")
+
+# Capacitors and resistors keep their pins on the Metal3 slots left of them. A resistor keeps
+# its implants this far from the rows' taps.
+MACRO_GAP = 1.0
+RESISTOR_CLEAR = 1.0
+
+# A top pin's TopMetal1 arm reaches 0.82 um left of its slot, and keeps 1.64 um from the
+# plate of a capacitor beside it (TM1.b).
+PIN_ROOM = 2.0
 
 
 def transistor_size(w: float, l: float, fingers: int) -> tuple[float, float]:
@@ -217,6 +280,15 @@ def check_nets(cell: str, ports: list[str], devices: list) -> None:
             raise ValueError(f"{cell}: net {net} reaches one terminal only")
 
 
+def check_substrate(cell: str, devices: list) -> None:
+    """A resistor's bulk is the substrate, which only the NMOS bulk net ties."""
+    substrate = in_order(device.nets["b"] for device in devices if device.pcell == "nmos") or ["VSS"]
+    for device in devices:
+        if device.pcell in schematic.RESISTORS and device.nets["b"] not in substrate:
+            raise ValueError(f"{cell}: the bulk of {device.name} is {device.nets['b']}, "
+                             f"but the substrate is {substrate[0]}")
+
+
 def amplifier_item(device, um, role: str = "device") -> dict:
     entry = {"name": device.name, "pcell": device.pcell, "role": role, "nets": dict(device.nets),
              "params": {"w": um(device.w), "l": um(device.l), "ng": device.ng},
@@ -225,6 +297,34 @@ def amplifier_item(device, um, role: str = "device") -> dict:
         entry["name"] = f"{DUMMY}_{device.name}"
         entry["nets"] = {terminal: device.nets["b"] for terminal in device.nets}
     return entry
+
+
+def run_too_long(w: float, l: float, fingers: int) -> bool:
+    return transistor_size(w, l, fingers)[0] / 2 + ROW_GAP > LATCH_UP_REACH
+
+
+def amplifier_items(device, um) -> list[dict]:
+    """The device, or parts of it in parallel where its fingers would reach too far from the taps.
+
+    The parts carry the device's name in "device" and share its finger width, so LVS merges
+    them back into the netlist's one device."""
+    most = device.ng
+    while most > 1 and run_too_long(device.w * most / device.ng, device.l, most):
+        most -= 1
+    if most == device.ng:
+        return [amplifier_item(device, um)]
+    count = math.ceil(device.ng / most)
+    items = []
+    for number in range(count):
+        fingers = device.ng // count + (number < device.ng % count)
+        part = replace(device, name=f"{device.name}.{number + 1}", w=device.w * fingers / device.ng, ng=fingers)
+        items.append({**amplifier_item(part, um), "device": device.name})
+    return items
+
+
+def present_pairs(transistors: dict) -> list[tuple[str, str]]:
+    return [(first, second) for first, second in AMPLIFIER_PAIRS
+            if any(re.fullmatch(rf"(?:{first}|{second})_\d+", name) for name in transistors)]
 
 
 def amplifier_pair(cell: str, transistors: dict, first: str, second: str, um) -> list[dict]:
@@ -236,6 +336,8 @@ def amplifier_pair(cell: str, transistors: dict, first: str, second: str, um) ->
     order = [transistors[name] for name in (f"{first}_1", f"{second}_1", f"{second}_2", f"{first}_2")]
     if len({(unit.pcell, unit.nets["b"]) for unit in order}) != 1:
         raise ValueError(f"{cell}: the units of {first} and {second} differ in type or bulk")
+    if len({(unit.w, unit.l, unit.ng) for unit in order}) != 1:
+        raise ValueError(f"{cell}: the units of {first} and {second} differ in size")
     return ([amplifier_item(order[0], um, "dummy")] + [amplifier_item(unit, um) for unit in order]
             + [amplifier_item(order[-1], um, "dummy")])
 
@@ -305,17 +407,17 @@ def amplifier_rows(cell: str, transistors: dict, width: float, um) -> list[tuple
 
     Each input pair starts a row of its own type, and the devices of its well follow it, then the
     smaller wells, then the rest. Devices on one gate net stay side by side. We stack the NMOS rows
-    under their pair row and the PMOS rows over theirs, so the two pairs face each other."""
-    paired = {name for pair in AMPLIFIER_PAIRS for prefix in pair for name in transistors
-              if re.fullmatch(rf"{prefix}_\d+", name)}
-    sections = []
-    for first, second in AMPLIFIER_PAIRS:
-        pair = amplifier_pair(cell, transistors, first, second, um)
-        kind, well = pair[0]["pcell"], pair[0]["nets"]["b"]
+    under their pair row and the PMOS rows over theirs, so that two pairs face each other."""
+    pairs = [amplifier_pair(cell, transistors, first, second, um) for first, second in present_pairs(transistors)]
+    paired = {item["name"] for pair in pairs for item in pair}
+    sections = {}
+    for kind in TAPS:
+        own = [pair for pair in pairs if pair[0]["pcell"] == kind]
         others = [device for device in transistors.values() if device.pcell == kind and device.name not in paired]
-        wells = in_order([well] + sorted(in_order(device.nets["b"] for device in others),
-                                         key=lambda net: sum(device.nets["b"] == net for device in others)))
-        rows = [list(pair)]
+        wells = in_order([pair[0]["nets"]["b"] for pair in own]
+                         + sorted(in_order(device.nets["b"] for device in others),
+                                  key=lambda net: sum(device.nets["b"] == net for device in others)))
+        rows = [list(pair) for pair in own] or [[]]
         for net in wells:
             members = [device for device in others if device.nets["b"] == net]
             gates = in_order(device.nets["g"] for device in members)
@@ -324,27 +426,170 @@ def amplifier_rows(cell: str, transistors: dict, width: float, um) -> list[tuple
                 for device in members:
                     if device.nets["g"] != gate:
                         continue
-                    item = amplifier_item(device, um)
-                    if place_row(rows[-1] + [item], kind, um)[1] > width:
-                        rows.append([])
-                    rows[-1].append(item)
-        sections.append([(kind, row) for row in rows])
-    return sections[0][::-1] + sections[1]
+                    for item in amplifier_items(device, um):
+                        if rows[-1] and place_row(rows[-1] + [item], kind, um)[1] > width:
+                            rows.append([])
+                        rows[-1].append(item)
+        sections[kind] = [(kind, row) for row in rows if row]
+    return sections["nmos"][::-1] + sections["pmos"]
 
 
-def notches(capacitor, rows: list[dict]) -> list[tuple[float, float]]:
-    """Top-plate pin slot and bottom edge of the capacitor level with each row, clear of the rows it faces."""
+def macro_item(device, um) -> dict:
+    """A capacitor or resistor, a macro here, with its outline around its placement point in "box"."""
+    if device.pcell in schematic.RESISTORS:
+        return resistor_item(device, um)
+    return {"name": device.name, "pcell": "cmim", "role": "cap", "nets": dict(device.nets),
+            "params": {"w": um(device.w), "l": um(device.l)}, "size": [device.w, device.l],
+            "box": [-CAP_RING, -CAP_RING, snap(device.w + CAP_RING), snap(device.l + CAP_RING)]}
+
+
+def macro_nets(macros: list[dict]) -> list[str]:
+    """The nets of the macros' pins, top plates and first ends ahead, a bulk aside."""
+    return in_order(net for item in macros for terminal, net in item["nets"].items() if terminal != "b")
+
+
+def shielded(item: dict) -> bool:
+    """A capacitor whose bottom plate is on a supply shields its top plate from the wires below."""
+    return item["role"] == "cap" and item["nets"]["bottom"] in SUPPLIES
+
+
+def stack_height(macros: list[dict]) -> float:
+    return snap(sum(item["box"][3] - item["box"][1] for item in macros) + (len(macros) - 1) * MACRO_GAP)
+
+
+def notches(height: float, slots: int, rows: list[dict]) -> list[tuple[float, float]]:
+    """Nearest pin slot and bottom edge of a stack level with each row, clear of the rows it faces."""
     spots = []
     for row in rows:
-        bottom = snap(row["y"] + CAP_RING)
+        bottom = row["y"]
         facing = [other["end"] for other in rows
-                  if other["y"] < bottom + capacitor.l + CAP_RING and other["y"] + other["height"] > row["y"]]
-        bottom_pin = math.ceil(max(facing) / AMPLIFIER_PITCH + 1) * AMPLIFIER_PITCH
-        spots.append((snap(bottom_pin + AMPLIFIER_PITCH), bottom))
+                  if other["y"] < bottom + height and other["y"] + other["height"] > row["y"]]
+        farthest = math.ceil(max(facing) / AMPLIFIER_PITCH + 1) * AMPLIFIER_PITCH
+        spots.append((snap(farthest + (slots - 1) * AMPLIFIER_PITCH), bottom))
     return spots
 
 
-def amplifier_layout(cell: str, ports: list[str], capacitor, rows: list[tuple[str, list[dict]]], um) -> dict:
+def stack(macros: list[dict], nearest: float, bottom: float) -> list[dict]:
+    """The macros one above the other from bottom, the nets of their pins on slots leftwards from nearest."""
+    slots = {net: snap(nearest - number * AMPLIFIER_PITCH) for number, net in enumerate(macro_nets(macros))}
+    left = snap(nearest + CAP_PIN_SPACE)
+    placed = []
+    for item in macros:
+        placed.append({**item, "at": [left, snap(bottom - item["box"][1])],
+                       "pins": {terminal: slots[net] for terminal, net in item["nets"].items() if terminal != "b"}})
+        bottom = snap(bottom + item["box"][3] - item["box"][1] + MACRO_GAP)
+    return placed
+
+
+def extent(entry: dict) -> list[float]:
+    """A placed macro with the slots of its pins: left, bottom, right, top."""
+    x, y = entry["at"]
+    box = entry["box"]
+    return [snap(min(entry["pins"].values()) - AMPLIFIER_PITCH / 2), snap(y + box[1]),
+            snap(x + box[2]), snap(y + box[3])]
+
+
+def fit(item: dict, rows: list[dict], placed: list[dict], band: tuple[float, float]) -> list[dict]:
+    """Places for a shielding capacitor inside the rows' band, clear of the devices and the macros it faces."""
+    height = item["box"][3] - item["box"][1]
+    count = len(macro_nets([item]))
+    used = {x for entry in placed for x in entry["pins"].values()}
+    others = [extent(entry) for entry in placed]
+    right = max(row["end"] for row in rows)
+    places = []
+    for bottom in in_order([row["y"] for row in rows] + [band[1] - height, band[0]]):
+        bottom = snap(bottom)
+        if bottom < band[0] - 1e-9 or bottom + height > band[1] + 1e-9:
+            continue
+        ends = [row["end"] + AMPLIFIER_PITCH for row in rows
+                if row["y"] < bottom + height and row["y"] + row["height"] > bottom]
+        ends += [other[2] + PIN_ROOM for other in others
+                 if other[1] < bottom + height + MACRO_GAP and other[3] + MACRO_GAP > bottom]
+        farthest = math.ceil(max(ends + [0.0]) / AMPLIFIER_PITCH - 1e-9)
+        while any(snap((farthest + number) * AMPLIFIER_PITCH) in used for number in range(count)):
+            farthest += 1
+        nearest = snap((farthest + count - 1) * AMPLIFIER_PITCH)
+        if nearest > right:
+            continue
+        entry = stack([item], nearest, bottom)[0]
+        box = extent(entry)
+        if any(box[0] < other[2] + PIN_ROOM and other[0] < box[2] + PIN_ROOM
+               and box[1] < other[3] + MACRO_GAP and other[1] < box[3] + MACRO_GAP
+               for other in others):
+            continue
+        places.append(entry)
+    return places
+
+
+def band(rows: list[dict]) -> tuple[float, float, float, float]:
+    """Right end of the rows, their lowest and highest track, and the top of the rows and tracks."""
+    right = max(row["end"] for row in rows)
+    low = min(min(row["gate_tracks"].values()) for row in rows)
+    high = max(max(row["sd_tracks"].values()) for row in rows)
+    top = max([high + AMPLIFIER_WIRE / 2] + [row["y"] + row["height"] for row in rows])
+    return right, low, high, top
+
+
+def outline_of(placed: list[dict], rows: list[dict]) -> list[float]:
+    right, low, _, top = band(rows)
+    low -= AMPLIFIER_WIRE / 2
+    boxes = [[entry["at"][0] + entry["box"][0], entry["at"][1] + entry["box"][1],
+              entry["at"][0] + entry["box"][2], entry["at"][1] + entry["box"][3]] for entry in placed]
+    return [0.0, snap(min([low] + [box[1] for box in boxes])), snap(max([right] + [box[2] for box in boxes])),
+            snap(max([top] + [box[3] for box in boxes]))]
+
+
+def area(outline: list[float]) -> float:
+    return (outline[2] - outline[0]) * (outline[3] - outline[1])
+
+
+def arrangements(macros: list[dict], rows: list[dict]) -> list[list[dict]]:
+    """Ways to place the capacitors and resistors around the rows, the plain stack beside them first."""
+    right, low, high, top = band(rows)
+    middle = (low + high) / 2
+
+    def beside(group: list[dict]) -> float:
+        nearest = math.floor(right / AMPLIFIER_PITCH)
+        resistors = [item for item in group if item["role"] == "resistor"]
+        if resistors:
+            least = right + RESISTOR_CLEAR - min(item["box"][0] for item in resistors) - CAP_PIN_SPACE
+            nearest = max(nearest, math.ceil(least / AMPLIFIER_PITCH - 1e-9))
+        return snap(nearest * AMPLIFIER_PITCH)
+
+    # one stack, beside the rows or in a notch
+    height = stack_height(macros)
+    choices = [stack(macros, beside(macros), snap(middle - height / 2))]
+    if all(shielded(item) for item in macros):
+        choices += [stack(macros, nearest, bottom)
+                    for nearest, bottom in notches(height, len(macro_nets(macros)), rows)]
+    if len(macros) == 1:
+        return choices
+
+    # the rest around the rows, shielding capacitors in gaps
+    fixed = [item for item in macros if not shielded(item)]
+    loose = sorted((item for item in macros if shielded(item)),
+                   key=lambda item: -(item["box"][2] - item["box"][0]) * (item["box"][3] - item["box"][1]))
+    height = stack_height(fixed) if fixed else 0.0
+    gap = MACRO_GAP + (RESISTOR_CLEAR if any(item["role"] == "resistor" for item in fixed) else 0.0)
+    first = snap((len(macro_nets(fixed)) - 1) * AMPLIFIER_PITCH)
+    bottom = low - AMPLIFIER_WIRE / 2
+    sides = [stack(fixed, beside(fixed), snap(middle - height / 2)),
+             stack(fixed, first, snap(bottom - gap - height)),
+             stack(fixed, first, snap(top + gap))] if fixed else [[]]
+    for placed in sides:
+        placed = list(placed)
+        for item in loose:
+            places = fit(item, rows, placed, (bottom, top))
+            if not places:
+                break
+            placed.append(min(places, key=lambda entry: area(outline_of(placed + [entry], rows))))
+        else:
+            choices.append(placed)
+    return choices
+
+
+def amplifier_layout(cell: str, ports: list[str], macros: list[dict], rows: list[tuple[str, list[dict]]],
+                     um) -> dict:
     plan_rows = []
     instances = []
     for index, (kind, items) in enumerate(rows):
@@ -380,58 +625,56 @@ def amplifier_layout(cell: str, ports: list[str], capacitor, rows: list[tuple[st
     for entry in instances:
         entry["at"][1] = snap(plan_rows[entry["row"]]["y"] + entry["at"][1])
 
-    # capacitor beside the rows, with the pins of both plates on the two Metal3 slots left of it
-    right = max(row["end"] for row in plan_rows)
-    low = min(min(row["gate_tracks"].values()) for row in plan_rows)
-    high = max(max(row["sd_tracks"].values()) for row in plan_rows)
-    top = max([high + AMPLIFIER_WIRE / 2] + [row["y"] + row["height"] for row in plan_rows])
-    spots = [(snap(math.floor(right / AMPLIFIER_PITCH) * AMPLIFIER_PITCH), snap((low + high - capacitor.l) / 2))]
-
-    # A bottom plate on a supply shields the top plate from the wires below, so such a
-    # capacitor may also sit in a notch left by short rows.
-    if capacitor.nets["bottom"] in SUPPLIES:
-        spots += notches(capacitor, plan_rows)
-
+    # capacitors and resistors, least area
     best = None
-    for top_pin, bottom in spots:
-        at = [snap(top_pin + CAP_PIN_SPACE), bottom]
-        outline = [0.0, snap(min(low - AMPLIFIER_WIRE / 2, at[1] - CAP_RING)),
-                   snap(max(right, at[0] + capacitor.w + CAP_RING)), snap(max(top, at[1] + capacitor.l + CAP_RING))]
-        area = (outline[2] - outline[0]) * (outline[3] - outline[1])
-        if best is None or area < best[0] - 1e-9:
-            best = (area, top_pin, at, outline)
-    _, top_pin, at, outline = best
-    instances.append({
-        "name": capacitor.name, "pcell": "cmim", "role": "cap", "nets": dict(capacitor.nets),
-        "params": {"w": um(capacitor.w), "l": um(capacitor.l)}, "size": [capacitor.w, capacitor.l], "at": at})
-    bottom_pin = snap(top_pin - AMPLIFIER_PITCH)
+    for placed in arrangements(macros, plan_rows):
+        outline = outline_of(placed, plan_rows)
+        if best is None or area(outline) < best[0] - 1e-9:
+            best = (area(outline), placed, outline)
+    _, placed, outline = best
+    right = max(row["end"] for row in plan_rows)
     return {"cell": cell, "ports": ports, "pitch": AMPLIFIER_PITCH, "wire": AMPLIFIER_WIRE, "rows": plan_rows,
-            "slots": [0.0, right], "pins": {"bottom": bottom_pin, "top": top_pin}, "outline": outline,
-            "instances": instances}
+            "slots": [0.0, right], "outline": outline, "instances": instances + placed}
+
+
+def check_once(cell: str, devices: list, instances: list[dict]) -> None:
+    """Every device of the netlist placed once, or as parts whose fingers add up to its own."""
+    placed = {}
+    for entry in instances:
+        if entry["role"] in ("device", "cap", "resistor"):
+            placed.setdefault(entry.get("device", entry["name"]), []).append(entry)
+    netlist = {device.name: device for device in devices}
+    whole = sorted(placed) == sorted(netlist)
+    for name, entries in placed.items():
+        if [entry["name"] for entry in entries] != [name]:
+            whole = (whole and all("device" in entry for entry in entries)
+                     and sum(entry["params"]["ng"] for entry in entries) == netlist[name].ng)
+    if not whole:
+        raise ValueError(f"{cell}: the plan does not place every device of the netlist exactly once")
 
 
 def amplifier_plan(text: str, um, cell: str) -> dict:
     ports, devices = schematic.read(text, cell)
     check_nets(cell, ports, devices)
+    check_substrate(cell, devices)
+    transistors = {device.name: device for device in devices if device.pcell in schematic.TRANSISTORS}
     capacitors = [device for device in devices if device.pcell == "cmim"]
-    transistors = {device.name: device for device in devices if device.pcell != "cmim"}
-    if len(capacitors) != 1:
-        raise ValueError(f"{cell}: {len(capacitors)} capacitors in the netlist, the plan has room for one")
+    if not capacitors:
+        raise ValueError(f"{cell}: 0 capacitors in the netlist, the plan needs one at least")
+    macros = [macro_item(device, um) for device in devices if device.pcell not in schematic.TRANSISTORS]
 
     # the row width of least area
     best = None
     for width in ROW_WIDTHS:
-        plan = amplifier_layout(cell, ports, capacitors[0], amplifier_rows(cell, transistors, width, um), um)
+        plan = amplifier_layout(cell, ports, macros, amplifier_rows(cell, transistors, width, um), um)
         left, bottom, right, top = plan["outline"]
         area = (right - left) * (top - bottom)
         if best is None or area < best[0] - 1e-9:
             best = (area, plan)
     plan = best[1]
 
-    placed = [entry["name"] for entry in plan["instances"] if entry["role"] in ("device", "cap")]
-    if sorted(placed) != sorted(device.name for device in devices):
-        raise ValueError(f"{cell}: the plan does not place every device of the netlist exactly once")
-    for first, second in AMPLIFIER_PAIRS:
+    check_once(cell, devices, plan["instances"])
+    for first, second in present_pairs(transistors):
         check_pair(plan["instances"], first, second)
     return plan
 
@@ -440,8 +683,74 @@ def amplifier(design, um, cell: str, netlist: Path | None = None):
     return amplifier_plan(Path(netlist or NETLISTS / f"{cell}.spice").read_text(), um, cell)
 
 
+# RC branch: capacitor units in a row on one bottom-plate sheet, with the resistor and its
+# substrate tap in the first gap
+
+RC_CLEAR = 1.0
+
+
+def rc_plan(text: str, um, cell: str = "capmult_rc") -> dict:
+    ports, devices = schematic.read(text, cell)
+    check_nets(cell, ports, devices)
+    check_substrate(cell, devices)
+    units = [device for device in devices if device.pcell == "cmim"]
+    resistors = [device for device in devices if device.pcell in schematic.RESISTORS]
+    for device in devices:
+        if device.pcell not in ("cmim",) + schematic.RESISTORS:
+            raise ValueError(f"{cell}: the plan draws capacitors and one resistor, not {device.name}")
+    if not units or len(resistors) != 1:
+        raise ValueError(f"{cell}: {len(units)} capacitors and {len(resistors)} resistors in the netlist, "
+                         f"the plan needs one resistor and a capacitor at least")
+    if len({(unit.w, unit.l, unit.nets["top"], unit.nets["bottom"]) for unit in units}) != 1:
+        raise ValueError(f"{cell}: the capacitor units differ in size or nets")
+    unit = units[0]
+    resistor = resistors[0]
+    top, bottom = unit.nets["top"], unit.nets["bottom"]
+    ends = [resistor.nets["plus"], resistor.nets["minus"]]
+    if bottom not in ends or resistor.nets["b"] not in ends:
+        raise ValueError(f"{cell}: {resistor.name} must join the bottom plates on {bottom} to its own bulk")
+    ground = resistor.nets["b"]
+
+    # units in a row
+    item = resistor_item(resistor, um)
+    box = item["box"]
+    gap = snap(box[2] - box[0] + 2 * RC_CLEAR)
+    if box[3] - box[1] + RC_CLEAR + TAP_WIDTH > unit.l:
+        raise ValueError(f"{cell}: {resistor.name} is {box[3] - box[1]} um long, "
+                         f"which does not fit beside a unit {unit.l} um high with its tap")
+    instances = [{"name": device.name, "pcell": "cmim", "role": "cap", "nets": dict(device.nets),
+                  "params": {"w": um(device.w), "l": um(device.l)}, "size": [device.w, device.l],
+                  "at": [snap(index * (unit.w + gap)), 0.0]}
+                 for index, device in enumerate(units)]
+
+    # resistor and tap in the first gap
+    stripes = resistor.bends + 1
+    plus_ground = ends[0] == ground
+    ground_on_top = not plus_ground and stripes % 2 == 1
+    tap_width = max(TAP_WIDTH, resistor.w)
+    x = snap(unit.w + gap / 2 - (box[0] + box[2]) / 2)
+    if ground_on_top:
+        y = snap(-box[1])
+        tap_y = snap(y + box[3] + RC_CLEAR)
+    else:
+        tap_y = 0.0
+        y = snap(TAP_WIDTH + RC_CLEAR - box[1])
+    ground_x = x + resistor.w / 2 if plus_ground else x + box[2] - SALBLOCK_OVER - resistor.w / 2
+    instances.append({**item, "at": [x, y]})
+    instances.append({"name": "TAP", "pcell": "ptap1", "role": "tap", "nets": {"tie": ground},
+                      "params": {"w": um(tap_width), "l": um(TAP_WIDTH)}, "size": [tap_width, TAP_WIDTH],
+                      "at": [snap(ground_x - tap_width / 2), tap_y]})
+    return {"cell": cell, "ports": ports, "gap": gap, "strap": STRAP,
+            "nets": {"top": top, "bottom": bottom, "ground": ground}, "instances": instances}
+
+
+def rc(design, um, netlist: Path | None = None):
+    return rc_plan(Path(netlist or NETLISTS / "capmult_rc.spice").read_text(), um)
+
+
 PLANS = {"capmult_caps": caps, "capmult_followers": followers,
-         "capmult_a1": partial(amplifier, cell="capmult_a1"), "capmult_a2": partial(amplifier, cell="capmult_a2")}
+         "capmult_a1": partial(amplifier, cell="capmult_a1"), "capmult_a2": partial(amplifier, cell="capmult_a2"),
+         "capmult_rc": rc}
 
 
 def plan(cell: str, design, um):

@@ -171,6 +171,8 @@ TRACK_MIN = 0.6
 STACK_PAD = 0.4
 TOP_PAD = 0.82
 PIN_APART = 2.5
+PIN_CLEAR = 1.0
+ARM_APART = 1.0
 
 
 def unique(boxes):
@@ -242,17 +244,28 @@ def plate_pins(cell, capacitor, pins, tracks, width):
         if not tracks.get(net):
             raise RouteError(f"{capacitor['name']}: plate net {net} reaches no device")
 
-    # bottom plate: a Metal5 arm from the plate to the stack
-    bottom_y = min(max(min(tracks[bottom_net]), bottom_plate[1] + 1.0), bottom_plate[3] - 1.0)
+    # pin heights
+    bottom_low, bottom_high = bottom_plate[1] + 1.0, bottom_plate[3] - 1.0
+    bottom_y = min(max(min(tracks[bottom_net]), bottom_low), bottom_high)
     bottom_x = pins["bottom"]
-    rect(cell, "metal5", bottom_x - STACK_PAD / 2, bottom_y - STACK_PAD / 2, mim[0], bottom_y + STACK_PAD / 2)
 
-    # top plate: a TopMetal1 arm out of the MIM onto a Metal5 pad of its own
+    # A small plate has no room for the usual distance between the pins; they then go to
+    # opposite ends of their ranges, which still keeps their Metal4 and Metal5 pads apart.
     low, high = top_plate[1] + TOP_PAD + 0.1, top_plate[3] - TOP_PAD - 0.1
     top_y = min(max(sum(tracks[top_net]) / len(tracks[top_net]), low), high)
     if abs(top_y - bottom_y) < PIN_APART:
         top_y = bottom_y + PIN_APART if bottom_y + PIN_APART <= high else bottom_y - PIN_APART
+    if not low <= top_y <= high:
+        top_y = min(max(top_y, low), high)
+        bottom_y = bottom_low if top_y - bottom_low > bottom_high - top_y else bottom_high
+    if abs(top_y - bottom_y) < PIN_CLEAR:
+        raise RouteError(f"{capacitor['name']}: the plates leave no room for two pins {PIN_CLEAR} um apart")
     top_y = snap(top_y)
+
+    # bottom plate: a Metal5 arm from the plate to the stack
+    rect(cell, "metal5", bottom_x - STACK_PAD / 2, bottom_y - STACK_PAD / 2, mim[0], bottom_y + STACK_PAD / 2)
+
+    # top plate: a TopMetal1 arm out of the MIM onto a Metal5 pad of its own
     top_x = pins["top"]
     rect(cell, "topmetal1", top_x - TOP_PAD, top_y - TOP_PAD, top_plate[0] + 2 * TOP_PAD, top_y + TOP_PAD)
     square(cell, "topvia1", top_x, top_y, TOPVIA1)
@@ -265,7 +278,47 @@ def plate_pins(cell, capacitor, pins, tracks, width):
         square(cell, "metal4", x, y, STACK_PAD)
         square(cell, "via3", x, y, VIA)
         rect(cell, "metal3", x - width / 2, y - TRACK_MIN / 2, x + width / 2, y + TRACK_MIN / 2)
-    return {top_net: (top_x, top_y), bottom_net: (bottom_x, snap(bottom_y))}
+    return [(top_net, top_x, top_y), (bottom_net, bottom_x, snap(bottom_y))]
+
+
+def resistor_ends(resistor):
+    """The two Metal1 heads of a resistor that the kit's PCell drew where the plan put it, first end first."""
+    x, y = resistor["at"]
+    planned = [x + resistor["box"][0], y + resistor["box"][1], x + resistor["box"][2], y + resistor["box"][3]]
+    if any(abs(value - drawn) > 1e-6 for value, drawn in zip(planned, resistor["bbox"])):
+        raise RouteError(f"{resistor['name']}: the kit drew {resistor['bbox']}, the plan expects {planned}")
+    ends = unique(resistor["shapes"]["metal1"])
+    if len(ends) != 2:
+        raise RouteError(f"{resistor['name']}: {len(ends)} Metal1 heads where a resistor has two")
+    return sorted(ends, key=lambda box: (box[0], box[1]))
+
+
+def resistor_pins(cell, resistor, pins, tracks, width):
+    """A stack from each Metal1 head up to Metal4, and a Metal4 arm from there to the slot of its net."""
+    found = []
+    for terminal, head in zip(("plus", "minus"), resistor_ends(resistor)):
+        net = resistor["nets"][terminal]
+        if not tracks.get(net):
+            raise RouteError(f"{resistor['name']}: net {net} of its {terminal} end reaches no device")
+        x, y = snap((head[0] + head[2]) / 2), snap((head[1] + head[3]) / 2)
+        slot = pins[terminal]
+
+        # With an odd number of bends both heads lie at the foot, so the second arm
+        # rises over the body on Metal3 first, or the two arms would touch.
+        arm = y
+        if found and abs(found[0][2] - y) < ARM_APART:
+            arm = snap(y + ARM_APART)
+        square(cell, "via1", x, y, VIA1)
+        square(cell, "metal2", x, y, STACK_PAD)
+        square(cell, "via2", x, y, VIA)
+        rect(cell, "metal3", x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, arm + STACK_PAD / 2)
+        square(cell, "via3", x, arm, VIA)
+        rect(cell, "metal4", min(x, slot) - STACK_PAD / 2, arm - STACK_PAD / 2, max(x, slot) + STACK_PAD / 2,
+             arm + STACK_PAD / 2)
+        square(cell, "via3", slot, arm, VIA)
+        rect(cell, "metal3", slot - width / 2, arm - TRACK_MIN / 2, slot + width / 2, arm + TRACK_MIN / 2)
+        found.append((net, slot, arm))
+    return found
 
 
 def slot_of(net, ends, xs, free, pitch):
@@ -286,63 +339,115 @@ def route_amplifier(cell, plan):
     rows = plan["rows"]
     landings = defaultdict(list)
 
-    capacitor = None
+    macros = []
     for device in plan["instances"]:
         row = rows[device["row"]] if "row" in device else None
         if device["role"] in ("device", "dummy"):
             wire_transistor(cell, device, row, landings, width)
         elif device["role"] == "tap":
             wire_tap(cell, device, row, landings, width)
-        elif device["role"] == "cap":
-            capacitor = device
-    if capacitor is None:
+        elif device["role"] in ("cap", "resistor"):
+            macros.append(device)
+    if not any(device["role"] == "cap" for device in macros):
         raise RouteError(f"{plan['cell']}: no capacitor in the plan")
 
-    # one Metal3 column per net joins its tracks and plate pin
+    # Metal3 columns
+    # A net with pins on several slots gets a whole column on each, so that every pin meets all its tracks.
     tracks = defaultdict(list)
     for y, net in landings:
         tracks[net].append(y)
-    pins = plate_pins(cell, capacitor, plan["pins"], tracks, width)
-    slots = {}
+    pins = []
+    for device in macros:
+        connect = plate_pins if device["role"] == "cap" else resistor_pins
+        pins += connect(cell, device, device["pins"], tracks, width)
+    slots = defaultdict(list)
     spans = {}
+    for net, x, _ in pins:
+        if x not in slots[net]:
+            slots[net].append(x)
     for net, ys in tracks.items():
-        ys = ys + ([pins[net][1]] if net in pins else [])
-        if len(ys) > 1:
+        ys = ys + [y for other, _, y in pins if other == net]
+        if len(ys) > 1 or len(slots[net]) > 1:
             spans[net] = (min(ys), max(ys))
-    for net in pins:
-        slots[net] = pins[net][0]
     first, last = plan["slots"]
     free = {snap(first + index * pitch): [] for index in range(int((last - first) / pitch) + 1)}
-    for x, _ in pins.values():
+    for _, x, _ in pins:
         free.pop(snap(x), None)
-    for net in sorted(set(spans) - set(slots), key=lambda net: (spans[net][0] - spans[net][1], net)):
+    for net in sorted(set(spans) - {net for net in slots if slots[net]},
+                      key=lambda net: (spans[net][0] - spans[net][1], net)):
         xs = [x for (_, other), found in landings.items() if other == net for x in found]
-        slots[net] = slot_of(net, spans[net], xs, free, pitch)
+        slots[net] = [slot_of(net, spans[net], xs, free, pitch)]
 
     for (y, net), xs in landings.items():
-        ends = xs + ([slots[net]] if net in slots else [])
+        ends = xs + slots.get(net, [])
         low, high = min(ends) - TRACK_END, max(ends) + TRACK_END
         if high - low < TRACK_MIN:
             low, high = (low + high - TRACK_MIN) / 2, (low + high + TRACK_MIN) / 2
         rect(cell, "metal2", low, y - half, high, y + half)
-        if net in slots:
-            square(cell, "via2", slots[net], y, VIA)
+        for x in slots.get(net, []):
+            square(cell, "via2", x, y, VIA)
     for net, (low, high) in spans.items():
-        rect(cell, "metal3", slots[net] - half, low - TRACK_END, slots[net] + half, high + TRACK_END)
+        for x in slots[net]:
+            rect(cell, "metal3", x - half, low - TRACK_END, x + half, high + TRACK_END)
 
     # port labels
     for net in plan["ports"]:
         if not tracks.get(net):
             raise RouteError(f"{plan['cell']}: port {net} reaches no device")
         y = min(tracks[net])
-        if net in slots:
-            port(cell, "metal3", net, slots[net], y)
+        if slots.get(net):
+            port(cell, "metal3", net, slots[net][0], y)
         else:
             port(cell, "metal2", net, landings[y, net][0], y)
 
 
+# RC branch
+
+def route_rc(cell, plan):
+    units = [device for device in plan["instances"] if device["role"] == "cap"]
+    resistor = next(device for device in plan["instances"] if device["role"] == "resistor")
+    tap = next(device for device in plan["instances"] if device["role"] == "tap")
+    nets = plan["nets"]
+    half = plan["strap"] / 2
+
+    # bottom plates on one sheet
+    sheet = bounds([box for unit in units for box in unit["shapes"]["metal5"]])
+    rect(cell, "metal5", *sheet)
+
+    # top plates across the gaps
+    plates = [bounds(unit["shapes"]["topmetal1"]) for unit in units]
+    for left, right in zip(plates, plates[1:]):
+        y = snap((left[1] + left[3]) / 2)
+        rect(cell, "topmetal1", left[2] - 3.0, y - half, right[0] + 3.0, y + half)
+    label = {nets["top"]: ("topmetal1", plates[0][2] - 1.0, snap((plates[0][1] + plates[0][3]) / 2)),
+             nets["bottom"]: ("metal5", sheet[0] + 0.3, sheet[1] + 0.3)}
+
+    # resistor ends, to the sheet and the tap
+    tie = bounds(tap["shapes"]["metal1"])
+    for terminal, head in zip(("plus", "minus"), resistor_ends(resistor)):
+        net = resistor["nets"][terminal]
+        x, y = snap((head[0] + head[2]) / 2), snap((head[1] + head[3]) / 2)
+        if net == nets["bottom"]:
+            square(cell, "via1", x, y, VIA1)
+            for metal, via in (("metal2", "via2"), ("metal3", "via3"), ("metal4", "via4")):
+                square(cell, metal, x, y, STACK_PAD)
+                square(cell, via, x, y, VIA)
+        elif net == nets["ground"]:
+            rect(cell, "metal1", head[0], min(head[1], tie[1]), head[2], max(head[3], tie[3]))
+        else:
+            raise RouteError(f"{resistor['name']}: its {terminal} end is on {net}, neither {nets['bottom']} "
+                             f"nor {nets['ground']}")
+    label[nets["ground"]] = ("metal1", snap((tie[0] + tie[2]) / 2), snap((tie[1] + tie[3]) / 2))
+
+    for net in plan["ports"]:
+        if net not in label:
+            raise RouteError(f"{plan['cell']}: port {net} reaches no plate and no tap")
+        layer, x, y = label[net]
+        port(cell, layer, net, x, y)
+
+
 ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers,
-           "capmult_a1": route_amplifier, "capmult_a2": route_amplifier}
+           "capmult_a1": route_amplifier, "capmult_a2": route_amplifier, "capmult_rc": route_rc}
 
 
 def main(argv=None):

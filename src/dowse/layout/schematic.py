@@ -5,8 +5,11 @@ from dataclasses import dataclass
 
 from dowse.simulation import spice
 
-PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
-TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim": ("top", "bottom")}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}
+TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim": ("top", "bottom"),
+             "rppd": ("plus", "minus", "b")}
+TRANSISTORS = ("nmos", "pmos")
+RESISTORS = ("rppd",)
 SCALE_TO_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)$")
 
@@ -23,6 +26,8 @@ class Device:
     w: float
     l: float
     ng: int = 1
+    bends: int = 0
+    space: float | None = None
 
 
 def length_um(text: str, line: str) -> float:
@@ -54,15 +59,29 @@ def device(line: str) -> Device:
             raise SchematicError(f"no {key} in: {line}")
 
     fingers = 1
-    if pcell != "cmim":
-        try:
-            fingers = int(params.get("ng", "1"))
-        except ValueError:
-            raise SchematicError(f"unreadable ng in: {line}") from None
-        if fingers < 1:
-            raise SchematicError(f"ng below 1 in: {line}")
+    if pcell in TRANSISTORS:
+        fingers = whole_number(params.get("ng", "1"), "ng", 1, line)
+
+    # resistor bends and poly space
+    bends = 0
+    space = None
+    if pcell in RESISTORS:
+        bends = whole_number(params.get("b", "0"), "b", 0, line)
+        if "ps" in params:
+            space = length_um(params["ps"], line)
     return Device(name=fields[0][1:], pcell=pcell, nets=dict(zip(terminals, nodes[:-1])),
-                  w=length_um(params["w"], line), l=length_um(params["l"], line), ng=fingers)
+                  w=length_um(params["w"], line), l=length_um(params["l"], line), ng=fingers,
+                  bends=bends, space=space)
+
+
+def whole_number(text: str, key: str, least: int, line: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise SchematicError(f"unreadable {key} in: {line}") from None
+    if value < least:
+        raise SchematicError(f"{key} below {least} in: {line}")
+    return value
 
 
 def read(text: str, cell: str) -> tuple[list[str], list[Device]]:

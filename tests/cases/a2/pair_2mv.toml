@@ -1,0 +1,2 @@
+device = "MPB_1"
+offset_mv = 2.0

@@ -1,0 +1,2 @@
+device = "MN4"
+offset_mv = 2.0
