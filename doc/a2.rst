@@ -2,11 +2,12 @@ A2, the m-ratio amplifier
 =========================
 
 A2 holds the common source s2 of the nine M2 units on vc, so that M2 carries exactly m times
-M1's current (architecture, The block). It is an amplifier with an NMOS and a PMOS input pair, a
-gain-boosted folded cascode and a common-source NMOS output MO, whose drain is s2 and which
-sinks the whole current of the M2 row. ``dowse a2 designs/capmult_m9.toml`` sizes the cell from
-the gm/ID tables and prints its predicted loop at every corner. ``make`` writes its netlist
-(``views/capmult_a2.spice``, generated) and its layout.
+M1's current (architecture, The block). It has one PMOS input pair, a gain-boosted folded
+cascode and a common-source NMOS output MO, whose drain is s2 and which sinks the whole current
+of the M2 row. A series RC from s2 to VSS, the cell capmult_rc, lets the row carry its share of
+the signal above A2's bandwidth. ``dowse a2 designs/capmult_m9.toml`` sizes both cells from the
+gm/ID tables and prints the predicted loop at every corner. ``make`` writes their netlists
+(``views/capmult_a2.spice`` and ``views/capmult_rc.spice``, generated) and their layouts.
 
 Circuit
 -------
@@ -27,244 +28,343 @@ Circuit
    * - VDD, VSS
      - supply
 
-The PMOS pair (MPA, MPB) sits on a 0.5 uA PMOS tail and the NMOS pair (MNA, MNB) on a 0.5 uA
-NMOS tail. At the bottom of the swing only the PMOS pair conducts and at the top at 1.08 V only
-the NMOS pair, so the stage's gm varies by up to two over the swing. A2 needs no constant-gm
-scheme, because its gain is taken at the least gm and its margin at the greatest. Both pairs
-fold into NMOS sinks of 0.5 uA (MN3, MN4) with NMOS cascodes (MN5, MN6), and a low-voltage
-cascoded PMOS mirror (MP3 to MP6) gives the single-ended output h. A 100 fF cmim from h to VSS
-sets the dominant pole.
+The input pair (MPA, MPB) runs on a 0.6 uA PMOS tail in an n-well of its own, net nw. A first
+A2 had an NMOS and a PMOS pair, and they handed over inside the swing at 1.08 V. The two pairs'
+offsets differ by their mismatch, so the offset moved with the level, and an offset that moves
+with vc is a conductance at IP (design review, DR-23). One PMOS pair has no handover, but at
+slow_cold its VSG of 0.44 V leaves its tail too little room at the top of the swing. Its well
+therefore sits about 0.275 V below its source. The forward bias lowers VSG by the body effect,
+and the tail keeps 140 mV at the top of the swing at slow_cold after extraction (bench a2,
+figure a2_tail_high_mv).
 
-Each of the four cascodes has its own booster, one transistor with a current-source load:
-MGNA and MGNB are NMOS devices with their gates on the NMOS fold nodes fa and fb, MGPA and MGPB
-PMOS devices on pa and pb. A first version let MN5 share MN6's booster and MP5 share MP6's.
-The mirror side then moved with the output through the shared gate, and the loop gain at tt
-was 57 dB in a working run, against 90 dB once each cascode had its own booster. With a booster
-of its own each side also sits at the same fold voltages, so the two sinks see the same VDS and
-add no systematic offset.
+The well is not tied to the tail itself. A replica device MPR, at the pair's current density
+and in the same well, follows the - input from its own 0.3 uA source MPRT, so its source tr sits
+where the tail node tp sits. A 1.1 MOhm rppd from tr to nw carries 0.25 uA into a sink MW. The
+resistor's current thus never passes the pair, and the pair's current does not depend on how
+the sink's current moves with nw. The well current, from the pair's sources into nw through the
+forward-biased junctions, is read with a meter in a copy of the netlist (``dowse a2cases``). It
+is 0.01 nA or less at tt and slow_cold and 2.9 nA to 10.8 nA at 125 C, most at slow_hot at the
+top of the swing. In the models it flows through the sink MW to VSS, and it takes as much from
+the resistor's current, which lowers the well's drop by about 6 mV at 5 nA. The models have no
+vertical PNP. In silicon most of it would go to the substrate as the PNP's collector current, so
+it is taken from the tail either way, 1.8% of it at the worst.
 
-MO is a common-source NMOS at the 3.6 uA of the M2 row, so h sits at VGS(MO). This sets the
-headroom of the folded cascode. Below h the NMOS side needs fb, which is VGS(MGNB), plus the
-VDSsat of MN6. Above h the PMOS side needs VDD - VSG(MGPB) less the VSDsat of MP6. Both boosters
-run near weak inversion (gm/ID 20) to keep the fold nodes close to the rails, and MO at gm/ID 10
-lifts h. ``dowse a2`` prints both margins: 30 to 55 mV on the NMOS side (least at fast_hot) and
-39 mV on the PMOS side at slow_cold, which is the tight corner.
+The pair folds into NMOS sinks of 0.55 uA (MN3, MN4) with NMOS cascodes (MN5, MN6), and a
+cascoded PMOS mirror (MP3 to MP6) gives the output h. Each cascode has its own booster, one
+transistor with a current-source load, and each booster's output carries a cmim to VSS: 20 fF
+on the PMOS boosters, as the study behind DR-27 found, and 10 fF on the NMOS ones (see
+Stability). A 15 fF cmim from h to VSS sets the dominant pole with the wiring at h.
 
 Sizes
 -----
 
-Every device is sized at tt and 27 C from its current and gm/ID. The pairs are at L = 2 um
-(gm/ID 24 for the PMOS pair, 26 for the NMOS pair), each device in two halves for a common
-centroid. The NMOS mirrors and sinks are at gm/ID 22 and L = 8 um, so that the sinks stay in
-weak inversion with their drains at the low fb of the hot corners. The PMOS tail and bias
-mirrors are at gm/ID 12 and L = 8 um, the PMOS load mirror at gm/ID 10 and L = 2 um, the
-cascodes at gm/ID 20 and L = 1 um, the boosters at gm/ID 20 and L = 2 um with 0.1 uA each, and
-MO at gm/ID 10 and L = 1 um. The cell takes 2.40 uA by design, its reference included.
+Every device is sized at tt and 27 C from its current and gm/ID.
 
-The input offset is set by the pairs, the sinks and the load mirror, whose gm are all close to
-that of one pair. With the tables' Pelgrom coefficients ``dowse a2`` predicts a sigma of
-1.8 mV at the DC level, which is a Ceq error of about 4% (gm/ID of M1 near 23). The pairs'
-halves and the long NMOS sinks carry most of the area for it.
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - current
+     - gm/ID, L
+   * - pair MPA, MPB (two halves each, ABBA)
+     - 0.3 uA each side
+     - 25, 2 um
+   * - replica MPR
+     - 0.05 uA
+     - the pair's density, 2 um
+   * - NMOS mirrors and sinks MB1, MB2, MN3, MN4, MW, MGPA_L, MGPB_L
+     - 0.25 uA reference, sinks 0.55 uA
+     - 10, 16 um
+   * - PMOS mirrors MB3, MPT, MPRT, MGNA_L, MGNB_L
+     - 0.25 uA reference
+     - 19.3, 8 um
+   * - load mirror MP3, MP4
+     - 0.25 uA
+     - 13, 2 um
+   * - cascodes MN5, MN6 and MP5, MP6
+     - 0.25 uA
+     - 20 and 26.5, 1 um
+   * - NMOS boosters MGNA, MGNB
+     - 0.1 uA
+     - 13, 8 um
+   * - PMOS boosters MGPA, MGPB
+     - 0.1 uA
+     - 26.5, 2 um
+   * - MO
+     - 3.6 uA
+     - 7.6, 2 um
+
+The sinks and the load mirror run at a lower gm than the pair (5.5 uS and 3.3 uS at tt against
+7.5 uS for one side), because their mismatch is a current, which the pair's gm refers to the
+input. The sinks sit at L = 16 um for their area. The NMOS boosters are 0.28/8 um: at
+0.15/4 um their threshold mismatch was the largest single part of the term's spread (4.1 nS
+sigma at tt over 40 samples), and at 0.56/16 um their gate capacitance on the fold node brought
+the boosters' loops close to A2's crossover (see Stability). MO at gm/ID 7.6 and L = 2 um lifts
+h, which leaves the NMOS cascode 36 mV above its VDSsat at tt and 28 mV at fast_hot. The cell
+takes 2.30 uA by design, its reference included, and 2.31 to 2.39 uA in the bench after
+extraction, within A2's 2.5 uA.
+
+The RC on s2
+------------
+
+Above A2's closed-loop bandwidth s2 is fed only by MO's current, so the M2 row stops carrying
+m·ic, and that lag enters T1 (DR-22). 10 pF from s2 to VSS lets the row carry its current by
+itself above about 1 MHz. The capacitor is two 5 pF cmim units, the same units as the base
+capacitors, with their bottom plates (Metal5) on the node mid, and a 9 kOhm rppd (1 um wide,
+34.8 um long) runs from mid to VSS. The bottom plate's capacitance to the substrate then sits
+across the resistor and not on s2. The plates and the resistor take 6,700 um2, and the cell
+7,076 um2 as drawn. The resistor puts a zero at 1.8 MHz behind the pole that the capacitor makes
+with the row's conductance, so the capacitor costs A2's loop a phase dip of 14 to 18 degrees
+near 1 MHz instead of a pole inside its crossover.
+
+A MOS capacitor of the kit's lv PMOS was not used. With its gate on s2 and the rest on VDD, its
+VSG at the top of the swing at slow_cold is 0.5 V, near its threshold.
+
+The study behind DR-22 had 5 kOhm. In working runs of earlier versions of this A2 on the
+schematic, A2's margin at the fast corners grew with the resistor, from 26 to 30 degrees at
+3 kOhm and 30 to 36 degrees at 5 kOhm to 52 to 54 degrees at 10 kOhm, while T1 in the review's
+T1 deck (its plan-like A1 with this A2 and RC on s2) fell from 46.9 to 54.9 degrees at 5 kOhm to
+44.9 to 51.1 at 10 kOhm. 9 kOhm keeps A2 at 45 degrees or more after extraction, and the same T1
+deck gives 45.1 to 51.7 degrees. T1 itself belongs to the A1 repair, which measures it in the
+loop bench with this cell.
 
 The A2 term
 -----------
 
-The plan takes the conductance that finite A2 gain adds at IP as m·gm1/|A2| and asks about
-102 dB at 100 Hz for its 1 nS share (DR-18). That holds for an A2 whose output is a voltage
-source. With MO, s2 is fed by a current. The M2 units share g with M1, so the row follows g as
-M1 does, and the error on s2 is set by the current that MO must carry: its own drain current
-gds(MO)·v(s2) and the signal current m·sC·v. The term is therefore
+The conductance that A2 adds at IP has three parts (architecture, A2, the m-ratio loop). The
+error on s2 is set by the current that MO must carry, its own drain current and the row's
+m·sC·v less what the RC takes, and A2's loop divides it:
 
-    Y(A2) = (gds(MO) - jω·m·C) / (1 + T)
+    Y(A2) = (gds(MO) + Y(RC) - jω·m·C) / (1 + T)
 
-with T the loop gain of A2 with the M2 row. Below A2's dominant pole its real part is about
-gds(MO)/T, so about 64 dB meets the 1 nS share with gds(MO) near 1.5 uS. Above it the capacitor's part turns into a
-conductance m·ω²·C/ωu, a phase error at 100 kHz of about atan(0.9·f/fu). A kit deck with
-controlled sources in place of A2 gives 68.6 nS for a voltage output of 63 dB and 0.00 nS for
-a transconductance output of the same loop gain (design review page, finding A2-1).
+The third part is m·gm1·dVos/dVcm, the offset's slope over the level. The pair's offset is a
+threshold difference and does not move. The sinks' and the mirror's offsets are currents,
+referred to the input by the pair's gm, and they move with the tail's current as the level
+moves the tail's VSD. ``dowse a2`` takes each group's Pelgrom sigma and the tail's output
+conductance from the tables and prints the sigma of the term and the common-mode rejection,
+84 to 89 dB by the kit's models. With every PMOS output conductance at the NMOS value (the
+plan's rule for the lv PMOS), the tail's conductance is 15 times higher, and the term's sigma
+would be 22 to 62 nS.
 
-The bench ``a2term`` measures the term with A2 as drawn. It holds IP at the DC level with an
-AC source and drives g from a controlled source that keeps vc on IP, in two copies of the
-follower row and base capacitors: one with A2 on s2 and one with s2 held on vc by an ideal
-source. The difference of the currents into x, which M3 returns to IP in the block, is the A2
-term. ``tests/test_a2.py`` runs the same deck at tt and holds it against ``dowse a2``'s
-prediction and against m·gm1/|A2|, each to a factor of two. Both miss, and both stand as strict
-xfails and pending rows: m·gm1/|A2| is 8.6 nS at tt and the bench gives 0.026 nS, and the
-model's 0.12 nS leaves out A2's common-mode gain, which gives the simulated term either sign.
+The bench ``a2term`` measures the term with A2 as drawn. It holds IP at the DC level with an AC
+source and drives g from a controlled source that keeps vc on IP. It runs one copy twice: once
+with s2 left to A2, and once with a switch closed from s2 to an ideal copy of vc. The difference
+of the currents into x, which M3 returns to IP in the block, is the term. A first version
+subtracted two copies, and over mismatch that measured the two copies' follower rows: with A2
+ideal in both, its "term" had a sigma of 7.8 nS at tt. Both runs of one copy share the mismatch
+sample, so the difference is A2's alone.
 
 Benches
 -------
 
 ``make a2-bench`` runs two benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
-corners, first on the schematic and then on the extracted cells, and A2's bench again over 40
-mismatch samples at tt. It holds each result against the prediction (``doc/a2/``, generated).
-The parts of the core that are not drawn yet are ideal in both benches: g comes from a clamped
-controlled source that holds vc on IP, x is held at VDD - 0.2 V, the sinks at vc and vr are
-0.4 uA sources, and 0.25 uA comes into ibias.
+corners, on the schematic and after extraction, bench a2 over 40 mismatch samples at tt and
+bench a2term over 40 samples at tt and slow_cold. It holds each result against the prediction
+and runs ``dowse a2cases`` (``doc/a2/``, generated). The parts of the core that are not drawn
+yet are ideal: g comes from a clamped controlled source that holds vc on IP, x is held at
+VDD - 0.2 V, the sinks at vc and vr are 0.4 uA sources, and 0.25 uA comes into ibias.
 
-- ``a2`` (``benches/a2_cell.sp``) runs three copies of A2 with the follower row and the base
-  capacitors, with IP at the DC level and 0.2 V either side. Each loop is closed at DC by a
-  large inductor from s2 to A2's - input and opened at AC by a large capacitor there, so the
-  loop gain is -v(s2)/v(inn). It prints the gain at 100 Hz, the unity-gain frequency and the
-  phase margin of each copy, the offset v(s2) - v(vc) at the DC level and the supply current.
-- ``a2term`` (``benches/a2_term.sp``) prints the A2 term at 100 Hz, the ratio error it adds to
-  Ceq at 100 Hz and the term at 100 kHz.
+- ``a2`` (``benches/a2_cell.sp``) runs three copies of A2 with the follower row, the base
+  capacitors and capmult_rc, with IP at the DC level and 0.2 V either side. Each loop is closed
+  at DC by a large inductor from s2 to A2's - input and opened at AC by a large capacitor, so
+  the loop gain is -v(s2)/v(inn). The deck writes each loop to a file, and a post script
+  (``dowse.simulation.loopdata``) reads every crossing of unity and prints the least margin, the
+  first crossing as fu, the number of crossings and the frequency of the worst. The deck prints
+  the gain at 100 Hz, the offset and the supply at the DC level, the well's drop below tr at each
+  level, and the tail's headroom at the top.
+- ``a2term`` (``benches/a2_term.sp``) prints the term at 100 Hz and 100 kHz, the ratio error it
+  adds to Ceq, and the phase at 100 Hz that the term gives with the vc sink, the IP sink and
+  M3's drain at their shares (3.5 nS).
+
+``dowse a2cases tests/cases/a2 --design designs/capmult_m9.toml`` runs the fixed cases on the
+schematic: the term at tt and slow_cold with 2 mV in series with one device's gate, and a 10 kHz,
+200 mV transient at slow_cold with the M2 row's drains on a source of their own, whose current's
+THD (nine harmonics over the last two of five periods) it prints. It also reads the well current
+at every corner and the term for 2 mV on one device of each matched pair, scaled to that pair's
+Pelgrom sigma.
 
 The comparison uses the plan's 5 degrees on phase margin, and of its own 3 dB on gain, 10% on
-the unity-gain frequency, 30% on the offset's sigma (the sigma of 40 samples is itself good to
-about 11%) and a factor of two on the A2 term.
+fu, 30% on the offset's sigma, 5% on the well's drop (R·I from the resistor's corner) and a
+factor of two on the A2 term and on its sigma over 40 samples.
 
 Results
 -------
 
-The figures below come from one run of ``make a2-bench``. Its printouts and comparisons are
-``doc/a2/schematic.txt``, ``doc/a2/extracted.txt``, ``doc/a2/offsets_*.txt`` and
-``doc/a2/compare_*.txt``. The gain is the range over the three levels of IP, the unity-gain
-frequency is at the DC level, and the margin is the least over the three levels.
+All figures come from one run of ``make a2-bench`` (``doc/a2/extracted.txt``,
+``doc/a2/terms_extracted.txt``, ``doc/a2/cases.txt`` and ``doc/a2/compare_*.txt``), after
+extraction unless said otherwise. Gain and fu are ranges over the three levels, the margin is
+the least over them, and every loop crossed unity once.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - supply
-     - gain at 100 Hz, predicted
-     - gain at 100 Hz, extracted
-     - fu, predicted
-     - fu, extracted
-     - margin, schematic
-     - margin, extracted
-     - A2 term, extracted
+     - gain at 100 Hz
+     - fu
+     - margin
+     - term at 100 Hz
+     - phase at 100 kHz from the term
    * - tt
-     - 2.46 uA
-     - 79.8 to 81.1 dB
-     - 83.9 to 85.9 dB
-     - 6.38 MHz
-     - 5.45 MHz
-     - 72.0 deg
-     - 66.3 deg
-     - 0.020 nS
+     - 2.36 uA
+     - 84.1 to 86.7 dB
+     - 3.24 to 3.62 MHz
+     - 57.6 deg
+     - -0.032 nS
+     - 0.66 deg
    * - slow_cold
-     - 2.24 uA
-     - 72.0 to 78.1 dB
-     - 82.1 to 85.5 dB
-     - 6.48 MHz
-     - 5.43 MHz
-     - 74.3 deg
-     - 70.4 deg
-     - -0.158 nS
+     - 2.39 uA
+     - 86.1 to 89.2 dB
+     - 3.87 to 4.44 MHz
+     - 62.1 deg
+     - 0.028 nS
+     - 0.59 deg
    * - fast_hot
-     - 2.76 uA
-     - 70.4 to 70.9 dB
-     - 74.8 to 75.4 dB
-     - 5.70 MHz
-     - 5.06 MHz
-     - 70.0 deg
-     - 61.8 deg
-     - 0.041 nS
+     - 2.33 uA
+     - 62.6 to 64.5 dB
+     - 2.31 to 2.63 MHz
+     - 45.1 deg
+     - 0.366 nS
+     - 0.84 deg
    * - slow_hot
-     - 2.44 uA
-     - 72.2 to 75.5 dB
-     - 74.5 to 78.5 dB
-     - 4.41 MHz
-     - 3.77 MHz
-     - 74.6 deg
-     - 69.9 deg
-     - 0.051 nS
+     - 2.36 uA
+     - 59.3 to 69.2 dB
+     - 1.43 to 2.38 MHz
+     - 58.3 deg
+     - 0.267 nS
+     - 0.95 deg
    * - fast_hot_low
-     - 2.67 uA
-     - 68.0 to 70.7 dB
-     - 71.6 to 74.4 dB
-     - 5.56 MHz
-     - 4.81 MHz
-     - 70.3 deg
-     - 63.0 deg
-     - 0.107 nS
+     - 2.31 uA
+     - 56.7 to 64.0 dB
+     - 1.67 to 2.57 MHz
+     - 45.4 deg
+     - 0.501 nS
+     - 0.87 deg
 
-The gain on the schematic is within 0.4 dB of the extracted gain everywhere. The least
-unity-gain frequency over the swing is 2.34 MHz after extraction (slow_hot, bottom of the
-swing), and the term at 100 kHz is 0.94 to 1.55 uS, a phase error at 100 kHz of 0.9 to 1.3
-degrees. The offset at the DC level has a sigma of 1.76 mV over the 40 samples on the schematic
-and 2.12 mV after extraction, against 1.79 mV predicted. The systematic offset is below 26 uV.
+The phase at 100 kHz is the term at 100 kHz over ωCeq, with the corner's cmim case. Over 40
+mismatch samples the term has a sigma of 2.08 nS at tt and 4.01 nS at slow_cold (2.67 and
+4.76 nS on the schematic), against 2.49 and 6.12 nS predicted. With the other shares at their
+budgets the phase at 100 Hz stays within -90.6 to -82.5 degrees at tt and -92.8 to -80.6
+degrees at slow_cold, so all 40 samples would keep it inside -100 to -80 degrees. On the
+schematic one sample of 40 at slow_cold reaches -79.2 degrees. That is the cell's share of the
+phase_yield row, which the whole block's Monte Carlo will measure. The offset at the DC level has
+a sigma of 1.78 mV over 40 samples against 1.56 mV predicted.
 
-What holds: the margin is 61.8 degrees or more at every corner and level after extraction, the
-simulated A2 term stays within 0.16 nS of zero against its 1 nS share, and the offset's sigma is
-within its tolerance of the prediction.
+The fixed cases (``doc/a2/cases.txt``, and ``tests/test_a2cases.py``):
 
-What does not:
+.. list-table::
+   :header-rows: 1
 
-- The plan's 102 dB. The loop gain at 100 Hz is 71.6 dB to 86.1 dB. For the reason above this
-  is not a fault of the cell, but the plan asks it, so it stands in the pending list until the
-  plan takes up finding A2-1.
-- The A2 term by the model with PMOS output conductance budgeted at the NMOS value, 1.19 nS at
-  slow_cold and 1.005 nS at fast_hot_low, past the 1 nS share. The model reads the gain 2.3 dB
-  to 10.4 dB below the bench, most at slow_cold. MN6 and the boosters are 0.28 um to 0.37 um
-  wide, and the tables, swept at one 2 um finger, read their output conductance too high.
-- The margin model, 4.2 to 6.8 degrees above the schematic bench, past the plan's 5 degrees.
-  With the extracted wiring (below) it is still 5.7 to 7.2 degrees above the bench after
-  extraction at fast_hot and fast_hot_low, and it puts fu there 10% to 15% low.
-- The supply, 2.24 uA to 2.76 uA. With A1 at up to 13.3 uA, the 12.8 uA core and IBIAS, about
-  0.6 uA of the supply row is left for the boosters of the sinks and the bias section.
+   * - case
+     - term at tt
+     - term at slow_cold
+     - THD of the M2 current at slow_cold
+   * - none
+     - -0.032 nS
+     - 0.028 nS
+     - -77.6 dB
+   * - 2 mV on MPB_1, a pair device
+     - 0.243 nS
+     - 2.314 nS
+     - -60.7 dB
+   * - 2 mV on MN4, a fold sink
+     - 1.031 nS
+     - 4.209 nS
+     - -54.5 dB
 
-Each miss is a row of the pending list.
+2 mV is more than one sigma of the threshold difference of the pair (0.77 mV) and of the sinks
+(1.07 mV). Scaled to one sigma, the
+runs of ``dowse a2cases`` put the largest parts of the spread in the NMOS boosters (2.0 nS at tt,
+3.4 nS at slow_cold), the sinks (0.6 and 2.2 nS) and the load mirror (1.1 and 0.4 nS), and their
+root sum of squares, 2.4 nS at tt and 4.2 nS at slow_cold, is a second estimate of the sigma that
+the 40 samples give. The model's spread holds the pair, the sinks and the mirror only. How a
+booster's offset reaches the term was not worked out: it moves the fold node by its own offset,
+and 2 mV there gives about the same term as 2 mV on a sink, where the sink's output conductance
+alone would give a fiftieth.
 
-Prediction after extraction
----------------------------
+Stability
+---------
 
-``dowse a2`` also predicts each figure with the wiring of the extracted cell (``signoff
-extract``), read by ``dowse.simulation.extracted`` as on the A1 page. The model's nodes take h,
-out (s2), the greater of the fold nodes fa and fb and of pa and pb, the greater of the boosters'
-outputs gna and gnb and of gpa and gpb, and oa for the mirror. Coupling between two nets counts
-as a load to ground on both, which is rough for the 8.6 fF between fb and gnb, the input and
-output of one booster. The cell as drawn gives 27.5 fF on h, 17.7 fF to 27.2 fF on the fold and
-booster nodes and 10.3 fF on oa.
+The first crossing of unity alone hid a resonance of the first A2's PMOS boosters near 38 MHz
+(DR-27), so the bench reads every crossing. The 20 fF on each PMOS booster's output removed it.
+Extraction then showed one of the NMOS boosters. With 0.56/16 um NMOS boosters the schematic
+crossed once, but the extracted cell crossed three times at tt, fast_hot and slow_hot, the
+second time near 8 MHz with the margin past -80 degrees. Wiring of the extracted size added to
+the schematic one node at a time located it at the NMOS boosters' outputs gna and gnb. The
+boosters' gate capacitance on the fold node put the cascode's source pole near the boosters'
+unity-gain frequency. At 0.28/8 um with 10 fF on each output, every loop crosses once on the
+schematic and after extraction.
 
-In the same run of ``make a2-bench`` the prediction without wiring was 5.9 to 14.7 degrees
-above the bench after extraction, and with it the margin holds within 5 degrees at tt,
-slow_cold and slow_hot and is 5.7 to 7.2 degrees high at the fast corners. fu falls with the
-wiring by the ratio of the capacitance at h, from 9% to 29% high to within 10% except at the
-fast corners. Gain and the A2 term barely move. Both predictions stand in
-``doc/a2/compare_schematic.txt`` and ``doc/a2/compare_extracted.txt``, each row held to the
-prediction of its own view. Note that the bench ``a2`` still reads only the first crossing of
-unity (design review DR-27).
+Attempts at fu(A2)
+------------------
 
-Attempts at the margin after extraction
----------------------------------------
-
-Each attempt was run with the bench ``a2`` after extraction. Only the last one's printouts are
-kept, the others were working runs.
+The plan asks fu(A2) of 3.4 MHz or more, so that the term's phase at 100 kHz stays within its
+1.5 degrees. After extraction fu is 1.43 MHz to 4.44 MHz, under 3.4 MHz at four corners,
+mostly because the pair's gm in weak inversion falls by a fifth to a third at 125 C and MO
+leaves saturation at the bottom of the swing at 1.08 V. The measured term at 100 kHz still
+turns the phase by 0.95 degrees at most, because the RC on s2 takes part of m·C from the error
+on s2. Each attempt was a working run of the a2 bench, on the schematic with the extracted
+wiring added by hand, and the last one after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - change
-     - least margin after extraction
+     - result
    * - 1
-     - Cc = 50 fF, sinks of 0.5 uA, boosters of 0.1 uA
-     - 31.1 degrees at fast_hot (schematic 56.2)
+     - tail of 0.8 uA with Cc of 25 fF (schematic)
+     - fu up by 28% at tt but down by 12% at fast_hot, least margin 32.5 degrees at fast_hot_low
    * - 2
-     - Cc = 100 fF, boosters of 0.05 uA, sinks of 0.4 uA
-     - 26.8 degrees at fast_hot
+     - Cc of 8 fF (schematic with the wiring)
+     - fu up by 11% to 14%, least margin 44.0 degrees at fast_hot
    * - 3
-     - Cc = 100 fF, boosters of 0.1 uA, sinks of 0.4 uA
-     - 40.3 degrees at fast_hot
+     - MO of 1.0/2 um (schematic)
+     - fu up by 1% to 4%, margins within 1.5 degrees
    * - 4
-     - Cc = 100 fF, boosters of 0.1 uA, sinks of 0.5 uA (this page)
-     - 61.8 degrees at fast_hot
+     - Cc of 22 fF, RC of 7.5 kOhm (after extraction)
+     - fu down by 9% to 11%, least margin 43.7 degrees at fast_hot
 
-Attempts 2 and 3 drew 0.5 uA and 0.3 uA less at tt and gained up to 5.5 dB there. After
-extraction the wiring on the boosters' gates and on the fold nodes slows the boosters and the
-fold-node poles, and their doublets moved in on A2's unity-gain frequency. Attempt 4 keeps the
-faster boosters and cascodes, and its fu at tt is about 40% below attempt 1's.
+What holds and what does not
+----------------------------
+
+What holds after extraction: the margin at every corner and level (45.1 degrees or more, one
+crossing each), the supply (2.39 uA at most), the nominal term (0.50 nS at most against its
+1 nS share), its phase at 100 kHz (0.95 degrees at most against 1.5), the term's sigma against
+its prediction, and the offset's sigma. The gain at 100 Hz is 56.7 to 89.2 dB, and 63.9 dB or
+more at the DC level, which the plan's "about 64 dB" asks.
+
+Each of these is a row of the pending list, with its figure:
+
+- fu(A2) under 3.4 MHz at four corners (above).
+- The well's drop below the tail at the DC level, 238.6 to 301.3 mV against 0.25 V to 0.3 V, and
+  190 mV at the bottom of the swing at fast_hot_low. The rppd's corners move the drop of a fixed
+  current by -10% to +12%, and the window is ±9% wide.
+- The term's sigma over mismatch, 2.1 nS and 4.0 nS, past the 1 nS share, and the fixed cases at
+  slow_cold (and the sink case at tt), although all 40 samples keep the phase inside its row.
+- With the PMOS output conductance budgeted, the term by the model at fast_hot_low, 1.23 nS.
+- The predictions of gain, margin, fu and the nominal term, each past its tolerance at some
+  corners (``doc/a2/compare_*.txt``).
+
+Prediction after extraction
+---------------------------
+
+``dowse a2`` also predicts each figure with the wiring of the extracted cell, read by
+``dowse.simulation.extracted`` as on the A1 page. The model's nodes take h, out (s2), the
+greater of the fold nodes fa and fb and of pa and pb, the greater of the boosters' outputs gna
+and gnb and of gpa and gpb, and oa for the mirror. The cell as drawn gives 19.4 fF on h, 16.9 fF
+to 17.5 fF on the NMOS fold nodes and 14.1 fF to 17.4 fF on the PMOS boosters' outputs. The
+wiring lowers the predicted fu by 29% to 41%, to within 10% of the bench except at slow_cold
+and at the top of the swing at fast_hot_low.
 
 Layout
 ------
 
-The cell is 1,652.8 um2 with 244 fF of wiring (``signoff run``, figures capmult_a2.area_um2 and
-capmult_a2.wiring_fF). A1 and A2 share one floorplan and one router in ``dowse.layout``. The
-devices sit in rows by type and well, the two pairs in rows of their own, each unit ordered ABBA
-with a shorted dummy at each end, and every device lies within 20 um of a tap of its well. A
-pair is never split by a tap. Because Cc's bottom plate is on VSS, the floorplan may also put the
-capacitor in a notch beside the short rows, and it picks the place of least area. Extraction
-adds 12 fF from h to VSS beside Cc. ``signoff run signoff/capmult.toml`` passes DRC, LVS
-(31 devices and 6 ports) and extraction for the cell.
+A2 is 4,032 um2 with 461 fF of wiring, of which about 140 fF sits on the well resistor's body,
+and capmult_rc is 7,076 um2 (``signoff run``, figures capmult_a2.area_um2 and
+capmult_rc.area_um2). The pair sits in a row of its own on its nw well, ABBA with a shorted
+dummy at each end, with the replica beside it in the same well. The well resistor is drawn by
+the kit's rppd PCell in 55 legs of 38.7 um under the transistor rows, and the five cmim
+capacitors sit in notches beside the short rows. ``signoff run signoff/capmult.toml`` passes
+DRC, LVS (34 devices and 6 ports for capmult_a2, 3 devices and 2 ports for capmult_rc) and
+extraction for both cells.

@@ -260,11 +260,14 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - The plan takes that term. A2 then needs about 64 dB at 100 Hz, and fu(A2) of 3.4 MHz or
        more to keep its 1.5 degrees at 100 kHz (architecture, A2, the m-ratio loop).
-     - ``benches/a2_term.sp`` measures the term at the five corners (``make a2-bench``, the A2
-       page), and ``tests/test_a2.py`` holds the model's term, already in this form, against it.
-       The model still misses by more than a factor of two, as finding A2-1 below says. The A2
-       repair takes this row up, and the A2 rows stay in the pending list until then. Not built
-       yet: phase_ip at 100 Hz and 100 kHz.
+     - ``benches/a2_term.sp`` measures the term at the five corners and over 40 mismatch samples
+       at tt and slow_cold, and prints the term at 100 kHz and the phase at 100 Hz that it gives
+       (``make a2-bench``, the A2 page). After extraction the term is -0.03 to 0.50 nS at 100 Hz
+       with 56.7 dB or more of gain, and its phase at 100 kHz 0.95 degrees at most, while fu(A2)
+       is 1.43 to 4.44 MHz, under 3.4 MHz at four corners (row dowse:sizing:a2_fu).
+       ``tests/test_a2.py`` holds the model's term against the bench, and the model misses at tt
+       and slow_hot (a strict xfail and row dowse:predict:a2_term). Not built yet: phase_ip at
+       100 Hz and 100 kHz.
    * - DR-21
      - A1 with its buffer drew 9.4 to 13.3 uA and A2 2.2 to 2.8 uA. With the 12.8 uA core and
        IBIAS this left 0.6 uA of the 30 uA row for the seven boosters and the bias section.
@@ -291,10 +294,13 @@ land, and the cell names the test or run that will cover the finding.
        after the review, 10 pF in series with 5 kOhm from s2 to VSS, with A2's capacitor at h
        cut from 100 fF to 25 fF, held T1 at 51.0 to 57.4 degrees at the DC level (ideal parts
        in the study). The plan takes that series RC (architecture, NFL1).
-     - A1's loop bench still copies vc onto s2 with an ideal source (``benches/a1_loop.sp``), so
-       the T1 figures of the A1 page are too high. The A2 repair adds the series RC on s2, and
-       the A1 repair measures T1 with the new A2 cell in the loop bench at the five corners and
-       three levels. Row t1_margin stays pending.
+     - The RC is drawn as the cell capmult_rc: 10 pF of cmim with its bottom plates on the
+       resistor's side and 9 kOhm of rppd, clean in DRC and LVS. A2's own loop with it, every
+       crossing read, keeps 45.1 degrees or more after extraction at the five corners and three
+       levels (``make a2-bench``, the A2 page). The review's T1 deck with this A2 and RC gave
+       45.1 to 51.7 degrees, which is a working run and not a bench. A1's loop bench still copies
+       vc onto s2 (``benches/a1_loop.sp``), and the A1 repair measures T1 with capmult_a2 and
+       capmult_rc at the five corners and three levels. Row t1_margin stays pending.
    * - DR-23
      - The A2 term also holds m·gm1·dVos/dVcm. With 2 mV in series with the + gates of the NMOS
        pair only, the a2term bench moved from 0.026 to -18.1 nS at tt and from -0.158 to
@@ -308,10 +314,16 @@ land, and the cell names the test or run that will cover the finding.
        tt, 1.08 V). A study after the review found such a stage in one PMOS pair with its
        n-well 0.25 V to 0.3 V below its tail. The pair's part stayed under 2e-6 per volt at every
        corner, and the sinks added -3.4e-6 to -1.7e-5 per volt at the DC level.
-     - ``make a2-bench`` reads A2's offset at the DC level over 40 mismatch samples at tt (the
-       A2 page), but not how it moves over the swing. The A2 repair brings the forward-biased
-       PMOS pair and reads its term over mismatch. Not built yet: the phase at 100 Hz over 40
-       mismatch samples at tt and slow_cold, and the phase_yield row.
+     - A2 has one PMOS pair with its well below a replica of its tail (0.239 to 0.301 V at the
+       DC level, row dowse:sizing:a2_well_bias). The a2term bench over 40 mismatch samples
+       gives a sigma of 2.1 nS at tt and 4.0 nS at slow_cold after extraction, and all 80 samples
+       keep the phase at 100 Hz inside -100 to -80 degrees with the other shares at their
+       budgets (``make a2-bench``, the A2 page). ``dowse a2`` predicts that sigma from the Pelgrom
+       sigma of the pair, the sinks and the mirror to a factor of two. The fixed cases of
+       ``tests/cases/a2`` (2 mV on a pair device and on a sink) run in ``tests/test_a2cases.py``:
+       their THD at slow_cold is -60.7 and -54.5 dB, and their term at slow_cold 2.3 and 4.2 nS,
+       past the 1 nS share (strict xfails, row dowse:sizing:a2_offset_cases). Not built yet: the
+       phase_yield row of the whole block.
    * - DR-24
      - At the DC level the first A1 draws 2.02 uA in its own bias branches, 5.74 uA in its tail
        and folding stage and 3.90 uA in its buffer at tt (2.22, 6.58 and 3.98 uA at fast_hot),
@@ -361,15 +373,17 @@ land, and the cell names the test or run that will cover the finding.
        margins through it. ``tests/test_loops.py`` tries it on a loop that crosses three times
        with its worst margin first and last (``test_margin_three_crossings_worst_first`` and
        ``test_margin_three_crossings_worst_last``), and on a loop that never crosses and a
-       garbled loop, which must fail. A2's cell bench (``benches/a2_cell.sp``) still reads only
-       the first crossing, so the margins of the A2 page are too high. The A2 repair changes
-       that bench and adds the booster capacitors.
+       garbled loop, which must fail. A2's cell bench writes each loop to a file and reads every
+       crossing with ``dowse.simulation.loopdata`` (``tests/test_loopdata.py``, with a resonant
+       loop that crosses three times). Every A2 loop crosses once on the schematic and after
+       extraction, with 20 fF on each PMOS booster and 10 fF on each NMOS booster (finding A2-3).
 
 Findings of later work
 ----------------------
 
-This finding came up while A2 was built and was worked through kit decks. The third round of
-the plan's review has since taken it up as DR-20 of the table above.
+These findings came up while A2 was built and were worked through kit decks. The third round of
+the plan's review has since taken A2-1 up as DR-20 of the table above. A2-2 and A2-3 came up in
+the A2 repair.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +412,29 @@ the plan's review has since taken it up as DR-20 of the table above.
        ``tests/test_a2.py``. The model misses the simulated term by more than a factor of two.
        It leaves out A2's common-mode gain, which gives the simulated term either sign. Both
        misses are listed.
+   * - A2-2
+     - The first a2term bench subtracted two copies of the follower row, one with A2 on s2 and
+       one with s2 on an ideal copy of vc. Over mismatch each copy draws its own sample, so the
+       difference held the two rows' mismatch too: with A2 ideal in both copies the "term" had a
+       sigma of 7.8 nS at tt over 40 samples.
+     - medium
+     - The bench runs one copy twice, with s2 left to A2 and then switched onto the ideal copy
+       of vc, so that both runs share one mismatch sample.
+     - ``benches/a2_term.sp`` and the term's spread in ``make a2-bench`` (the A2 page), held
+       against a second estimate from 2 mV on one device of each matched pair, scaled to its
+       Pelgrom sigma (``dowse a2cases``: 2.4 nS at tt and 4.2 nS at slow_cold against 2.1 and
+       4.0 nS over the samples).
+   * - A2-3
+     - With NMOS boosters of 0.56/16 um, A2 crossed unity once on the schematic, but three times
+       after extraction at tt, fast_hot and slow_hot, near 8 MHz and with the least margin past
+       -80 degrees. Wiring of the extracted size added to the schematic node by node located it
+       at the NMOS boosters' outputs. The boosters' gate capacitance on the fold node put the
+       cascode's source pole near their own unity-gain frequency.
+     - high
+     - NMOS boosters of 0.28/8 um with 10 fF of cmim on each output.
+     - A2's cell bench reads every crossing at the five corners and three levels, on the
+       schematic and after extraction (``make a2-bench``): one crossing each, 45.1 degrees or
+       more after extraction.
 
 Second review of the plan
 -------------------------

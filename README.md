@@ -29,8 +29,10 @@ the schematic and after extraction, and holds them against the two predictions o
 `dowse amplifiers`: one from the gm/ID tables alone for the schematic bench, and one with the
 wiring capacitance of the extracted cell (`signoff extract`) for the bench after extraction
 (`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`. `make a2-bench` does
-the same for A2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40 mismatch samples and
-a second simulation of the conductance that A2 adds at IP. It takes about 12 minutes.
+the same for A2 and its RC on s2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40
+mismatch samples, the conductance that A2 adds at IP over 40 samples at tt and slow_cold, and
+`dowse a2cases`, which runs the fixed offset cases of `tests/cases/a2`, the THD of the M2
+current and the current of A2's input well. It takes about 6 minutes on 8 cores.
 `make a1-compare` and `make a2-compare` redo only the comparisons from the committed printouts.
 
 `make bench` times the gm/ID lookup and the three reports on the array path against the scalar
@@ -71,8 +73,8 @@ runs inside the KLayout application, which loads the kit's PCell library.
 | `src/dowse/` | the `dowse` command, the kit (`kit.py`), the design file (`spec.py`) and loop margins (`margins.py`) |
 | `src/dowse/devices/` | the gm/ID tables, their lookup and the mismatch fit |
 | `src/dowse/equations/` | the design equations: operating points, headroom and loops |
-| `src/dowse/cells/` | A1, A2, the capacitors and the followers, with their shared parts |
-| `src/dowse/simulation/` | the ngspice runner, its readers, the loop bench and the extracted-netlist reader |
+| `src/dowse/cells/` | A1, A2 with its RC on s2 and its offset cases, the capacitors and the followers, with their shared parts |
+| `src/dowse/simulation/` | the ngspice runner, its readers, the loop bench, the crossings of a written loop, THD and the extracted-netlist reader |
 | `src/dowse/study/` | the design study and its two second simulations |
 | `src/dowse/layout/` | placement, wiring and the floorplans |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
