@@ -131,7 +131,8 @@ loop bench with this cell.
 The A2 term
 -----------
 
-The conductance that A2 adds at IP has three parts (architecture, A2, the m-ratio loop). The
+The conductance that A2 adds at IP has three parts (architecture, A2, the m-ratio loop, and
+DR-20). The
 error on s2 is set by the current that MO must carry, its own drain current and the row's
 m·sC·v less what the RC takes, and A2's loop divides it:
 

@@ -341,6 +341,14 @@ def test_term_against_a_second_simulation(sizes, core, level, term_run):
     assert a2.within_factor(term_run["a2_term_ns"], predicted, a2.TERM_FACTOR)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss dowse:predict:a2_plan_term: the old plan's m·gm1/|A2| is "
+                                       "for an A2 with a voltage output")
+def test_plan_term_against_a_second_simulation(sizes, core, level, term_run):
+    middle = a2.figures(sizes, core, "tt", level).points[1]
+    predicted = a2.plan_term(middle) * 1e9
+    assert a2.within_factor(term_run["a2_term_ns"], predicted, a2.TERM_FACTOR)
+
+
 def test_term_phase_against_the_term(term_run):
     # the bench's phase is the term with the other shares at their budgets, over (m+1)C at 100 Hz
     ceq = 100e-12

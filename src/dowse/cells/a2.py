@@ -618,14 +618,6 @@ def spread(sizes: A2Sizes, p: Point, corner_name: str) -> Spread:
                   budgeted_per_v=math.hypot(sinks, mirror) * abs(p.tail_slope_budgeted / p.tail))
 
 
-def offset_sigma(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float) -> float:
-    """Input offset sigma in volts at the level, from the pair, the sinks and the mirror."""
-    gm = pair_gm(sizes, corner_name, level)
-    if gm <= 0:
-        raise A2Error(f"the pair is off at {level:.3f} V")
-    return spread(sizes, point(sizes, core, corner_name, level, gm), corner_name).offset_mv * 1e-3
-
-
 # The other shares of the conductance at IP, at their budgets, for the phase that the term leaves
 OTHER_SHARES = sum(value for name, value in loops.IP_SHARES.items() if name != "a2")
 
