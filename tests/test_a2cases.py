@@ -103,15 +103,6 @@ def test_split_followers_refuses_other_rows(text):
         a2cases.split_followers(text)
 
 
-@pytest.mark.parametrize("text, message", [("1 2\n3 x\n", "not a number"), ("1 2 3\n4 5 6\n", "columns"),
-                                           ("1 2\n", "fewer")])
-def test_read_columns_refuses_garbled_data(tmp_path, text, message):
-    path = tmp_path / "m2.dat"
-    path.write_text(text)
-    with pytest.raises(CaseError, match=message):
-        a2cases.read_columns(path, 2)
-
-
 @pytest.mark.parametrize("term_ns, holds", [(1.0, True), (-1.0, True), (1.001, False), (-1.001, False)])
 def test_term_share_limit(term_ns, holds):
     assert a2cases.term_holds(term_ns) is holds

@@ -118,3 +118,26 @@ def test_cmim_catches_factor_two(tmp_path):
     measured = spice.run(deck("cmim_1khz.sp"), tmp_path, ["c_pf"])["c_pf"]
     assert measured != pytest.approx(2 * cmim_hand_pf(), rel=0.05)
     assert measured != pytest.approx(0.5 * cmim_hand_pf(), rel=0.05)
+
+
+# Columns that wrdata wrote
+
+def test_read_columns_skips_the_vector_names(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text(" frequency real(t)\n 1.0 2e-3\n\n 2.0 -4.5e+1\n")
+    assert spice.read_columns(path, 2) == [[1.0, 2e-3], [2.0, -45.0]]
+
+
+@pytest.mark.parametrize("text, message", [("1 2\n3 x\n", "not a number"), ("1 2 3\n4 5 6\n", "columns"),
+                                           ("1 2\n", "fewer"), ("1 2\n3 nan\n", "not finite"),
+                                           ("names here\nmore names\n1 2\n", "not a number")])
+def test_read_columns_refuses_garbled_data(tmp_path, text, message):
+    path = tmp_path / "data.dat"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_columns(path, 2)
+
+
+def test_read_columns_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="No such"):
+        spice.read_columns(tmp_path / "none.dat", 2, ValueError)

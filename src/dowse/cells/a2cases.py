@@ -176,7 +176,7 @@ def thd(case: Case | None, corner_name: str, folder: Path, netlists: Path = NETL
     deck = thd_deck(corner_name, cell_text(netlists, "capmult_followers"), cell_text(netlists, "capmult_caps"),
                     cell_text(netlists, a2.RC_CELL), amplifier)
     spice.run(deck, Path(folder), ())
-    data = read_columns(Path(folder) / "m2.dat", 2)
+    data = np.array(spice.read_columns(Path(folder) / "m2.dat", 2, CaseError))
     return distortion.thd_db(data[:, 0], data[:, 1], SIGNAL_HZ)
 
 
@@ -217,28 +217,6 @@ def well(corner_name: str, folder: Path, netlists: Path = NETLISTS) -> dict[str,
     deck = well_deck(corner_name, cell_text(netlists, "capmult_followers"), cell_text(netlists, "capmult_caps"),
                      cell_text(netlists, a2.RC_CELL), with_well_meter(cell_text(netlists, a2.CELL)))
     return spice.run(deck, Path(folder), WELL_FIGURES)
-
-
-def read_columns(path: Path, columns: int) -> np.ndarray:
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CaseError(f"{path}: {error.strerror or error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise CaseError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != columns:
-            raise CaseError(f"{path}:{number}: {len(values)} columns, expected {columns}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise CaseError(f"{path}: fewer than two rows")
-    return np.array(rows)
 
 
 # Sensitivity of the term to each matched device

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from dowse.margins import LoopError
+from dowse.simulation import spice
 from dowse.simulation.injection import LoopSimError, sampled_margin
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -22,29 +23,7 @@ class LoopDataError(Exception):
 
 def read_loop(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Frequency and complex loop gain from the three columns that wrdata writes with wr_singlescale."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopDataError(f"{path}: {error.strerror or error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if number == 1 and not re.match(r"^[-+0-9.]", fields[0]):
-            continue  # vector names from wr_vecnames
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopDataError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 3:
-            raise LoopDataError(f"{path}:{number}: {len(values)} columns, expected frequency, real and imaginary")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopDataError(f"{path}: fewer than two points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopDataError(f"{path}: a value is not finite")
+    data = np.array(spice.read_columns(path, 3, LoopDataError))
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopDataError(f"{path}: frequencies must be positive and rising")

@@ -48,6 +48,34 @@ ERROR_LINES = (
     re.compile(r"is not available or has zero length", re.IGNORECASE),
 )
 
+def read_columns(path: Path, columns: int, error=SpiceError) -> list[list[float]]:
+    """Rows of numbers that wrdata wrote, after the line of vector names that wr_vecnames adds."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror or failure}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if number == 1 and not re.match(r"^[-+0-9.]", fields[0]):
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != columns:
+            raise error(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise error(f"{path}: fewer than two rows")
+    return rows
+
+
 CONTROL_START = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 CONTROL_END = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 THREADS_LINE = re.compile(r"^\s*set\s+num_threads\s*=\s*(\S+)\s*$", re.IGNORECASE)
