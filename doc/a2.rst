@@ -332,12 +332,14 @@ What holds and what does not
 What holds after extraction: the margin at every corner and level (45.1 degrees or more, one
 crossing each), the supply (2.39 uA at most), the nominal term (0.50 nS at most against its
 1 nS share), its phase at 100 kHz (0.95 degrees at most against 1.5), the term's sigma against
-its prediction, and the offset's sigma. The gain at 100 Hz is 56.7 to 89.2 dB, and 63.9 dB or
-more at the DC level, which the plan's "about 64 dB" asks.
+its prediction, and the offset's sigma. The gain at 100 Hz is 63.9 dB or more at the DC level,
+where the plan asks about 64 dB.
 
 Each of these is a row of the pending list, with its figure:
 
 - fu(A2) under 3.4 MHz at four corners (above).
+- The gain at 100 Hz at the bottom of the swing, 56.7 dB at fast_hot_low and 59.3 dB at slow_hot,
+  where MO nears triode.
 - The well's drop below the tail at the DC level, 238.6 to 301.3 mV against 0.25 V to 0.3 V, and
   190 mV at the bottom of the swing at fast_hot_low. The rppd's corners move the drop of a fixed
   current by -10% to +12%, and the window is ±9% wide.
