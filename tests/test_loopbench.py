@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -136,6 +137,30 @@ def test_two_pole_against_hand(two_pole, loop):
         assert value == pytest.approx(margin, abs=MARGIN_TOLERANCE_DEG)
     for value in found[f"{loop}_fc_hz"]:
         assert value == pytest.approx(crossover, rel=CROSSOVER_TOLERANCE)
+
+
+def test_two_pole_closed_loop_against_hand(two_pole):
+    # H = T2/(1 + T2) at 100 kHz, and its peak, from the same two poles
+    values = element_values(CASES / "two_pole.sp")
+    gain = values["GA1"] * values["R1"]
+    pole1 = 1 / (values["R1"] * values["C1"])
+    pole2 = 1 / ((values["RBUF"] + values["RF"]) * values["CBASE"])
+
+    def closed(f):
+        loop = gain / ((1 + 2j * math.pi * f / pole1) * (1 + 2j * math.pi * f / pole2))
+        return loop / (1 + loop)
+
+    error = -math.degrees(cmath.phase(closed(100e3)))
+    peak = max(abs(closed(10 ** (k / 400))) for k in range(0, 3601))
+    found = figures(two_pole[0].stdout)
+    assert len(found["t2_h_error_deg"]) == len(LEVELS)
+    for value in found["t2_h_error_deg"]:
+        assert value == pytest.approx(error, abs=0.05)
+    for value in found["t2_h_peak"]:
+        assert value == pytest.approx(peak, rel=0.01)
+    assert "t1_h_error_deg" not in found
+    # the DC level, the first of the three, is printed apart as well
+    assert found["t2_h_error_dc_deg"] == found["t2_h_error_deg"][:1]
 
 
 def test_two_pole_names_levels(two_pole):

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -343,3 +344,30 @@ def test_rc_node_capacitance_by_hand():
     assert math.degrees(-np.angle(rc_part)) == pytest.approx(math.degrees(math.atan(5 / 79.577)), abs=1e-3)
     with pytest.raises(LoopError):
         LoopModel(gm_a1=10e-6, cc=2e-12, rc=100e3, cg=10e-15, gm1=10e-6, c=10e-12, m=9, crc=-1e-15)
+
+
+# NFL1 with the M2 row's share
+
+def test_t1_with_the_row_at_m_is_the_ideal_factor():
+    model = integrator(cp=0.5e-12, cext=9.5e-12)
+    held = replace(model, row=lambda f: np.full_like(np.asarray(f, dtype=float), 9.0, dtype=complex))
+    frequency = np.array([1e5, 1e6, 1e7])
+    assert np.allclose(loops.t1(held, frequency), loops.t1(model, frequency))
+
+
+def test_t1_without_the_row_keeps_one_share_of_c():
+    # with the row carrying nothing, T1 = T2·(1 + C/(Cp + Cext)) = 2·T2 here
+    model = integrator(cp=0.5e-12, cext=9.5e-12)
+    dead = replace(model, row=lambda f: np.zeros_like(np.asarray(f, dtype=float), dtype=complex))
+    assert loops.t1(dead, 1e6) == pytest.approx(2 * loops.t2(model, 1e6))
+
+
+def test_row_held_by_hand():
+    # TA2 = 1 at some frequency: the row carries m/2; TA2 = j: m·j/(1 + j)
+    share = loops.row_held(9, lambda f: np.array([1.0, 1j]))
+    assert share(np.array([1.0, 2.0])) == pytest.approx(np.array([4.5, 9 * 1j / (1 + 1j)]))
+
+
+def test_row_must_be_callable():
+    with pytest.raises(LoopError, match="row"):
+        integrator(row=9.0)

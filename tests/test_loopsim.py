@@ -9,6 +9,7 @@ from dowse import kit, spec
 from dowse.equations import loops
 from dowse.study import loopsim
 from dowse.study.loopsim import LoopSimError
+from dowse.simulation.injection import closed_loop
 
 # the behavioural A1 of the deck was tuned on the first 10/4 um follower units
 DESIGN = Path(__file__).parent / "cases" / "designs" / "followers_10x4.toml"
@@ -234,3 +235,38 @@ def test_measure_refuses_unsettled_loop(tmp_path, monkeypatch):
     monkeypatch.setattr(loopsim.spice, "run", unsettled)
     with pytest.raises(LoopSimError, match="settled"):
         loopsim.measure(kit.CORNERS["tt"], tmp_path, load())
+
+
+# The closed loop H = T/(1 + T) of a sampled loop
+
+def integrator_loop(fu=1e6):
+    frequency = np.logspace(0, 9, 361)
+    return frequency, fu / (1j * frequency)
+
+
+def test_closed_loop_of_an_integrator_by_hand():
+    # H = 1/(1 + jf/fu): its lag at 100 kHz is atan(0.1), and |H| never passes one
+    frequency, loop = integrator_loop()
+    error, peak = closed_loop(frequency, loop, 100e3)
+    assert error == pytest.approx(math.degrees(math.atan(0.1)), abs=1e-3)
+    assert peak == pytest.approx(1.0, abs=1e-6)
+    # a lead reads as a negative error, so the sense is kept
+    lead, _ = closed_loop(frequency, np.conj(loop), 100e3)
+    assert lead == pytest.approx(-error, abs=1e-3)
+
+
+@pytest.mark.parametrize("at_hz", [0.5, 2e9])
+def test_closed_loop_outside_the_sweep_fails(at_hz):
+    frequency, loop = integrator_loop()
+    with pytest.raises(LoopSimError, match="outside"):
+        closed_loop(frequency, loop, at_hz)
+
+
+def test_closed_loop_refuses_garbled_input():
+    frequency, loop = integrator_loop()
+    with pytest.raises(LoopSimError):
+        closed_loop(frequency, loop[:-1], 100e3)
+    broken = loop.copy()
+    broken[10] = np.nan
+    with pytest.raises(LoopSimError):
+        closed_loop(frequency, broken, 100e3)

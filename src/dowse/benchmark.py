@@ -98,7 +98,7 @@ def lookup_rates(table: tables.Table, count: int) -> list[tuple[str, float, floa
 def forget() -> None:
     """Drops every cached table read, so the next report reads through the present class."""
     core.lookup.cache_clear()
-    a1.report.cache_clear()
+    a1._A2_POINTS.clear()
     a2._FIGURES.clear()
     windowsim.design_sizes.cache_clear()
 

@@ -67,6 +67,7 @@ class LoopModel:
     cp: float = 0.0
     cext: float = 10e-12
     crc: float = 0.0
+    row: object = None
 
     def __post_init__(self):
         for name in ("gm_a1", "cc", "rc", "gm1", "c"):
@@ -79,6 +80,9 @@ class LoopModel:
                 raise LoopError(f"{name} must be zero or positive, not {value!r}")
         if not isinstance(self.m, int) or self.m < 1:
             raise LoopError(f"m must be a positive integer, not {self.m!r}")
+        if self.row is not None and not callable(self.row):
+            raise LoopError(f"row must be the M2 row's current over ic as a function of frequency, "
+                            f"not {self.row!r}")
 
     @property
     def follower_pole_hz(self) -> float:
@@ -130,11 +134,27 @@ def t1(model: LoopModel, frequency):
     """Loop gain of NFL1, IP on Cp + Cext and a current source.
 
     The current the multiplier returns to IP passes node x, so the part of the loop through the
-    terminal carries the x pole as well.
+    terminal carries the x pole as well. The M2 row carries row(f)·ic beside M1's ic, so
+    T1 = T2·(1 + C/(Cp + Cext)·(1 + row)). Without row A2 is ideal, the row carries m·ic and the
+    factor is (m+1)·C/(Cp + Cext); row_held gives the plan's m·TA2/(1 + TA2) (design review, DR-22).
     """
     if model.cp + model.cext == 0:
         raise LoopError("NFL1 needs some capacitance at IP")
-    return t2(model, frequency) * (1 + model.ratio * pole(frequency, model.f_x))
+    if model.row is None:
+        factor = model.ratio
+    else:
+        share = np.asarray(model.row(np.asarray(frequency, dtype=float)), dtype=complex)
+        factor = model.c / (model.cp + model.cext) * (1 + share)
+    return t2(model, frequency) * (1 + factor * pole(frequency, model.f_x))
+
+
+def row_held(m: int, ta2):
+    """The M2 row's current over ic when A2 holds s2 with loop gain TA2 and nothing else sits on
+    s2: m·TA2/(1 + TA2)."""
+    def share(frequency):
+        loop = np.asarray(ta2(np.asarray(frequency, dtype=float)), dtype=complex)
+        return m * loop / (1 + loop)
+    return share
 
 
 def closed(model: LoopModel, frequency):

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import cmath
+import math
 from pathlib import Path
 
 import numpy as np
@@ -107,3 +109,26 @@ def sampled_margin(frequency: np.ndarray, loop: np.ndarray) -> margins.Margin:
         return np.exp(np.interp(x, log_f, log_gain) + 1j * np.interp(x, log_f, phase))
 
     return margins.margin(interpolated, float(frequency[0]), float(frequency[-1]))
+
+
+def closed_loop(frequency: np.ndarray, loop: np.ndarray, at_hz: float) -> tuple[float, float]:
+    """The lag of H = T/(1 + T) at at_hz in degrees, and the peak of |H| over the sweep.
+
+    With T2 this is the error of vc/v(IP) behind v(IP). The loop is interpolated in log gain and
+    unwrapped phase over log frequency, as for the margins, and at_hz must lie inside the sweep.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 2:
+        raise LoopSimError("the loop and its frequencies differ in length or hold one point")
+    if not (np.all(np.isfinite(loop)) and np.all(np.isfinite(frequency))):
+        raise LoopSimError("the loop gain is not finite")
+    if np.any(loop == 0):
+        raise LoopSimError("loop gain is zero at some frequency")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise LoopSimError(f"{at_hz:g} Hz lies outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    x = math.log(at_hz)
+    log_f = np.log(frequency)
+    value = np.exp(np.interp(x, log_f, np.log(np.abs(loop))) + 1j * np.interp(x, log_f, np.unwrap(np.angle(loop))))
+    closed = value / (1 + value)
+    return -math.degrees(cmath.phase(closed)), float(np.max(np.abs(loop / (1 + loop))))

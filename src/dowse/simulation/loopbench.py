@@ -13,8 +13,8 @@ from pathlib import Path
 from dowse.simulation import spice
 from dowse.kit import KitError
 from dowse.margins import LoopError, Margin
-from dowse.simulation.injection import (DATA_NAME, LoopSimError, injection_runs, middlebrook, read_injection,
-                                       sampled_margin)
+from dowse.simulation.injection import (DATA_NAME, LoopSimError, closed_loop, injection_runs, middlebrook,
+                                       read_injection, sampled_margin)
 
 START_HZ = 1.0
 STOP_HZ = 1e9
@@ -40,6 +40,8 @@ SERVO_LEAK_OHMS = 1e5
 SERVO_SETTLED_V = 1e-6
 
 LOOPS = {"t2": 0, "t1": 1}
+# With IP voltage-driven, H = T2/(1 + T2) is vc/v(IP); its lag at the top of the band is read
+BAND_TOP_HZ = 100e3
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 # Pin counts of the elements whose nodes stand in fixed places, and the least number of
@@ -546,12 +548,17 @@ def run_loop(setup: Setup, loop: str, level: float, folder: Path) -> tuple[dict[
                              f"{figures['servo_error']:.3g} V off the level, see {folder}")
     try:
         frequency, tv, ti = read_injection(folder / DATA_NAME, int(figures["points"]))
-        margin = sampled_margin(frequency, middlebrook(tv, ti))
+        gain = middlebrook(tv, ti)
+        margin = sampled_margin(frequency, gain)
+        error_deg, peak = closed_loop(frequency, gain, BAND_TOP_HZ) if not servo else (0.0, 0.0)
     except (LoopSimError, LoopError) as error:
         raise LoopBenchError(f"{loop} at level {level:.4f} V: {error}, see {folder}") from None
 
     results = {f"{loop}_pm_deg": margin.margin_deg, f"{loop}_fc_hz": margin.crossover_hz,
                f"{loop}_crossings": float(margin.count), f"{loop}_worst_hz": margin.worst_hz}
+    if not servo:
+        results[f"{loop}_h_error_deg"] = error_deg
+        results[f"{loop}_h_peak"] = peak
     if servo:
         results[f"{loop}_servo_na"] = figures["servo_na"]
     for name, value in results.items():
@@ -631,6 +638,9 @@ def measure(args) -> list[str]:
             results, margin = run_loop(setup, loop, level, folder / f"{loop}_{label}")
             if margin.count > 1:
                 output.append(f"# {loop} margin {margin.describe()}")
+            if label == "dc" and f"{loop}_h_error_deg" in results:
+                # the plan holds the error of H at the DC level, so that level is printed apart
+                results[f"{loop}_h_error_dc_deg"] = results[f"{loop}_h_error_deg"]
             output += [f"{name} = {value:.6g}" for name, value in results.items()]
     return output
 
