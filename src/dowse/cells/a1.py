@@ -1,11 +1,12 @@
 """A1, its Rc·Cc network and the gate-line buffer, sized from the gm/ID tables.
 
-A1 is a folded cascode with a PMOS and an NMOS input pair. A PMOS switch on the PMOS tail hands
-the tail current to the NMOS pair as the common mode rises, so the stage's gm stays close to
-constant. Rc is an NMOS in triode whose gate sits on a diode that carries a copy of IB at M1's
-current density, so its conductance tracks gm1 over temperature. The buffer is an NMOS follower
-into a PMOS follower, so g can rise to one VSDsat below VDD while A1's output stays inside its
-own range at the bottom of the swing.
+A1 is a folded cascode with one PMOS input pair whose n-well sits a resistor's drop below its
+tail, so that the pair covers the whole swing at 1.08 V without a second pair and its gm stays
+put over the swing. The compensation is a series Rc·Cc from A1's output to ground with its zero
+at a few times the follower pole. Rc is a triode NMOS whose gate sits on a diode that runs at
+the follower unit M1's current density, so its conductance follows gm1 over the corners. The
+buffer is an NMOS follower into a PMOS follower, so g can rise to one VSDsat below VDD while
+A1's output stays inside its own range at the bottom of the swing.
 """
 
 from __future__ import annotations
@@ -14,17 +15,20 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
+
 from dowse import kit, margins, spec
 from dowse.equations import headroom, loops
-from dowse.equations.core import (CoreError, Device, Stage, first_sizes, lookups, operating_point, sized)
+from dowse.equations.core import (CoreError, CoreSizes, Device, first_sizes, lookups, operating_point, sized)
 from dowse.devices.tables import TableError
-from dowse.cells.common import (CMIM_F_PER_UM2, GRID_UM, VIEWS, CellError, Part, Row, check_positive, dc_rule,
-                                find_part, merged, print_rows, read_runs, scaled, transistor_lines, um,
-                                wiring)
+from dowse.cells import a2
+from dowse.cells.a2 import Capacitor, Resistor, capacitor_line, cmim, forward_vgs, resistor_line, rppd
+from dowse.cells.common import (VIEWS, WIDTH_MIN_UM, CellError, Part, Row, check_positive, dc_rule, find_part, merged,
+                                print_rows, read_runs, scaled, transistor_lines, wiring)
 from dowse.simulation import extracted
 
 CELL = "capmult_a1"
@@ -32,11 +36,17 @@ PORTS = ("inp", "inn", "g", "ibias", "VDD", "VSS")
 RC_COUNT_MAX = 8
 RC_TOLERANCE = 0.1
 
-# Phase budget at the top of the band, and the share the mirror takes of it at IN
-PHASE_BUDGET_DEG = loops.PHASE_ROW_DEG / 2
+# Phase budget at the top of the band (architecture, NFL2: 5.5 degrees from H)
+H_BUDGET_DEG = 5.5
 BAND_TOP_HZ = 100e3
 CEXT = 10e-12
+X_DROP = 0.2  # x sits this far below VDD in the cell benches
+SUPPLY_BUDGET = 8e-6
 
+# The choices that `dowse amplifiers` searches: the zero over the follower pole, and the
+# crossover of T2 at tt
+RATIOS = (3.0, 3.5, 4.0, 4.5, 5.0)
+CROSSOVERS_HZ = (0.5e6, 0.6e6, 0.7e6, 0.8e6, 0.9e6, 1.0e6)
 
 # Nets of the drawn cell behind each node of the model. The model's fold node stands for both
 # NMOS fold nodes and takes the worse of them.
@@ -55,142 +65,196 @@ class Plan:
     """The free choices of A1 and its buffer."""
 
     i_ref: float = 0.5e-6
+    i_pbias: float = 0.25e-6
     i_tail: float = 2.0e-6
+    i_well: float = 0.25e-6
+    forward_v: float = 0.275
     i_fold: float = 1.5e-6
-    i_branch: float = 0.25e-6
-    i_level: float = 1.0e-6
-    i_buffer: float = 3.0e-6
-    cc: float = 2.5e-12
+    i_cascode_bias: float = 0.1e-6
+    i_level: float = 0.75e-6
+    i_buffer: float = 2.0e-6
+    ratio: float = 4.5
+    crossover_hz: float = 0.6e6
     pair_gm_id: float = 24.0
     pair_l: float = 0.5
     mirror_gm_id: float = 12.0
-    mirror_l: float = 2.0
+    mirror_l: float = 8.0
+    pmos_mirror_gm_id: float = 16.0
+    pmos_mirror_l: float = 2.0
     cascode_gm_id: float = 20.0
-    cascode_l: float = 0.5
+    cascode_l: float = 1.0
+    pmos_cascode_l: float = 0.5
+    load_gm_id: float = 18.0
     load_l: float = 1.0
+    stack_gm_id: float = 20.0
+    stack_l: float = 4.0
     level_gm_id: float = 25.0
     buffer_gm_id: float = 25.0
     buffer_l: float = 0.5
-    bias_gm_id: float = 6.0
-    bias_l: float = 8.0
+    bias_gm_id: float = 8.0
+    bias_l: float = 16.0
     rc_w: float = 0.5
-    rc_l: float = 0.5
-    rc_parallel: int = 0
+    rc_fingers: int = 0
     rc_series: int = 0
-    switch_gm_id: float = 8.0
 
     def __post_init__(self):
-        for name in ("rc_parallel", "rc_series"):
+        for name in ("rc_fingers", "rc_series"):
             value = getattr(self, name)
             if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= RC_COUNT_MAX:
                 raise AmplifierError(f"{name} is a count from 0 (chosen by the sizing) to "
                                      f"{RC_COUNT_MAX}, not {value!r}")
-        check_positive(vars(self), AmplifierError, skip=("rc_parallel", "rc_series"))
+        check_positive(vars(self), AmplifierError, skip=("rc_fingers", "rc_series"))
         if self.i_fold <= self.i_tail / 2:
             raise AmplifierError(f"each folding sink must carry more than half the tail: "
                                  f"{self.i_fold:g} A against {self.i_tail / 2:g} A")
+        if not 0.2 <= self.forward_v <= 0.35:
+            raise AmplifierError(f"a forward bias of {self.forward_v:g} V on the well is outside 0.2 V to 0.35 V")
+
+    @property
+    def branch(self) -> float:
+        """Current of each cascode branch: what a sink carries beside its half of the tail."""
+        return self.i_fold - self.i_tail / 2
+
+    @property
+    def supply(self) -> float:
+        """The cell's current from VDD by design, its reference into ibias included."""
+        return (self.i_ref + self.i_pbias + self.i_tail + self.i_well + 2 * self.branch
+                + 2 * self.i_cascode_bias + self.i_level + self.i_buffer)
 
 
 @dataclass(frozen=True)
 class A1Sizes:
     plan: Plan
     parts: tuple[Part, ...]
-    cc_side_um: float
+    cc_cap: Capacitor
+    well: Resistor
     follower: Device
     ib: float
+    base_f: float
 
     def part(self, name: str) -> Part:
         return find_part(self.parts, name, CELL, AmplifierError)
 
     @property
     def cc(self) -> float:
-        return self.cc_side_um ** 2 * CMIM_F_PER_UM2
+        return self.cc_cap.farads
 
     @property
-    def stage(self) -> Stage:
-        """The input stage as the loop equations take it."""
-        return Stage("constant_gm",
-                     nmos_pair=Device("nmos", 2 * self.part("MNA_1").width, self.plan.pair_l,
-                                      self.plan.i_tail / 2),
-                     pmos_pair=Device("pmos", 2 * self.part("MPA_1").width, self.plan.pair_l,
-                                      self.plan.i_tail / 2),
-                     nmos_tail=Device("nmos", self.part("MNT").width, self.plan.mirror_l, self.plan.i_tail),
-                     pmos_tail=Device("pmos", self.part("MPT").width, self.plan.mirror_l, self.plan.i_tail),
-                     nmos_fold=Device("nmos", self.part("MN3").width, self.plan.mirror_l, self.plan.i_fold),
-                     pmos_fold=Device("pmos", self.part("MP3").width, self.plan.load_l, self.plan.i_fold))
+    def cc_side_um(self) -> float:
+        return self.cc_cap.side_um
+
+    @property
+    def rc_series(self) -> int:
+        return sum(1 for part in self.parts if part.name.startswith("MRC_"))
+
+    @property
+    def rc_fingers(self) -> int:
+        return self.part("MRC_1").fingers
+
+    @property
+    def rc_current(self) -> float:
+        """Current of the Rc diode: one Rc finger at M1's current density."""
+        return self.part("MB11").device.current
+
+    @property
+    def supply(self) -> float:
+        return self.plan.supply + self.rc_current
+
+    @property
+    def pair_side(self) -> Device:
+        """One side of the pair, both of its halves together, at half the tail."""
+        unit = self.part("MPA_1")
+        return Device("pmos", 2 * unit.width, unit.device.l_um, self.plan.i_tail / 2)
+
+
+def rc_diode(follower: Device, plan: Plan) -> Device:
+    """One Rc finger as a diode at the follower unit's current density and length."""
+    return Device("nmos", plan.rc_w, follower.l_um, follower.current * plan.rc_w / follower.w_um)
+
+
+def diode_vgs(look, device: Device) -> float:
+    vgs = operating_point(look, device, 0.4).vgs
+    return operating_point(look, device, vgs).vgs
+
+
+def unit_conductance(look, follower: Device, plan: Plan) -> float:
+    """Channel conductance at VDS = 0 of one Rc finger, its gate on the diode."""
+    diode = rc_diode(follower, plan)
+    return rc_conductance(look, diode.l_um, diode_vgs(look, diode), diode.current)
+
+
+def follower_gm(look, follower: Device, vdd: float, level: float) -> float:
+    """gm of the M1 unit, its bulk on its source as the isolated well has it."""
+    return operating_point(look, follower, max(vdd - X_DROP - level, 0.1), 0.0).gm
 
 
 def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
-    """Every device of A1 and its buffer from the plan, at tt and 27 C."""
+    """Every device of A1 and its buffer from the plan, at tt and 27 C.
+
+    Cc comes from the crossover of T2 that the plan asks at tt, gm(A1)/(2π·ratio·Cc), and Rc
+    from the ratio, C/(ratio·gm1·Cc). Rc is a count of fingers in parallel and of devices in
+    series, so Cc is then set again for the ratio with the Rc that the counts give.
+    """
     if not ib > 0 or not base_f > 0:
         raise AmplifierError(f"IB and C must be positive, not {ib!r} and {base_f!r}")
     try:
         n_ref = sized("nmos", plan.i_ref, plan.mirror_gm_id, plan.mirror_l)
-        p_ref = sized("pmos", plan.i_ref, plan.mirror_gm_id, plan.mirror_l)
-        n_pair = sized("nmos", plan.i_tail / 2, plan.pair_gm_id, plan.pair_l)
-        p_pair = sized("pmos", plan.i_tail / 2, plan.pair_gm_id, plan.pair_l)
-        p_switch = sized("pmos", plan.i_tail, plan.pair_gm_id, plan.pair_l)
-        n_cascode = sized("nmos", plan.i_fold, plan.cascode_gm_id, plan.cascode_l)
-        p_cascode = sized("pmos", plan.i_fold, plan.cascode_gm_id, plan.cascode_l)
-        p_load = sized("pmos", plan.i_fold, plan.mirror_gm_id, plan.load_l)
-        n_bias = sized("nmos", plan.i_branch, plan.bias_gm_id, plan.bias_l)
-        p_bias = sized("pmos", plan.i_branch, plan.bias_gm_id, plan.bias_l)
-        n_switch = sized("nmos", plan.i_branch, plan.switch_gm_id, plan.mirror_l)
+        p_ref = sized("pmos", plan.i_pbias, plan.pmos_mirror_gm_id, plan.pmos_mirror_l)
+        pair = sized("pmos", plan.i_tail / 2, plan.pair_gm_id, plan.pair_l)
+        n_cascode = sized("nmos", plan.branch, plan.cascode_gm_id, plan.cascode_l)
+        p_cascode = sized("pmos", plan.branch, plan.cascode_gm_id, plan.pmos_cascode_l)
+        stack = sized("nmos", plan.i_cascode_bias, plan.stack_gm_id, plan.stack_l)
+        p_load = sized("pmos", plan.branch, plan.load_gm_id, plan.load_l)
+        p_bias = sized("pmos", plan.i_cascode_bias, plan.bias_gm_id, plan.bias_l)
         level = sized("nmos", plan.i_level, plan.level_gm_id, plan.buffer_l)
         buffer = sized("pmos", plan.i_buffer, plan.buffer_gm_id, plan.buffer_l)
     except CoreError as error:
         raise AmplifierError(str(error)) from None
 
-    cc_side = round(math.sqrt(plan.cc / CMIM_F_PER_UM2) / GRID_UM) * GRID_UM
-    cc = cc_side ** 2 * CMIM_F_PER_UM2
-
-    # Rc is rc_series unit devices in series, and its diode rc_parallel of the same units in
-    # parallel, all of one width and length, so a narrow-width shift of the threshold cancels.
-    # The counts put the Rc·Cc zero closest to gm1/C at tt.
-    look = lookups(kit.CORNERS["tt"])["nmos"]
-    target = operating_point(look, follower, 0.3).gm * cc / base_f
-    best = None
-    for parallel in [plan.rc_parallel] if plan.rc_parallel else range(1, RC_COUNT_MAX + 1):
-        diode = operating_point(look, Device("nmos", parallel * plan.rc_w, plan.rc_l, plan.i_ref), 0.3)
-        conductance = rc_conductance(look, plan.rc_l, diode.vgs, plan.i_ref / parallel)
+    # Cc for the crossover, from the pair's gm at tt and the buffer's gain taken as one
+    look = lookups(kit.CORNERS["tt"])
+    gm_a1 = operating_point(look["pmos"], Device("pmos", pair.w_um, pair.l_um, plan.i_tail / 2), 0.3).gm
+    cc_first = gm_a1 / (2 * math.pi * plan.ratio * plan.crossover_hz)
+    gm1 = follower_gm(look["nmos"], follower, 1.2, 0.4)
+    target = plan.ratio * gm1 * cc_first / base_f  # the conductance Rc should have
+    unit = unit_conductance(look["nmos"], follower, plan)
+    # the fewest units within RC_TOLERANCE of the target, for the least gate along Rc
+    found = []
+    for fingers in [plan.rc_fingers] if plan.rc_fingers else range(1, RC_COUNT_MAX + 1):
         for series in [plan.rc_series] if plan.rc_series else range(1, RC_COUNT_MAX + 1):
-            error = abs(math.log(conductance / series / target))
-            if best is None or error < best[0]:
-                best = (error, parallel, series)
-    _, parallel, series = best
-    if not (plan.rc_parallel and plan.rc_series) and best[0] > math.log(1 + RC_TOLERANCE):
-        raise AmplifierError(f"no count of {plan.rc_w:g}/{plan.rc_l:g} um units puts Rc within "
-                             f"{RC_TOLERANCE:.0%} of {1 / target / 1e3:.0f} kOhm")
-    rc_ref = Device("nmos", parallel * plan.rc_w, plan.rc_l, plan.i_ref)
-    rc = Device("nmos", plan.rc_w, plan.rc_l, plan.i_ref)
-    rc_nets = ["rc"] + [f"r{unit}" for unit in range(1, series)] + ["VSS"]
+            error = abs(math.log(unit * fingers / series / target))
+            found.append((error > math.log(1 + RC_TOLERANCE), fingers * series, error, fingers, series))
+    *_, fingers, series = min(found)
+    rc = series / (unit * fingers)
+    cc_cap = cmim("XCC", ("a", "rc"), base_f / (plan.ratio * gm1 * rc))
+
+    diode = rc_diode(follower, plan)
+    finger = Device("nmos", plan.rc_w * fingers, diode.l_um, diode.current * fingers)
+    rc_nets = ["rc"] + [f"r{index}" for index in range(1, series)] + ["VSS"]
+    quarter = plan.i_tail / 4
+    well = rppd("XRW", ("tp", "nw", "VSS"), plan.forward_v / plan.i_well, 0.5)
 
     parts = [
         # bias from the reference current into ibias
         Part("MB1", n_ref, ("ibias", "ibias", "VSS", "VSS")),
-        Part("MB2", n_ref, ("vbp", "ibias", "VSS", "VSS")),
+        Part("MB2", scaled(n_ref, plan.i_pbias), ("vbp", "ibias", "VSS", "VSS")),
         Part("MB3", p_ref, ("vbp", "vbp", "VDD", "VDD")),
-        Part("MB4", scaled(p_ref, plan.i_branch), ("vcn", "vbp", "VDD", "VDD")),
-        Part("MB5", n_bias, ("vcn", "vcn", "VSS", "VSS")),
-        Part("MB6", scaled(n_ref, plan.i_branch), ("vcp", "ibias", "VSS", "VSS")),
+        # vcn: a diode at the NMOS cascode's density on a diode that sets the sinks' VDS
+        Part("MB4", scaled(p_ref, plan.i_cascode_bias), ("vcn", "vbp", "VDD", "VDD")),
+        Part("MB5", scaled(n_cascode, plan.i_cascode_bias), ("vcn", "vcn", "vs", "VSS")),
+        Part("MB12", stack, ("vs", "vs", "VSS", "VSS")),
+        Part("MB6", scaled(n_ref, plan.i_cascode_bias), ("vcp", "ibias", "VSS", "VSS")),
         Part("MB7", p_bias, ("vcp", "vcp", "VDD", "VDD")),
-        Part("MB8", scaled(p_ref, plan.i_branch), ("vsw", "vbp", "VDD", "VDD")),
-        Part("MB9", n_switch, ("vsw", "vsw", "VSS", "VSS")),
-        Part("MB10", scaled(p_ref, plan.i_ref), ("vrc", "vbp", "VDD", "VDD")),
-        Part("MB11", rc_ref, ("vrc", "vrc", "VSS", "VSS"), parallel),
-        # input pairs, each device in two halves for a common centroid
-        Part("MPT", scaled(p_ref, plan.i_tail), ("tp", "vbp", "VDD", "VDD")),
-        Part("MPA_1", scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
-        Part("MPA_2", scaled(p_pair, plan.i_tail / 4), ("fa", "inp", "tp", "tp")),
-        Part("MPB_1", scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
-        Part("MPB_2", scaled(p_pair, plan.i_tail / 4), ("fb", "inn", "tp", "tp")),
-        Part("MSW", p_switch, ("nsw", "vsw", "tp", "tp")),
-        Part("MSD", scaled(n_ref, plan.i_tail), ("nsw", "nsw", "VSS", "VSS")),
-        Part("MNT", scaled(n_ref, plan.i_tail), ("tn", "nsw", "VSS", "VSS")),
-        Part("MNA_1", scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
-        Part("MNA_2", scaled(n_pair, plan.i_tail / 4), ("pa", "inp", "tn", "VSS")),
-        Part("MNB_1", scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
-        Part("MNB_2", scaled(n_pair, plan.i_tail / 4), ("pb", "inn", "tn", "VSS")),
+        Part("MB10", scaled(p_ref, diode.current), ("vrc", "vbp", "VDD", "VDD")),
+        Part("MB11", diode, ("vrc", "vrc", "VSS", "VSS")),
+        # the input pair in its own n-well, each device in two halves for a common centroid;
+        # the tail also carries the well resistor's current, which a sink takes to ground
+        Part("MPT", scaled(p_ref, plan.i_tail + plan.i_well), ("tp", "vbp", "VDD", "VDD")),
+        Part("MPA_1", scaled(pair, quarter), ("fa", "inp", "tp", "nw")),
+        Part("MPA_2", scaled(pair, quarter), ("fa", "inp", "tp", "nw")),
+        Part("MPB_1", scaled(pair, quarter), ("fb", "inn", "tp", "nw")),
+        Part("MPB_2", scaled(pair, quarter), ("fb", "inn", "tp", "nw")),
+        Part("MW", scaled(n_ref, plan.i_well), ("nw", "ibias", "VSS", "VSS")),
         # folding stage and output
         Part("MN3", scaled(n_ref, plan.i_fold), ("fa", "ibias", "VSS", "VSS")),
         Part("MN4", scaled(n_ref, plan.i_fold), ("fb", "ibias", "VSS", "VSS")),
@@ -200,16 +264,21 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
         Part("MP4", p_load, ("pb", "oa", "VDD", "VDD")),
         Part("MP5", p_cascode, ("oa", "vcp", "pa", "VDD")),
         Part("MP6", p_cascode, ("a", "vcp", "pb", "VDD")),
-        # Rc of the compensation
-        *(Part(f"MRC_{unit + 1}", rc, (rc_nets[unit], "vrc", rc_nets[unit + 1], "VSS"))
-          for unit in range(series)),
-        # buffer: NMOS follower, then a PMOS follower in its own well onto g
+        # Rc of the compensation: fingers of the diode's unit in parallel, devices in series
+        *(Part(f"MRC_{index + 1}", finger, (rc_nets[index], "vrc", rc_nets[index + 1], "VSS"), fingers)
+          for index in range(series)),
+        # buffer: NMOS follower, then a PMOS follower onto g whose well sits on its gate, so its
+        # VSG is low enough at ff and 125 C for the bottom of the swing
         Part("MBN", level, ("VDD", "a", "y", "VSS")),
         Part("MBNS", scaled(n_ref, plan.i_level), ("y", "ibias", "VSS", "VSS")),
-        Part("MBP", buffer, ("VSS", "y", "g", "g")),
+        Part("MBP", buffer, ("VSS", "y", "g", "y")),
         Part("MBPS", scaled(p_ref, plan.i_buffer), ("g", "vbp", "VDD", "VDD")),
     ]
-    return A1Sizes(plan, tuple(parts), cc_side, follower, ib)
+    for part in parts:
+        if part.device.w_um / part.fingers < WIDTH_MIN_UM - 1e-9:
+            raise AmplifierError(f"{part.name} would need {part.device.w_um:.3f} um at its gm/ID and length, "
+                                 f"under the least width of {WIDTH_MIN_UM} um")
+    return A1Sizes(plan, tuple(parts), cc_cap, well, follower, ib, base_f)
 
 
 def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A1Sizes:
@@ -221,10 +290,8 @@ def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A1Sizes:
 
 def netlist(sizes: A1Sizes, source: str) -> str:
     lines = [f"* {CELL}: written by dowse.cells.a1 from {source}, do not edit",
-             f".subckt {CELL} {' '.join(PORTS)}", *transistor_lines(sizes.parts)]
-    side = um(sizes.cc_side_um)
-    lines.append(f"XCC a rc cap_cmim w={side} l={side}")
-    lines.append(f".ends {CELL}")
+             f".subckt {CELL} {' '.join(PORTS)}", *transistor_lines(sizes.parts),
+             resistor_line(sizes.well), capacitor_line(sizes.cc_cap), f".ends {CELL}"]
     return "\n".join(lines) + "\n"
 
 
@@ -238,7 +305,8 @@ class Figures:
     buffer_gain: float
     fu_least: float
     fu_greatest: float
-    phase_error_deg: float
+    h_error_deg: float
+    h_peak: float
     t2: loops.Margin
     t1: loops.Margin
     rc_ohm: float
@@ -254,6 +322,11 @@ class Figures:
     a_high: float
     gain_db: float
     slow: loops.LoopModel
+
+    @property
+    def ratio(self) -> float:
+        """The Rc·Cc zero over the follower pole at this corner."""
+        return self.rc_zero_hz / self.follower_pole_hz
 
 
 def rc_conductance(look, length: float, vgs: float, unit_current: float) -> float:
@@ -275,25 +348,86 @@ def rc_conductance(look, length: float, vgs: float, unit_current: float) -> floa
     return unit_current * low / (1 - q) * -math.log(q) / 0.05 / diode
 
 
+def pair_current(sizes: A1Sizes, corner_name: str, level: float) -> float:
+    """The pair's share of the tail at this common-mode level: the tail's current at its headroom
+    above the forward-biased pair, less the well resistor's."""
+    corner = kit.CORNERS[corner_name]
+    pmos = lookups(corner)["pmos"]
+    plan = sizes.plan
+    vsg = forward_vgs(pmos, sizes.pair_side, 0.3, plan.forward_v)
+    tail = sizes.part("MPT").device
+    return min(loops.tail_current(pmos, tail, corner.vdd - level - vsg) - plan.i_well, plan.i_tail)
+
+
+def pair_gm(sizes: A1Sizes, corner_name: str, level: float) -> float:
+    """Transconductance of one side of the pair at this common-mode level."""
+    pmos = lookups(kit.CORNERS[corner_name])["pmos"]
+    current = pair_current(sizes, corner_name, level)
+    if current <= 0.01 * sizes.plan.i_tail:
+        return 0.0
+    side = Device("pmos", sizes.pair_side.w_um, sizes.pair_side.l_um, current / 2)
+    return operating_point(pmos, side, 0.3).gm
+
+
+def gm_range(sizes: A1Sizes, corner_name: str, low: float, high: float, points: int = 21) -> tuple[float, float]:
+    values = [pair_gm(sizes, corner_name, low + (high - low) * index / (points - 1)) for index in range(points)]
+    if min(values) <= 0:
+        raise AmplifierError(f"the pair turns off inside the swing {low:.3f} to {high:.3f} V at {corner_name}")
+    return min(values), max(values)
+
+
+def row_share(p: a2.Point, m: int, c: float):
+    """The M2 row's current over ic with A2 and whatever else sits on s2, from A2's model.
+
+    With e = v(s2) - v(vc), the row carries m·ic - g_row·e. At s2 that current leaves through
+    MO, G·e with G the rest of A2's loop, and through Y, the RC, MO's drain and the node's own
+    capacitance, Y·(v(vc) + e) with v(vc) = ic/(sC). So with TA2 = G/(g_row + Y),
+    row = m - g_row·(m - Y/(sC)) / ((g_row + Y)·(1 + TA2)),
+    which is the plan's m·TA2/(1 + TA2) where Y is nothing.
+    """
+    def share(frequency):
+        f = np.asarray(frequency, dtype=float)
+        s = 2j * math.pi * f
+        y = p.g_s2 - p.g_row + s * p.c_s2 + p.rc(f)
+        return m - p.g_row * (m - y / (s * c)) / ((p.g_row + y) * (1 + p.loop(f)))
+    return share
+
+
+def a2_point(design: spec.DesignSpec, corner_name: str, level: float) -> a2.Point:
+    """A2 in its loop with the M2 row and the RC on s2, as dowse a2 models it at this level."""
+    key = (design, corner_name, level)
+    if key not in _A2_POINTS:
+        core = first_sizes(design)
+        sizes = a2.design_sizes(design)
+        gm = a2.pair_gm(sizes, corner_name, level)
+        _A2_POINTS[key] = a2.point(sizes, core, corner_name, level, gm)
+    return _A2_POINTS[key]
+
+
+_A2_POINTS: dict[tuple, a2.Point] = {}
+
+
 def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: float,
-            cext: float = CEXT, swing: float = headroom.PEAK_V, loads: dict[str, float] | None = None
-            ) -> Figures:
+            cext: float = CEXT, swing: float = headroom.PEAK_V, loads: dict[str, float] | None = None,
+            a2_at=None, plan_row: bool = False) -> Figures:
     """The model's figures at one corner, from the tables alone or with the wiring capacitance
-    of the extracted cell on each node of NODES (loads, in farads)."""
+    of the extracted cell on each node of NODES (loads, in farads). a2_at, where given, is A2 in
+    its loop (an a2.Point), whose hold on s2 T1 carries through the M2 row; without it A2 is
+    ideal. plan_row takes the row as the plan's m·TA2/(1 + TA2), which leaves out the current
+    that the RC on s2 carries (finding A1-1 of the design review)."""
     loads = wiring(loads, NODES, AmplifierError)
     corner = kit.CORNERS[corner_name]
     look = lookups(corner)
     nmos, pmos = look["nmos"], look["pmos"]
     plan = sizes.plan
-    c = base_f * kit.CAP_FACTOR[corner.cap]
-    gm_least, gm_greatest = loops.gm_range(look, sizes.stage, corner.vdd, level - swing, level + swing)
+    cap = kit.CAP_FACTOR[corner.cap]
+    c = base_f * cap
+    cc = sizes.cc * cap
+    gm_least, gm_greatest = gm_range(sizes, corner_name, level - swing, level + swing)
 
     # follower unit and Rc, read at this corner
-    m1 = operating_point(nmos, sizes.follower, 0.3)
-    rc_ref = operating_point(nmos, sizes.part("MB11").device, 0.3)
-    series = sum(1 for part in sizes.parts if part.name.startswith("MRC_"))
-    diode = sizes.part("MB11")
-    rc = series / rc_conductance(nmos, diode.device.l_um, rc_ref.vgs, plan.i_ref / diode.fingers)
+    m1 = operating_point(nmos, sizes.follower, max(corner.vdd - X_DROP - level, 0.1), 0.0)
+    rc = sizes.rc_series / (sizes.rc_fingers * unit_conductance(nmos, sizes.follower, plan))
 
     # buffer: gains and poles of both followers
     level_point = operating_point(nmos, sizes.part("MBN").device, 0.5, 0.3)
@@ -312,8 +446,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     # folding node, and the load on the compensation node
     sink = operating_point(nmos, sizes.part("MN3").device, 0.2)
     cascode = operating_point(nmos, sizes.part("MN5").device, 0.3)
-    pair = operating_point(pmos, Device("pmos", 2 * sizes.part("MPA_1").width, plan.pair_l,
-                                        plan.i_tail / 2), 0.3)
+    pair = operating_point(pmos, sizes.pair_side, 0.3)
     f_fold = cascode.gm / (2 * math.pi * (sink.cdd + pair.cdd + cascode.cgg + loads["fold"]))
     p_cascode = operating_point(pmos, sizes.part("MP6").device, 0.3)
 
@@ -323,7 +456,7 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     cg = (cascode.cdd + p_cascode.cdd + level_cgd + (level_point.cgg - level_cgd) * (1 - level_gain)
           + loads["a"])
 
-    # open-loop gain from the output conductance of both cascodes, the PMOS pair carrying the tail
+    # open-loop gain from the output conductance of both cascodes
     n_sink = operating_point(nmos, sizes.part("MN4").device, 0.2)
     n_cascode = operating_point(nmos, sizes.part("MN6").device, 0.3, 0.2)
     p_load = operating_point(pmos, sizes.part("MP4").device, 0.2)
@@ -333,10 +466,13 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     gain_db = loops.db(gm_least * buffer_gain / g_out)
 
     def model(gm):
-        return loops.LoopModel(gm_a1=gm * buffer_gain, cc=sizes.cc, rc=rc, cg=cg, gm1=m1.gm, c=c, m=m,
-                               f_fold=f_fold, f_buffer=f_buffer, f_level=f_level, cext=cext, crc=loads["rc"])
+        return loops.LoopModel(gm_a1=gm * buffer_gain, cc=cc, rc=rc, cg=cg, gm1=m1.gm, c=c, m=m,
+                               f_fold=f_fold, f_buffer=f_buffer, f_level=f_level, cext=cext, crc=loads["rc"],
+                               row=None if a2_at is None else
+                               loops.row_held(m, a2_at.loop) if plan_row else row_share(a2_at, m, c))
 
     slow, fast = model(gm_least), model(gm_greatest)
+    band = np.logspace(3, 8, 501)
 
     # ranges: g from the swing and M1's VGS, A1's output from g through the buffer
     g_low = level - swing + m1.vgs
@@ -347,54 +483,168 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     a_low = g_low - out_low.vgs + level_low.vgs
     a_high = g_high - out_low.vgs + level_high.vgs
 
+    t2_slow, t2_fast = loops.t2_margin(slow), loops.t2_margin(fast)
+    worst_t2 = min((t2_slow, t2_fast), key=lambda item: item.margin_deg)
+    worst_t1 = min((loops.t1_margin(slow), loops.t1_margin(fast)), key=lambda item: item.margin_deg)
     return Figures(
         corner=corner_name, gm_least=gm_least, gm_greatest=gm_greatest, buffer_gain=buffer_gain,
-        fu_least=loops.t2_margin(slow).crossover_hz, fu_greatest=loops.t2_margin(fast).crossover_hz,
-        phase_error_deg=loops.phase_error_deg(slow, BAND_TOP_HZ),
-        t2=loops.t2_margin(fast), t1=loops.t1_margin(fast), rc_ohm=rc,
-        rc_zero_hz=1 / (2 * math.pi * rc * sizes.cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
+        fu_least=t2_slow.crossover_hz, fu_greatest=t2_fast.crossover_hz,
+        h_error_deg=loops.phase_error_deg(slow, BAND_TOP_HZ),
+        h_peak=float(max(np.max(np.abs(loops.closed(slow, band))), np.max(np.abs(loops.closed(fast, band))))),
+        t2=worst_t2, t1=worst_t1, rc_ohm=rc,
+        rc_zero_hz=1 / (2 * math.pi * rc * cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
         g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db, slow=slow)
 
 
-def budget_cc(f: Figures, budget_deg: float = PHASE_BUDGET_DEG) -> float:
-    """The largest Cc that keeps the phase error at 100 kHz within budget_deg at the least gm.
+# The search of the zero's ratio and the crossover
 
-    fu of T2 goes as 1/Cc, so Cc scales from the model's own by its fu over the least fu needed.
-    """
-    needed = loops.least_fu(f.slow, budget_deg, BAND_TOP_HZ)
-    return f.slow.cc * f.slow.fu_hz / needed
+@dataclass(frozen=True)
+class Choice:
+    ratio: float
+    crossover_hz: float
+    cc: float
+    rc_ohm: float
+    error_deg: float
+    t2_deg: float
+    t1_deg: float
+    peak: float
+    ratio_departure: float
+
+    @property
+    def holds(self) -> bool:
+        return self.error_deg <= H_BUDGET_DEG and min(self.t1_deg, self.t2_deg) >= loops.TARGET_MARGIN_DEG
 
 
-@lru_cache(maxsize=None)
-def report(design: spec.DesignSpec, out=None) -> int:
+def corner_figures(design: spec.DesignSpec, sizes: A1Sizes, loads: dict[str, float] | None = None
+                   ) -> dict[str, Figures]:
+    """The figures at every corner at the DC level, with A2's loop in T1."""
+    core = first_sizes(design)
+    rule = dc_rule(design)
+    found = {}
+    for name, corner in kit.CORNERS.items():
+        level = rule.level(corner.vdd)
+        found[name] = figures(sizes, name, level, core.m, core.base_f, loads=loads,
+                              a2_at=a2_point(design, name, level))
+    return found
+
+
+def choice(design: spec.DesignSpec, plan: Plan, loads: dict[str, float] | None = None) -> Choice:
+    sizes = design_sizes(design, plan)
+    by_corner = corner_figures(design, sizes, loads)
+    found = by_corner.values()
+    return Choice(plan.ratio, plan.crossover_hz, sizes.cc, by_corner["tt"].rc_ohm,
+                  max(f.h_error_deg for f in found), min(f.t2.margin_deg for f in found),
+                  min(f.t1.margin_deg for f in found), max(f.h_peak for f in found),
+                  ratio_departure(by_corner))
+
+
+def ratio_departure(by_corner: dict[str, Figures]) -> float:
+    """The greatest departure of the zero's ratio from its value at tt, as a fraction."""
+    tt = by_corner["tt"].ratio
+    return max(abs(f.ratio / tt - 1) for f in by_corner.values())
+
+
+@dataclass(frozen=True)
+class Paths:
+    """T1's least margin at one corner as modelled, with A2 ideal, with the plan's row
+    m·TA2/(1 + TA2), and with each node's wiring gone."""
+
+    corner: str
+    t1_deg: float
+    a2_ideal_deg: float
+    plan_row_deg: float
+    without: dict[str, float]
+
+
+def paths(design: spec.DesignSpec, sizes: A1Sizes, loads: dict[str, float]) -> list[Paths]:
+    """What sets T1 after extraction: the M2 row's path through A2, and each node's wiring."""
+    core = first_sizes(design)
+    rule = dc_rule(design)
+    found = []
+    for name, corner in kit.CORNERS.items():
+        level = rule.level(corner.vdd)
+        at = a2_point(design, name, level)
+
+        def t1(wiring, with_a2=True, plan_row=False):
+            return figures(sizes, name, level, core.m, core.base_f, loads=wiring,
+                           a2_at=at if with_a2 else None, plan_row=plan_row).t1.margin_deg
+
+        found.append(Paths(name, t1(loads), t1(loads, False), t1(loads, plan_row=True),
+                           {node: t1(dict(loads, **{node: 0.0})) for node in NODES}))
+    return found
+
+
+def search(design: spec.DesignSpec, plan: Plan, loads: dict[str, float] | None = None,
+           ratios=RATIOS, crossovers=CROSSOVERS_HZ) -> list[Choice]:
+    return [choice(design, replace(plan, ratio=ratio, crossover_hz=crossover), loads)
+            for ratio in ratios for crossover in crossovers]
+
+
+def best(choices: list[Choice]) -> Choice | None:
+    """The choice with the most T1 margin among those that hold the error and both margins."""
+    holding = [item for item in choices if item.holds]
+    return max(holding, key=lambda item: item.t1_deg) if holding else None
+
+
+def report(design: spec.DesignSpec, out=None, loads: dict[str, float] | None = None,
+           searched: bool = True) -> int:
     out = out or sys.stdout
     sizes = design_sizes(design)
+    plan = sizes.plan
     rule = dc_rule(design)
-    core = first_sizes(design)
-    print(f"A1 with Cc = {sizes.cc * 1e12:.2f} pF, tail {sizes.plan.i_tail * 1e6:.1f} uA, "
-          f"buffer {sizes.plan.i_level * 1e6:.1f} + {sizes.plan.i_buffer * 1e6:.1f} uA, "
-          f"DC level {rule.describe()}", file=out)
-    print(f"{'corner':13s} {'gm A1 uS':>13s} {'fu MHz':>11s} {'err100k':>7s} {'T2 deg':>6s} {'T1 deg':>6s} "
-          f"{'T1 MHz':>6s} {'Rc kOhm':>7s} {'zero/fol':>8s} {'buf MHz':>7s} {'lvl MHz':>7s} "
-          f"{'RcCg MHz':>8s} {'g V':>11s} {'a V':>11s}", file=out)
-    largest = []
+    wired = "with the extracted wiring" if loads else "from the tables alone"
+    print(f"A1 with a PMOS pair on a {plan.i_tail * 1e6:.2f} uA tail, its well {plan.forward_v * 1e3:.0f} mV "
+          f"below the tail ({sizes.well.ohms() / 1e6:.2f} MOhm at {plan.i_well * 1e6:.2f} uA), "
+          f"Cc = {sizes.cc * 1e12:.3f} pF, Rc of {sizes.rc_series} x {sizes.rc_fingers} fingers, "
+          f"buffer {plan.i_level * 1e6:.2f} + {plan.i_buffer * 1e6:.2f} uA, "
+          f"{sizes.supply * 1e6:.2f} uA by design against {SUPPLY_BUDGET * 1e6:.0f} uA; "
+          f"DC level {rule.describe()}; model {wired}", file=out)
+    print(f"{'corner':13s} {'gm A1 uS':>13s} {'fu MHz':>11s} {'ratio':>5s} {'errH100k':>8s} {'|H|pk':>5s} "
+          f"{'T2 deg':>6s} {'T1 deg':>6s} {'T1 MHz':>6s} {'Rc kOhm':>7s} {'buf MHz':>7s} {'lvl MHz':>7s} "
+          f"{'fold MHz':>8s} {'RcCg MHz':>8s} {'g V':>11s} {'a V':>11s}", file=out)
     notes = []
-    for name, corner in kit.CORNERS.items():
-        f = figures(sizes, name, rule.level(corner.vdd), core.m, core.base_f)
+    by_corner = corner_figures(design, sizes, loads)
+    for name, f in by_corner.items():
         notes += margins.notes(name, {"T2": f.t2, "T1": f.t1})
         print(f"{name:13s} {f.gm_least * 1e6:6.2f}-{f.gm_greatest * 1e6:<6.2f} "
-              f"{f.fu_least / 1e6:5.2f}-{f.fu_greatest / 1e6:<5.2f} {f.phase_error_deg:7.2f} "
-              f"{f.t2.margin_deg:6.1f} {f.t1.margin_deg:6.1f} {f.t1.crossover_hz / 1e6:6.2f} "
-              f"{f.rc_ohm / 1e3:7.0f} {f.rc_zero_hz / f.follower_pole_hz:8.2f} {f.f_buffer / 1e6:7.1f} "
-              f"{f.f_level / 1e6:7.1f} {f.rc_cg_hz / 1e6:8.1f} {f.g_low:5.3f}-{f.g_high:5.3f} "
-              f"{f.a_low:5.3f}-{f.a_high:5.3f}", file=out)
-        largest.append((budget_cc(f), name))
+              f"{f.fu_least / 1e6:5.2f}-{f.fu_greatest / 1e6:<5.2f} {f.ratio:5.2f} {f.h_error_deg:8.2f} "
+              f"{f.h_peak:5.2f} {f.t2.margin_deg:6.1f} {f.t1.margin_deg:6.1f} {f.t1.crossover_hz / 1e6:6.2f} "
+              f"{f.rc_ohm / 1e3:7.0f} {f.f_buffer / 1e6:7.1f} {f.f_level / 1e6:7.1f} {f.f_fold / 1e6:8.1f} "
+              f"{f.rc_cg_hz / 1e6:8.1f} {f.g_low:5.3f}-{f.g_high:5.3f} {f.a_low:5.3f}-{f.a_high:5.3f}", file=out)
     for note in notes:
         print(note, file=out)
-    cc, corner_name = min(largest)
-    print(f"Largest Cc for {PHASE_BUDGET_DEG:g} degrees of phase error at 100 kHz: {cc * 1e12:.2f} pF "
-          f"({corner_name}); Cc is {sizes.cc * 1e12:.2f} pF", file=out)
+    print(f"The ratio departs from its value at tt by {ratio_departure(by_corner):.0%} at most", file=out)
+    if loads:
+        print("T1 in the model at each corner: as it stands, with A2 ideal (the M2 row carrying m·ic), "
+              "with the plan's row m·TA2/(1 + TA2) that leaves out the RC's current, "
+              "and with the wiring of one node removed", file=out)
+        print(f"{'corner':13s} {'T1':>6s} {'A2 id':>6s} {'plan':>6s} " + " ".join(f"{node:>6s}" for node in NODES),
+              file=out)
+        for item in paths(design, sizes, loads):
+            print(f"{item.corner:13s} {item.t1_deg:6.1f} {item.a2_ideal_deg:6.1f} {item.plan_row_deg:6.1f} "
+                  + " ".join(f"{item.without[node]:6.1f}" for node in NODES), file=out)
+    if not searched:
+        return 0
+    print(f"Search of the zero's ratio and T2's crossover at tt, {wired}: the worst corner's error of H "
+          f"at 100 kHz (at most {H_BUDGET_DEG:g} deg), least margins, greatest peak of |H|, and the "
+          f"ratio's greatest departure from tt over the corners; fc is the target at tt that sets Cc",
+          file=out)
+    print(f"{'ratio':>5s} {'fc MHz':>6s} {'Cc pF':>6s} {'Rc kOhm':>7s} {'errH':>5s} {'T2 deg':>6s} "
+          f"{'T1 deg':>6s} {'|H|pk':>5s} {'ratio':>6s}", file=out)
+    choices = search(design, plan, loads)
+    for item in choices:
+        mark = " chosen" if (item.ratio, item.crossover_hz) == (plan.ratio, plan.crossover_hz) else ""
+        mark += "" if item.holds else " misses"
+        print(f"{item.ratio:5.1f} {item.crossover_hz / 1e6:6.2f} {item.cc * 1e12:6.3f} {item.rc_ohm / 1e3:7.0f} "
+              f"{item.error_deg:5.2f} {item.t2_deg:6.1f} {item.t1_deg:6.1f} {item.peak:5.2f} "
+              f"{item.ratio_departure:6.0%}{mark}", file=out)
+    top = best(choices)
+    if top is None:
+        print("No choice holds the error of H and both margins at every corner", file=out)
+    else:
+        print(f"Most T1 margin among the choices that hold: ratio {top.ratio:g}, crossover "
+              f"{top.crossover_hz / 1e6:g} MHz ({top.t1_deg:.1f} deg)", file=out)
     return 0
 
 
@@ -403,24 +653,25 @@ def report(design: spec.DesignSpec, out=None) -> int:
 MARGIN_TOLERANCE_DEG = 5.0
 FU_TOLERANCE = 0.10
 GAIN_TOLERANCE_DB = 3.0
+PHASE_TOLERANCE_DEG = 2.0
+SUPPLY_TOLERANCE = 0.05
 SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
 
 
-def compare(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
-            loads: dict[str, float] | None = None, view: str = "schematic") -> list[Row]:
+def compare(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float] | None = None,
+            view: str = "schematic") -> list[Row]:
     """Rows of the bench against the prediction from the tables, and against the one with the
     extracted wiring where loads are given. The view names the prediction each row is held to."""
-    tables = _rows(sizes, rule, runs, m, base_f, None)
-    extracted = None if loads is None else _rows(sizes, rule, runs, m, base_f, loads)
-    return merged(tables, extracted, view)
+    tables = _rows(design, sizes, runs, None)
+    extracted_rows = None if loads is None else _rows(design, sizes, runs, loads)
+    return merged(tables, extracted_rows, view)
 
 
-def _rows(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
-          loads: dict[str, float] | None) -> list[Row]:
+def _rows(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float] | None) -> list[Row]:
     rows = []
-    for name, corner in kit.CORNERS.items():
-        level = rule.level(corner.vdd)
-        f = figures(sizes, name, level, m, base_f, loads=loads)
+    rule = dc_rule(design)
+    for name, f in corner_figures(design, sizes, loads).items():
+        level = rule.level(kit.CORNERS[name].vdd)
         sim = runs[name]
         for failure in sim.get("failed", []):
             rows.append(Row(name, "run", "", failure, False))
@@ -428,6 +679,12 @@ def _rows(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
         def band(key):
             return sim.get(key)
 
+        supply = band("a1_supply_ua")
+        if supply:
+            rows.append(Row(name, "supply, uA", f"{sizes.supply * 1e6:.2f}", f"{supply[0]:.2f}",
+                            abs(supply[0] * 1e-6 - sizes.supply) <= SUPPLY_TOLERANCE * sizes.supply))
+            rows.append(Row(name, "supply within its budget, uA", f"{SUPPLY_BUDGET * 1e6:.2f}",
+                            f"{supply[0]:.2f}", supply[0] * 1e-6 <= SUPPLY_BUDGET))
         gain = band("a1_gain_db")
         if gain:
             rows.append(Row(name, "open-loop gain v(g)/v(vc) at 100 Hz, dB", f"{f.gain_db:.1f}",
@@ -443,6 +700,12 @@ def _rows(sizes: A1Sizes, rule: headroom.DcRule, runs, m: int, base_f: float,
                 rows.append(Row(name, f"{loop.upper()} margin, least over the swing, deg",
                                 f"{margin.margin_deg:.1f}", f"{value[0]:.1f}",
                                 abs(value[0] - margin.margin_deg) <= MARGIN_TOLERANCE_DEG))
+        error = band("t2_h_error_dc_deg")
+        if error:
+            rows.append(Row(name, "error of H at 100 kHz at the DC level, deg", f"{f.h_error_deg:.2f}",
+                            f"{error[0]:.2f}", abs(error[0] - f.h_error_deg) <= PHASE_TOLERANCE_DEG))
+            rows.append(Row(name, "error of H at the DC level within its budget, deg", f"{H_BUDGET_DEG:.2f}",
+                            f"{error[0]:.2f}", error[0] <= H_BUDGET_DEG))
         low, high = band("a1_cm_low_v"), band("a1_cm_high_v")
         if low and high:
             rows.append(Row(name, "input range covers the swing, V",
@@ -464,6 +727,7 @@ def main(argv=None) -> int:
     parser.add_argument("--extracted", type=Path, help="the extracted cell netlist, for the second prediction")
     parser.add_argument("--view", choices=VIEWS, default="schematic",
                         help="the view the bench ran on, which names the prediction it is held to")
+    parser.add_argument("--no-search", action="store_true", help="print the corners without the search")
     args = parser.parse_args(argv)
     try:
         design = spec.load(args.design)
@@ -471,21 +735,19 @@ def main(argv=None) -> int:
             args.netlist.mkdir(parents=True, exist_ok=True)
             (args.netlist / f"{CELL}.spice").write_text(netlist(design_sizes(design), args.design.as_posix()))
             return 0
+        loads = None
+        if args.extracted:
+            loads = extracted.node_loads(extracted.capacitances(args.extracted, CELL, ACROSS), NODES)
         if args.compare:
-            core = first_sizes(design)
             try:
                 text = args.compare.read_text()
             except OSError as error:
                 raise AmplifierError(str(error)) from None
-            loads = None
-            if args.extracted:
-                loads = extracted.node_loads(extracted.capacitances(args.extracted, CELL, ACROSS), NODES)
-            print_rows(compare(design_sizes(design), dc_rule(design), read_runs(text, SIM_LINE), core.m,
-                               core.base_f, loads, args.view))
+            print_rows(compare(design, design_sizes(design), read_runs(text, SIM_LINE), loads, args.view))
             return 0
-        return report(design)
+        return report(design, loads=loads, searched=not args.no_search)
     except (spec.SpecError, CellError, headroom.HeadroomError, loops.LoopError, kit.KitError,
-            TableError, extracted.ExtractedError) as error:
+            TableError, extracted.ExtractedError, a2.A2Error) as error:
         print(f"dowse amplifiers: {error}", file=sys.stderr)
         return 1
 
