@@ -5,12 +5,9 @@ A1 holds vc on v(IP) by driving the common gate line g of the follower row. It c
 (architecture, The block and Design equations). With IP voltage-driven, the follower loop NFL2
 runs from A1's - input (vc) through g and M1 back to vc. With IP on a current source and
 Cext = 10 pF, the input loop NFL1 also runs through the terminal, because the current of the
-m + 1 capacitors comes back into IP through M3, so T1 is about 11 times T2 at Cext = 10 pF.
-``dowse amplifiers designs/capmult_m9.toml`` sizes the cell from the gm/ID tables and prints its
-predicted loops. ``make`` writes its netlist (``views/capmult_a1.spice``, generated) and layout.
-
-Circuit
--------
+m + 1 capacitors comes back into IP through M3. ``dowse amplifiers designs/capmult_m9.toml``
+sizes the cell from the gm/ID tables and prints its predicted loops at every corner. ``make``
+writes its netlist (``views/capmult_a1.spice``, generated) and layout.
 
 .. list-table::
    :header-rows: 1
@@ -28,57 +25,176 @@ Circuit
    * - VDD, VSS
      - supply
 
-The input stage has a PMOS pair (MPA, MPB) on a PMOS tail of 2 uA and an NMOS pair (MNA, MNB).
-A PMOS switch MSW on the PMOS tail's node, with its gate on a fixed bias vsw, takes the tail
-current as the common mode rises and hands it to the NMOS pair's tail through a 1:1 mirror. The
-two pairs share one tail current, so in weak inversion their summed gm stays close to constant.
-Both pairs fold into a folded cascode with NMOS sinks of 1.5 uA (MN3, MN4), NMOS cascodes (MN5,
-MN6) and a low-voltage cascoded PMOS mirror (MP3 to MP6) that gives the single-ended output a.
-The cascode and switch biases come from 0.25 uA branches with long diodes.
+Circuit
+-------
 
-The compensation is a series Rc·Cc from a to ground. Cc is a 2.5 pF cmim. Rc is a triode NMOS
-whose gate sits on a diode carrying 0.5 uA. The diode and Rc are made of one unit device
-(0.5/0.5 um): the diode is five units in parallel and Rc is one unit. In weak inversion a
-unit's conductance at VDS = 0 is its diode current over UT, so Rc follows 1/gm1 over
-temperature, as the zero at 1/(Rc·Cc) must follow the follower pole gm1/C. Because both are
-built of the same unit, a narrow-width shift of the threshold cancels. The search in
-``dowse.cells.a1`` picks the unit counts that put the zero closest to the follower pole at tt
-(within 10%).
+The input stage is one PMOS pair (MPA, MPB, each in two halves of 2.98/0.5 um) in an n-well of
+its own, nw. The rppd resistor XRW (1.1 MOhm) from the tail node tp to nw carries 0.25 uA, which
+MW sinks, so the well sits 275 mV below the tail. The forward-biased well lowers the pair's
+threshold enough for the input to reach the top of the swing, so the cell needs no second pair
+and no constant-gm switch. The pair's gm changes by less than 10% over the swing at slow_cold
+and fast_hot_low (``test_pair_gm_flat_over_the_swing``). The tail MPT carries 2.25 uA, of which
+2 uA goes through the pair and 0.25 uA through the well resistor.
 
-The buffer is an NMOS follower (MBN, 1 uA) into a PMOS follower (MBP, 3 uA, in its own n-well
-on g). The PMOS follower lets g rise to one VSDsat below VDD. A PMOS follower alone would need
-A1's output about 0.35 V below g, which the folded cascode cannot give at the bottom of the
-swing, so the NMOS follower shifts A1's output up first. Only the NMOS follower's gate loads the
-compensation node.
+The pair folds into NMOS sinks of 1.5 uA (MN3, MN4, L = 8 um) with NMOS cascodes (MN5, MN6, on
+vcn) and a low-voltage cascoded PMOS mirror (MP3 to MP6, cascodes on vcp) that gives the
+single-ended output a. The tail current flows into the fold sinks, and nothing is steered to
+ground, so each branch above the sinks carries 0.5 uA.
+
+Every current comes from the diode MB1 on ibias. MB2 and MB3 make vbp with 0.25 uA, and vbp
+drives the tail, the vcn branch (MB4 into MB5 on the stack MB12), the Rc bias (MB10) and the
+buffer's source (MBPS). The vcp branch (MB6 into the long diode MB7) and the NMOS sinks mirror
+ibias directly. Each cascode bias branch carries 0.1 uA.
+
+The compensation is Cc in series with Rc from a to ground. Cc is a 1.531 pF cmim (31.95 um
+square) from a to rc. Rc is two devices in series (MRC_1, MRC_2), each of five 0.5/2 um
+fingers, in triode with their gates on vrc. The diode MB11 (0.5/2 um at 0.1 uA) sets vrc, and
+it runs at the current density of a 2/2 um follower unit at 0.4 uA. In weak inversion a
+finger's conductance at VDS = 0 then follows its diode current over UT, as the follower's gm1
+does, so the zero 1/(Rc·Cc) keeps its place against the follower pole gm1/C over the corners.
+
+The buffer shifts a down and drives g. An NMOS follower (MBN, 0.75 uA, sink MBNS) takes a to y,
+and a PMOS follower (MBP, 14.92/0.5 um in four fingers, 2 uA from MBPS) takes y to g. MBP's
+n-well sits on y, its own gate, which forward-biases its source junction by its VSG and lowers
+its threshold. That keeps its VSG low enough at ff and 125 C for g to reach the bottom of the
+swing. Only MBN's gate loads the compensation node.
 
 Sizes
 -----
 
-Every device is sized at tt and 27 C from its current and gm/ID: the input pairs at gm/ID 24
-and L = 0.5 um, the mirrors at gm/ID 12 and L = 2 um, the cascodes at gm/ID 20 and L = 0.5 um,
-and the buffer's output device at gm/ID 25 and L = 0.5 um. Each device is split into fingers of
-at most 4 um, and each input pair device into two halves for a common centroid.
+Every device is sized at tt and 27 C from its current and gm/ID.
 
-The follower unit changed with A1. At 10/4 um its eleven gates put about 1.35 pF on g, which
-put the buffer's pole near 2 MHz for 1 uA. The unit is now 2/2 um (design file), which holds
-about 17.5 fF a gate. With the tables' Pelgrom coefficient (3.78 mV·um) the threshold of M1
-against the mean of the M2 units has a sigma of 1.4 mV, a Ceq error of about 3.2% at gm/ID 23,
-which the 40-sample yield row must carry later.
+.. list-table::
+   :header-rows: 1
 
-Two choices set the loops:
+   * - devices
+     - gm/ID
+     - L, um
+   * - input pair
+     - 24
+     - 0.5
+   * - NMOS mirrors and sinks
+     - 12
+     - 8
+   * - PMOS mirrors and sources
+     - 16
+     - 2
+   * - NMOS cascodes
+     - 20
+     - 1
+   * - PMOS cascodes
+     - 20
+     - 0.5
+   * - PMOS mirror loads
+     - 18
+     - 1
+   * - vcn stack
+     - 20
+     - 4
+   * - level shift and buffer output
+     - 25
+     - 0.5
+   * - vcp diode
+     - 8
+     - 16
 
-- Cc against the temperature. fu of T2 is gm(A1)/Cc only while Rc·Cc sits on the follower
-  pole. Both gm(A1) and gm1 come from fixed currents, so fu falls by about 2 from slow_cold to
-  the hot corners. Cc = 2.5 pF keeps T1 above 45 degrees at slow_cold, where fu is highest,
-  and leaves fu near 0.7 MHz at 125 C (a phase error of about 8 degrees at 100 kHz, past the
-  5 degrees the plan gives it). ``dowse amplifiers`` prints the largest Cc that would hold the
-  5 degrees at every corner by its model, 1.88 pF (set at slow_hot). A constant-gm bias for A1's tail and the follower sinks would
-  remove most of the spread. The bias section (a later step) is the place for it, and it is
-  not drawn.
-- Rc's gate capacitance. A first Rc made of long devices (four 2.25/2 um units) spread about
-  150 fF of gate (Cox times area) along its 360 kOhm. In a loop run at tt and slow_cold, an
-  ideal resistor in its place gained 11 to 15 degrees of T1 (a working run, not kept). The
-  short 0.5/0.5 um unit holds about 2 fF.
+The plan's choices are the ratio of the zero to the follower pole, 4.5, and T2's crossover at
+tt, 0.6 MHz. Cc comes first from the crossover, gm(A1)/(2π·ratio·fc), and Rc from the ratio,
+C/(ratio·gm1·Cc). Rc takes the fewest fingers and devices within 10% of that value, for the
+least gate along it, and Cc is then set again so that the ratio holds with the Rc so drawn. The
+DC level of IP is 0.3462 VDD, with 23.9 mV of margin (doc/a1/model.txt).
+
+By design the cell draws 7.05 uA, against its 8 uA share of the supply row (architecture,
+Current budget). ``test_supply_by_design_within_budget`` holds the sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - current, uA
+   * - reference into ibias
+     - 0.5
+   * - vbp branch
+     - 0.25
+   * - tail
+     - 2
+   * - well resistor
+     - 0.25
+   * - fold branches, 2 x 0.5
+     - 1
+   * - cascode biases, 2 x 0.1
+     - 0.2
+   * - Rc diode
+     - 0.1
+   * - level shift
+     - 0.75
+   * - buffer
+     - 2
+
+The model
+---------
+
+``dowse amplifiers`` takes each corner with its own ratio and its own cap corner. T2 carries
+the Rc·Cc zero, the poles of the buffer, the level shift and the fold, and the pole of Rc with
+the capacitance on a and rc, 1/(Rc·(Ca + Crc)). T1 is T2 times
+1 + C/(Cp + Cext)·row, where the row term is the M2 row's share with A2 and the series RC on s2
+(architecture, Design equations, NFL1). With Y the admittance on s2 (the RC, MO's drain and the
+node's capacitance) the row term is m - g_row·(m - Y/(sC))/((g_row + Y)·(1 + TA2)). With nothing
+on s2 it reduces to the plan's m·TA2/(1 + TA2) (``test_row_share_is_the_plans_with_nothing_on_s2``,
+and ``test_row_share_by_hand_with_the_rc`` against a hand calculation).
+
+The plan's term leaves out the current that the RC takes from s2 above A2's bandwidth. With it
+the model gives T1 38.0 to 42.1 degrees, and with the plan's term only 12.1 to 18.2 degrees
+(doc/a1/model.txt). This is finding A1-1 of the design review.
+
+The ratio in the model runs from 4.21 (slow_cold) to 5.04 (fast_hot_low) against 4.50 at tt,
+12% at most from tt. As a second simulation, the deck of ``test_rc_and_ratio_against_ngspice``
+runs an operating point of Rc at its diode's gate voltage and of one M1 unit at each corner. It
+gave the following, and the test holds Rc within 10% of the model and the ratio within a fifth
+of tt. The first A1, with Rc on a diode at a fixed current, spanned 0.99 to 1.66
+(``test_ratio_tracks_within_a_fifth_where_a_fixed_rc_does_not``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Rc, ngspice, kOhm
+     - Rc, model, kOhm
+     - gm1, uS
+     - ratio, ngspice
+   * - tt
+     - 166.1
+     - 156.5
+     - 9.31
+     - 4.22
+   * - slow_cold
+     - 146.8
+     - 134.3
+     - 11.74
+     - 3.79
+   * - fast_hot
+     - 192.1
+     - 185.8
+     - 6.99
+     - 4.86
+   * - slow_hot
+     - 210.6
+     - 202.3
+     - 6.88
+     - 4.50
+   * - fast_hot_low
+     - 192.1
+     - 185.8
+     - 6.99
+     - 4.86
+
+``dowse amplifiers`` searches ratios of 3 to 5 and crossovers of 0.5 to 1.0 MHz with the
+extracted wiring, and prints for each the worst corner's error of H at 100 kHz at the DC level,
+both least margins and the greatest peak of \|H| (doc/a1/model.txt). No choice holds the error
+within 5.5 degrees and both margins at 45 degrees at every corner. A lower crossover buys T1 and
+costs phase at 100 kHz. At 4.5 and 0.5 MHz the error is 5.92 degrees with T1 at 44.4, and at 3.0
+and 0.5 MHz T1 is 47.1 degrees with an error of 9.25. The chosen 4.5 and 0.6 MHz gives 4.89
+degrees, T2 49.6 and T1 38.0 degrees in the worst corners, with \|H| peaking at 1.36.
 
 Benches
 -------
@@ -86,178 +202,219 @@ Benches
 ``make a1-bench`` runs two benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
 corners, first on the schematic and then on the extracted cell, and holds each result against
 the prediction (``doc/a1/``, generated). A1 drives the follower row and the base capacitors,
-which both benches take from their schematics. The parts of the core that are not drawn yet are
-ideal in the benches: x is held at VDD - 0.2 V, the sinks at vc and vr are 0.4 uA sources, A2 is
-a copy of vc onto s2, and 0.5 uA comes into ibias.
+which both benches take from their schematics. A2 is the cell capmult_a2 with the series RC
+capmult_rc on s2 (``test_loop_fixture_carries_the_a2_cell``). The parts of the core that are
+not drawn yet are ideal in the benches: x is held at VDD - 0.2 V, the sinks at vc and vr are
+0.4 uA sources, and 0.5 uA comes into ibias.
 
 - ``a1`` (``benches/a1_cell.sp``) prints the supply current of the cell, the open-loop gain
-  v(g)/v(vc) at 100 Hz, the unity-gain frequency of T2 (the follower loop opened at g by a large
-  inductor and capacitor), the range of g with A1 open, and the range of v(IP) over which vc
-  follows within 5 mV.
-- ``a1loop`` is the loop bench, ``dowse.simulation.loopbench`` as a signoff command bench. It writes its
-  decks from the netlist it is given and the fixture ``benches/a1_loop.sp``, cuts g between the
-  buffer and the follower gates, and measures the loop gain there with Middlebrook's voltage and
-  current injection. It runs NFL2 with IP voltage-driven and NFL1 with IP on 10 pF and the
-  return current, at the DC level of IP and 0.2 V either side. For NFL1 it holds IP's DC level
-  with a servo that crosses near 0.5 Hz and prints the servo's current.
-
-The comparison uses the plan's 5 degrees on loop margins, and 10% on fu and 3 dB on the
-open-loop gain of its own. The input range must
-cover the 0.4 V swing about the DC level, and g's range must cover what the followers need.
+  v(g)/v(vc) at 100 Hz, the unity-gain frequency of T2, the range of g with A1 open, and the
+  range of v(IP) over which vc follows within 5 mV.
+- ``a1loop`` cuts g between the buffer and the follower gates and measures the loop gain there
+  with Middlebrook's voltage and current injection, reading every crossing of unity. It runs
+  NFL2 with IP voltage-driven and NFL1 with IP on 10 pF and the return current, at the DC level
+  of IP and 0.2 V either side. It also prints the error of H at 100 kHz and the peak of \|H|.
+  For NFL1 a servo that crosses near 0.5 Hz holds IP's DC level, and the bench prints its
+  current.
 
 Results
 -------
 
-The figures below come from one run of ``make a1-bench``. Its printouts and comparisons are
-``doc/a1/schematic.txt``, ``doc/a1/extracted.txt`` and ``doc/a1/compare_*.txt``. The margins are
-the least over the three levels of IP, and fu is at the DC level.
+The figures come from one run of ``make a1-bench``. Its printouts and comparisons are
+``doc/a1/schematic.txt``, ``doc/a1/extracted.txt``, ``doc/a1/model.txt`` and
+``doc/a1/compare_*.txt``. Margins are the least over the three levels of IP, and every loop
+crossed unity once.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - supply
-     - fu, predicted
-     - fu, schematic
-     - T2, extracted
-     - T1, schematic
-     - T1, extracted
-     - v(IP) followed within 5 mV
+     - supply, uA
+     - fu, MHz
+     - T2, sch / ext, deg
+     - T1, sch / ext, deg
+     - error of H at DC level, ext, deg
+     - v(IP) followed within 5 mV, V
    * - tt
-     - 12.2 uA
-     - 1.20 MHz
-     - 1.06 MHz
-     - 83.4 deg
-     - 58.8 deg
-     - 31.6 deg
-     - 0.127 to 0.780 V
+     - 7.49
+     - 0.61
+     - 52.8 / 51.5
+     - 51.1 / 41.6
+     - 3.26
+     - 0.072 to 0.799
    * - slow_cold
-     - 9.4 uA
-     - 1.66 MHz
-     - 1.40 MHz
-     - 83.1 deg
-     - 49.5 deg
-     - 21.6 deg
-     - 0.118 to 0.615 V
+     - 7.45
+     - 0.69
+     - 60.2 / 58.8
+     - 47.3 / 35.3
+     - 3.29
+     - 0.047 to 0.582
    * - fast_hot
-     - 13.3 uA
-     - 0.74 MHz
-     - 0.71 MHz
-     - 81.4 deg
-     - 67.6 deg
-     - 46.7 deg
-     - 0.220 to 0.916 V
+     - 7.38
+     - 0.42
+     - 45.1 / 44.1
+     - 48.1 / 41.9
+     - 5.31
+     - 0.207 to 1.021
    * - slow_hot
-     - 10.8 uA
-     - 0.74 MHz
-     - 0.71 MHz
-     - 84.0 deg
-     - 61.5 deg
-     - 35.0 deg
-     - 0.166 to 0.643 V
+     - 7.28
+     - 0.40
+     - 54.3 / 53.2
+     - 51.5 / 44.2
+     - 5.87
+     - 0.117 to 0.678
    * - fast_hot_low
-     - 12.6 uA
-     - 0.73 MHz
-     - 0.68 MHz
-     - 81.7 deg
-     - 69.5 deg
-     - 46.8 deg
-     - 0.207 to 0.700 V
+     - 7.22
+     - 0.40
+     - 45.4 / 44.5
+     - 46.6 / 42.0
+     - 5.90
+     - 0.187 to 0.793
 
-The swing is the DC level 0.3462 VDD and 0.2 V either side, so it runs from 0.174 V to 0.574 V
-at 1.08 V, from 0.215 V to 0.615 V at tt and from 0.257 V to 0.657 V at fast_hot. The open-loop
-gain v(g)/v(vc) at 100 Hz is 50.6 dB to 56.9 dB (44.4 dB to 53.9 dB predicted), and the servo of the input loop carried less
-than 0.2 nA at every corner and level. The range of g with A1 open covers what the followers need
-at every corner. Its top comes within 0.03 V (slow_cold) to 0.13 V (fast_hot) of VDD, inside the
-0.14 V to 0.20 V of VSDsat that the tables give MBPS at its current.
+The swing is the DC level and 0.2 V either side, from 0.215 V to 0.615 V at tt, 0.174 V to
+0.574 V at 1.08 V and 0.257 V to 0.657 V at fast_hot. fu is the schematic's at the DC level.
+T1 crosses at 3.7 to 3.9 MHz at tt after extraction, against 11 MHz for the first A1, and at
+1.5 to 5.2 MHz over all corners. The open-loop gain at 100 Hz is 41.2 dB (fast_hot_low) to
+59.0 dB (tt). \|H| peaks at 1.45 at most after extraction, and the servo carries 5.4 nA at most.
+The range of g with A1 open covers what the followers need at every corner.
 
-What holds: T2 at 81 degrees or more everywhere, and T1 above 45 degrees on the schematic. The
-input range covers the swing except at fast_hot_low.
+What holds: the supply within 8 uA at every corner, T2 at 51.5 degrees or more except at the
+fast corners at 125 C, the error of H at the DC level at tt, slow_cold and fast_hot, and the
+input range everywhere but at fast_hot_low.
 
-What does not:
+What does not, each a row of the pending list:
 
-- T1 after extraction, 21.6 to 46.8 degrees. Magic puts 20.6 fF on rc (the cmim's bottom plate
-  and its wiring) and 9.9 fF on a. At high frequency Cc is a short, so node a sees Rc in
-  parallel with both, which is a pole at 1/(Rc·(Ca + Crc)), near 13 MHz with Rc at 400 kOhm,
-  inside T1's crossover (3 to 12 MHz after extraction). The model takes 6.5 fF there from the
-  tables' device capacitances. Turning the cmim
-  around does not help, because the pole takes the sum of both nodes. Raising Cc lowers Rc but
-  raises the plate's capacitance in step, so Rc·Cplate stays near 0.8% of C/gm1 (7 ns).
-- The bottom of the swing at fast_hot_low, 33 mV short. There M1's VGS is about 0.1 V while the
-  PMOS follower needs about 0.2 V of VSG, so g cannot come down far enough with A1's output
-  inside its range.
-- fu at 125 C, 0.68 to 0.71 MHz, which leaves about 8 degrees of phase error at 100 kHz against
-  the 5 degrees the plan gives it (the phase rows allow 10).
-- The supply, 9.4 to 13.3 uA for the cell. With the 12.8 uA core and IBIAS this leaves 3.4 uA of
-  the supply row for A2, the boosters and the bias section.
-- The loop model. ``dowse amplifiers`` takes fu as the crossover of its T2, with the zero where
-  Rc puts it. It holds fu within 10% at the hot corners but predicts it 13% high at tt and 19%
-  high at slow_cold, holds T1 within the plan's 5 degrees of the schematic at fast_hot and
-  slow_hot only, and predicts the open-loop gain 3 dB to 8 dB low (within the 3 dB it is held
-  to at tt only). Each miss is a row of the pending list.
+- T1 after extraction, 35.3 to 44.2 degrees (t1_margin). The next section says what sets it.
+- T2 at fast_hot and fast_hot_low, 44.1 and 44.5 degrees after extraction (t2_margin). There
+  fu falls to 0.40 to 0.42 MHz and T2 crosses below the Rc·Cc zero.
+- The error of H at 100 kHz at the DC level, 5.87 degrees at slow_hot and 5.90 at fast_hot_low
+  against the plan's 5.5 (a1_phase_budget). A1's tail and the follower current are fixed, so
+  every frequency of T2 falls with temperature. A tail that tracks gm1 belongs to the bias
+  section.
+- The error of H at the ends of the swing, 9.95 degrees at the bottom at fast_hot_low, 8.05 at
+  slow_hot and 6.54 at the top at slow_cold (a1_h_error_ends).
+- The bottom of the input range at fast_hot_low, 0.187 V against 0.174 V (a1_input_range). The
+  first A1 reached 0.207 V there. At the bottom of the swing g sits near 0.29 V, and y one VSG of
+  MBP below it, so MBNS runs near triode, and MN6 with it on the side of a. The open-loop gain
+  at ff and 125 C is 41 dB, and the error reaches 5.8 mV at 0.174 V.
+- The supply, 7.22 to 7.49 uA against 7.05 uA by design, 6% over at tt, because the narrow NMOS
+  mirror outputs carry 9% to 21% more than their share (a1_supply in the predict rows). It is
+  within the 8 uA budget everywhere.
+- The model's fu, gain, T2 and error of H at the fast corners at 125 C (the a1 rows among the
+  predict rows). In one study run of the fast_hot loop deck the bench's T2 was about 0.7 times
+  the model's between 100 kHz and 1 MHz.
 
-Prediction after extraction
----------------------------
+What sets T1 after extraction
+-----------------------------
 
-The model is also run a second time with the wiring of the extracted cell. ``signoff extract``
-writes the cell as the benches after extraction simulate it, and ``dowse.simulation.extracted``
-sums the wiring capacitance on each net, over every capacitor that touches it. Each node of the
-model then takes the capacitance of its nets: a (the compensation node), rc (between Rc and Cc,
-a new capacitance across Rc in the model), the NMOS fold nodes fa and fb (the greater of the
-two), y (the buffer's middle node) and g. Wiring between a and rc lies across Cc, so it is left
-out of both. We count coupling to any other net as a load to ground. The cell as drawn gives
-14.6 fF on a, 22.3 fF on rc, 12.3 fF on the fold, 10.1 fF on y and 7.8 fF on g.
+Extraction puts 18.8 fF on a, 17.2 fF on rc, 13.0 fF on the fold nodes, 20.2 fF on y and
+7.0 fF on g, read from the extracted cell by ``dowse.simulation.extracted``. Wiring between a
+and rc lies across Cc, so it is left out of both. The model with these loads puts T1 at 38.0 to
+42.1 degrees against 35.3 to 44.2 in the bench, within 5 degrees, and from the tables alone at
+51.6 to 53.8. Removing one node's wiring at a time in the model shows where the loss sits
+(doc/a1/model.txt, ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
 
-``make a1-bench`` holds the schematic bench against the prediction from the tables and the bench
-after extraction against the one with the wiring (``doc/a1/compare_schematic.txt`` and
-``doc/a1/compare_extracted.txt``, both with both predictions). The wiring takes 26 to 30 degrees
-from the model's T1 and 21 to 28 degrees from the bench's, and nearly all of it comes from rc
-and a, as the analysis above expects. The model's T1 after extraction is 9.3 to 38.2 degrees
-against 21.6 to 46.8 degrees in the bench, 6.7 to 12.3 degrees low, which is about the error
-the model already has on the schematic. T2 after extraction holds within 5 degrees except at
-slow_cold (74.3 against 83.1 degrees). Every loop of the runs crossed unity once.
+.. list-table::
+   :header-rows: 1
+
+   * - T1 in the model, deg
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - fast_hot_low
+   * - as drawn
+     - 41.3
+     - 38.0
+     - 41.6
+     - 42.1
+     - 41.4
+   * - A2 ideal
+     - 55.1
+     - 53.8
+     - 54.4
+     - 54.7
+     - 54.4
+   * - without the wiring of a
+     - 45.4
+     - 42.5
+     - 45.2
+     - 46.0
+     - 44.9
+   * - without the wiring of rc
+     - 45.5
+     - 42.6
+     - 45.2
+     - 45.9
+     - 44.9
+   * - without the wiring of the fold
+     - 43.4
+     - 40.1
+     - 43.5
+     - 44.0
+     - 43.2
+   * - without the wiring of y
+     - 43.0
+     - 39.7
+     - 43.2
+     - 43.6
+     - 42.9
+   * - without the wiring of g
+     - 41.5
+     - 38.2
+     - 41.8
+     - 42.3
+     - 41.6
+
+The path that sets T1 is the M2 row through A2. Above A2's bandwidth the row no longer carries
+m·ic, and that costs 13 to 16 degrees (``test_a2_in_t1_costs_margin``,
+``test_paths_name_the_a2_path``). Of the wiring, a and rc cost about 4 degrees each through the
+pole 1/(Rc·(Ca + Crc)), the fold about 2 and y about 1.5. Rc is now 157 kOhm at tt. The first
+A1 had Rc near 400 kOhm, and the wiring took 26 to 30 degrees from its model's T1.
 
 Attempts at T1
 --------------
 
-Each attempt was run at the five corners with the loop bench and the same fixture.
+Each attempt ran both benches at the five corners.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - change
-     - least T1
+     - result
    * - 1
-     - first sizes of the design study (10/4 um followers, 1 uA buffer, Cc 0.62 pF)
-     - -24.5 to -30.1 degrees, predicted (design study page)
+     - ratio 4, crossover 0.6 MHz, Cc 1.72 pF, MBP in a well on VDD
+     - T1 48 to 58 degrees on the schematic, but the error of H 9 to 14 degrees at slow_hot and
+       the input range's bottom 0.216 V at fast_hot_low
    * - 2
-     - A1 as above, but Rc of four 2.25/2 um units in series, Cc = 3 pF and the buffer's output
-       device at gm/ID 20
-     - 38.3 degrees at slow_cold and 44.5 at tt on the schematic. At slow_hot the follower loop
-       did not close at the bottom of the swing. This run was a working run, and its printout
-       was not kept.
+     - ratio 4, crossover 0.9 MHz, Cc 1.03 pF, MBP's well on its gate (y)
+     - T1 37.2 (slow_cold) to 52 degrees and T2 48.6 to 78 degrees on the schematic, error of H
+       7.7 degrees at most
    * - 3
-     - Rc of short units, Cc = 2.5 pF, the buffer's output device at gm/ID 25 (this page)
-     - 49.5 degrees on the schematic, 21.6 degrees after extraction
+     - ratio 4.5, crossover 0.6 MHz, level shift 1.2 uA, buffer 1.5 uA, fold 1.7 uA
+     - T1 34.8 to 48.6 and T2 44.7 to 72 degrees after extraction, supply up to 8.24 uA, over
+       its budget
+   * - 4
+     - this page
+     - T1 35.3 to 44.2 and T2 44.1 to 58.8 degrees after extraction, 7.49 uA at most
 
-Two further changes were tried at tt and slow_cold on the schematic only. Doubling the buffer's
-output current gained about 4 degrees. A tail that grows with absolute temperature narrowed fu's
-spread from 2 to about 1.3, but only with Rc's reference kept at a fixed current. From the
-analysis above, 45 degrees after extraction needs Rc·(Ca + Crc) at about a third of its value.
-At a fixed gm1 that means a compensation network without a floating plate on the Rc node, or
-about twice the gm of A1 for the same fu, which the supply row does not allow. A floating Rc
-with Cc to ground would need its gate 0.45 V above A1's output, which at 1.08 V and the top of
-the swing lies above VDD.
+The printouts of attempts 1 to 3 were not kept. Further working runs, whose printouts were not
+kept either, tried single changes. A 5 kOhm RC on s2 instead of 9 kOhm raised T1 at slow_cold
+from 38 to 46.5 degrees, but A2's own margin fell to 40.6 degrees at fast_hot. Twice the buffer
+current gained 1.8 degrees, an ideal A2 18 degrees, and NMOS cascodes of L = 2 um gave more gain
+but cost 2 degrees of T1. A tail that tracks temperature, constant-gm or PTAT, is left to the
+bias section. In the model no single node's wiring brings T1 at slow_cold to 45 degrees, while
+the path through A2 holds 13 to 16 degrees. The next attempt therefore belongs with A2's
+bandwidth or the RC on s2, weighed against A2's own margin.
 
 Layout
 ------
 
-The cell is 2,908 um2 (``signoff run``, figure capmult_a1.area_um2), of which the cmim takes
-about 1,670 um2. The devices sit in rows by type and well, with the two input pairs in rows of
-their own, each unit ordered ABBA with a shorted dummy at each end, so the pairs' centroids
-coincide. Every NMOS row has a substrate tie at both ends, and every n-well an ntap1 on its own
-net (VDD, tp for the PMOS pair and switch, g for the buffer's output device). The wiring is
-Metal1 inside the rows, Metal2 tracks along the rows and Metal3 between them, and the cmim's
-plates reach Metal3 through via stacks. ``signoff run signoff/capmult.toml`` passes DRC, LVS
-(37 devices and 6 ports) and extraction (168.6 fF of wiring) for the cell.
+The cell is 4,409.2 um2 (``signoff run``, figure capmult_a1.area_um2), of which the cmim takes
+1,021 um2. The devices sit in rows by type and well. The input pair starts a row, ordered ABBA with a shorted dummy at each end, so the two sides' centroids coincide. Every NMOS
+row has a substrate tie at both ends, and every n-well an ntap1 on its own net (VDD, nw for the
+pair and y for MBP). The wiring is Metal1 inside the rows, Metal2 tracks along the rows and
+Metal3 between them, and the cmim's plates reach Metal3 through via stacks. ``signoff run
+signoff/capmult.toml`` passes DRC, LVS (32 devices and 6 ports) and extraction for the cell, and
+the extracted cell holds 357.4 fF of wiring capacitance.

@@ -125,8 +125,8 @@ schematic, A2's margin at the fast corners grew with the resistor, from 26 to 30
 3 kOhm and 30 to 36 degrees at 5 kOhm to 52 to 54 degrees at 10 kOhm, while T1 in the review's
 T1 deck (its plan-like A1 with this A2 and RC on s2) fell from 46.9 to 54.9 degrees at 5 kOhm to
 44.9 to 51.1 at 10 kOhm. 9 kOhm keeps A2 at 45 degrees or more after extraction, and the same T1
-deck gives 45.1 to 51.7 degrees. T1 itself belongs to the A1 repair, which measures it in the
-loop bench with this cell.
+deck gives 45.1 to 51.7 degrees. A1's loop bench, which carries this cell and the RC, gives T1
+35.3 to 44.2 degrees after extraction with the drawn A1 (``make a1-bench``, the A1 page).
 
 The A2 term
 -----------

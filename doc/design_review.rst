@@ -203,11 +203,12 @@ land, and the cell names the test or run that will cover the finding.
        and the follower units stay small.
      - ``dowse.equations.loops`` takes the least and greatest gm of each input stage over the swing, and
        the study shows the plain complementary stage doubling it (9.3 to 17.4 uS at slow_hot)
-       where the constant-gm stage stays within 15%. A1 is drawn with that stage, and its loop
-       bench runs at the DC level of IP and 0.2 V either side at the five corners (the A1 page).
-       fu could not be held near 1 to 1.5 MHz: it falls by about 2 from slow_cold to 125 C
-       because both gm(A1) and gm1 come from fixed currents. Not built yet: the bench on the
-       whole block, and the supply row.
+       where the constant-gm stage stays within 15%. A1 is now drawn with one PMOS pair on a
+       forward-biased well instead, whose gm stays within 10% over the swing
+       (``test_pair_gm_flat_over_the_swing``), and its loop bench runs at the DC level of IP and
+       0.2 V either side at the five corners (the A1 page). Since DR-19 fu is set at 0.6 MHz at
+       tt. It falls to 0.40 MHz at 125 C because both gm(A1) and gm1 come from fixed currents
+       (``make a1-bench``). Not built yet: the bench on the whole block, and the supply row.
    * - DR-17
      - With IP on a current source and 10 pF, the only DC path is the block's own conductance,
        at most 4.75 nS by design. A residual of 1 nA moves IP by 0.21 V and one of 40 nA by
@@ -245,12 +246,15 @@ land, and the cell names the test or run that will cover the finding.
        integrator, 58.7 degrees of T2 before other poles, T1 crossing at 5 MHz rather than
        11 MHz, and a quarter of the first Rc. The margins are summed with the node capacitances
        of the extracted cell.
-     - A1's loop bench already runs after extraction at the five corners and three levels, and
-       it shows the loss of this row (the A1 page). ``make a1-bench`` and ``make a2-bench`` print
-       a second prediction of each loop figure, with the node capacitances that
-       ``dowse.simulation.extracted`` reads from the extracted cell netlist, against both
-       benches. The re-sized A1 with the moved zero comes with the A1 repair. Not built yet: the
-       phase rows at 100 kHz. Row t1_margin stays pending.
+     - A1 has its zero at 4.5 times the follower pole and T2 crossing at 0.6 MHz at tt, with Rc
+       at 157 kOhm. ``make a1-bench`` runs the loop bench at the five corners and three levels on
+       the schematic and after extraction, and prints beside it a prediction with the node
+       capacitances that ``dowse.simulation.extracted`` reads from the extracted cell (the A1
+       page, doc/a1/model.txt). After extraction T1 is 35.3 to 44.2 degrees and crosses at 1.5
+       to 5.2 MHz, and the error of H at 100 kHz at the DC level is 3.26 to 5.90 degrees.
+       ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most`` holds the loss on a and rc.
+       Rows t1_margin, a1_phase_budget and a1_h_error_ends stay pending. Not built yet: the
+       phase rows at 100 kHz.
    * - DR-20
      - DR-18 took the A2 term as m·gm1/\|A2|. A controlled source of 63 dB that drove s2 as a
        voltage gave 68.6 nS at IP at tt and 100 Hz, but the same loop gain through a
@@ -277,9 +281,11 @@ land, and the cell names the test or run that will cover the finding.
        bias section 2 uA), and 3.2 uA is held back. The lower T1 crossover of DR-19 lets the
        buffer's pole come down with its current.
      - The cell benches print the supply of A1 and A2 at the five corners (``make a1-bench``,
-       ``make a2-bench``). Both cells are over their budgets, and a1_supply and a2_supply stay in
-       the pending list. The A1 repair brings A1 within its 8 uA, and the boosters and the bias
-       section come with the core cells. Not built yet: the supply row of the whole block.
+       ``make a2-bench``). A1 with its buffer draws 7.05 uA by design
+       (``test_supply_by_design_within_budget``) and 7.22 to 7.49 uA in its bench, within its
+       8 uA (``test_compare_supply_against_its_budget`` holds the comparison). The 6% over the
+       design stays as row dowse:predict:a1_supply. The boosters and the bias section come with
+       the core cells. Not built yet: the supply row of the whole block.
    * - DR-22
      - Above A2's closed-loop bandwidth s2 is fed only by MO's current, so the M2 row stops
        carrying m·ic and T1's factor falls from about 10.5 toward 2, with A2's lag. With vc
@@ -297,10 +303,12 @@ land, and the cell names the test or run that will cover the finding.
      - The RC is drawn as the cell capmult_rc: 10 pF of cmim with its bottom plates on the
        resistor's side and 9 kOhm of rppd, clean in DRC and LVS. A2's own loop with it, every
        crossing read, keeps 45.1 degrees or more after extraction at the five corners and three
-       levels (``make a2-bench``, the A2 page). The review's T1 deck with this A2 and RC gave
-       45.1 to 51.7 degrees, which is a working run and not a bench. A1's loop bench still copies
-       vc onto s2 (``benches/a1_loop.sp``), and the A1 repair measures T1 with capmult_a2 and
-       capmult_rc at the five corners and three levels. Row t1_margin stays pending.
+       levels (``make a2-bench``, the A2 page). A1's loop fixture carries capmult_a2 and
+       capmult_rc on s2 (``benches/a1_loop.sp``, ``test_loop_fixture_carries_the_a2_cell``), and
+       ``dowse amplifiers`` takes the row's share with the RC (finding A1-1,
+       ``test_row_share_by_hand_with_the_rc``). After extraction T1 is 35.3 to 44.2 degrees
+       (``make a1-bench``, the A1 page), and the model puts 13 to 16 degrees of the loss on the
+       path through A2 (``test_a2_in_t1_costs_margin``). Row t1_margin stays pending.
    * - DR-23
      - The A2 term also holds m·gm1·dVos/dVcm. With 2 mV in series with the + gates of the NMOS
        pair only, the a2term bench moved from 0.026 to -18.1 nS at tt and from -0.158 to
@@ -333,9 +341,12 @@ land, and the cell names the test or run that will cover the finding.
      - high
      - The steered tail current returns into the fold, the bias branches are shared, and the
        budget is held at fast_hot with T1 measured with the A2 cell.
-     - A1's cell bench prints its supply at the five corners (``make a1-bench``), and a1_supply
-       stays in the pending list at 9.4 to 13.3 uA. The A1 repair returns the tail current into
-       the fold and brings A1 within 8 uA. Not built yet: the supply row of the whole block.
+     - A1 has one PMOS pair on a forward-biased well and no switch, so its tail current flows
+       into the fold sinks, and the tail, cascode, Rc and buffer biases share one vbp branch (the
+       A1 page). Its cell bench draws 7.38 uA at fast_hot and 7.49 uA at most, and T1 with the A2
+       cell is 41.9 degrees at fast_hot after extraction (``make a1-bench``).
+       ``test_pair_gm_flat_over_the_swing`` holds the pair's gm within 10% over the swing. Not
+       built yet: the supply row of the whole block.
    * - DR-25
      - At the operating point Rc is 344 to 356 kOhm at four corners and 444 kOhm at slow_hot,
        while gm1 runs from 11.56 to 6.86 uS, so ωz/ω1 spans 0.99 to 1.66. With the zero near
@@ -345,9 +356,12 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - The model takes each corner's own ratio, with the wcs and bcs capacitors, and Rc is
        biased so that the ratio holds within about 20%.
-     - ``dowse amplifiers`` prints the ratio of the zero to the follower pole at each corner for
-       the present A1 (the A1 page). The Rc bias that holds the ratio, and T2 of the re-sized
-       A1 in the loop bench, come with the A1 repair.
+     - Rc's diode runs at the follower unit's current density, so the ratio in the model spans
+       4.21 to 5.04 against 4.50 at tt (doc/a1/model.txt). An ngspice operating point of Rc and
+       M1 gives 3.79 to 4.86, within a fifth of tt (``test_rc_and_ratio_against_ngspice``,
+       ``test_ratio_tracks_within_a_fifth_where_a_fixed_rc_does_not``). T2 of the re-sized A1
+       after extraction is 44.1 degrees at fast_hot and 44.5 at fast_hot_low and 51.5 or more
+       elsewhere, with \|H| peaking at 1.45 at most (``make a1-bench``, row t2_margin).
    * - DR-26
      - A mirror pole at 3 MHz lags 1.91 degrees at 100 kHz, past its 1.5 degree share, and the
        first mirror's pole of 2.44 MHz at 125 C lags 2.35 degrees.
@@ -381,9 +395,9 @@ land, and the cell names the test or run that will cover the finding.
 Findings of later work
 ----------------------
 
-These findings came up while A2 was built and were worked through kit decks. The third round of
-the plan's review has since taken A2-1 up as DR-20 of the table above. A2-2 and A2-3 came up in
-the A2 repair.
+These findings came up while A2 and A1 were built and were worked through kit decks. The third
+round of the plan's review has since taken A2-1 up as DR-20 of the table above. A2-2 and A2-3
+came up in the A2 repair, and A1-1 in the A1 repair.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +449,17 @@ the A2 repair.
      - A2's cell bench reads every crossing at the five corners and three levels, on the
        schematic and after extraction (``make a2-bench``): one crossing each, 45.1 degrees or
        more after extraction.
+   * - A1-1
+     - The plan's share of the M2 row in T1, m·TA2/(1 + TA2), leaves out the current that the
+       series RC on s2 takes above A2's bandwidth. With that share ``dowse amplifiers`` gives T1
+       12.1 to 18.2 degrees after extraction, against 35.3 to 44.2 in A1's loop bench.
+     - medium
+     - The model takes the share as m - g_row·(m - Y/(sC))/((g_row + Y)·(1 + TA2)), with Y the
+       RC, MO's drain and the node's capacitance on s2. It reduces to the plan's term with
+       nothing on s2, and gives T1 38.0 to 42.1 degrees (doc/a1/model.txt).
+     - ``test_row_share_is_the_plans_with_nothing_on_s2``, ``test_row_share_by_hand_with_the_rc``
+       and ``test_row_share_held_by_a_strong_a2``. The model holds T1 within 5 degrees of the
+       bench after extraction (``make a1-bench``, doc/a1/compare_extracted.txt).
 
 Second review of the plan
 -------------------------
