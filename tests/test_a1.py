@@ -182,6 +182,11 @@ def test_pair_gm_flat_over_the_swing(sizes, design):
         assert greatest / least < 1.1, name
 
 
+def test_gm_range_with_the_pair_off_fails(sizes):
+    with pytest.raises(AmplifierError, match="turns off"):
+        a1.gm_range(sizes, "slow_cold", 0.5, 1.07)
+
+
 # The M2 row's share in T1
 
 def fake_point(loop, rc=0.0, g_row=100e-6, gds=0.0, c_s2=0.0):

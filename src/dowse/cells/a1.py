@@ -361,19 +361,12 @@ def pair_current(sizes: A1Sizes, corner_name: str, level: float) -> float:
 
 def pair_gm(sizes: A1Sizes, corner_name: str, level: float) -> float:
     """Transconductance of one side of the pair at this common-mode level."""
-    pmos = lookups(kit.CORNERS[corner_name])["pmos"]
-    current = pair_current(sizes, corner_name, level)
-    if current <= 0.01 * sizes.plan.i_tail:
-        return 0.0
-    side = Device("pmos", sizes.pair_side.w_um, sizes.pair_side.l_um, current / 2)
-    return operating_point(pmos, side, 0.3).gm
+    return a2.side_gm(sizes, corner_name, pair_current(sizes, corner_name, level))
 
 
 def gm_range(sizes: A1Sizes, corner_name: str, low: float, high: float, points: int = 21) -> tuple[float, float]:
-    values = [pair_gm(sizes, corner_name, low + (high - low) * index / (points - 1)) for index in range(points)]
-    if min(values) <= 0:
-        raise AmplifierError(f"the pair turns off inside the swing {low:.3f} to {high:.3f} V at {corner_name}")
-    return min(values), max(values)
+    return a2.swing_range(lambda level: pair_gm(sizes, corner_name, level), corner_name, low, high,
+                          AmplifierError, points)
 
 
 def row_share(p: a2.Point, m: int, c: float):

@@ -432,14 +432,26 @@ def pair_current(sizes: A2Sizes, corner_name: str, level: float) -> float:
     return min(loops.tail_current(pmos, tail.device, corner.vdd - level - vsg), sizes.plan.i_tail)
 
 
-def pair_gm(sizes: A2Sizes, corner_name: str, level: float) -> float:
-    """Transconductance of one side of the pair at this common-mode level."""
-    pmos = lookups(kit.CORNERS[corner_name])["pmos"]
-    current = pair_current(sizes, corner_name, level)
+def side_gm(sizes, corner_name: str, current: float) -> float:
+    """Transconductance of one side of a PMOS pair (sizes.pair_side) when both sides carry current."""
     if current <= 0.01 * sizes.plan.i_tail:
         return 0.0
+    pmos = lookups(kit.CORNERS[corner_name])["pmos"]
     side = Device("pmos", sizes.pair_side.w_um, sizes.pair_side.l_um, current / 2)
     return operating_point(pmos, side, 0.3).gm
+
+
+def swing_range(gm_at, corner_name: str, low: float, high: float, error, points: int = 21) -> tuple[float, float]:
+    """Least and greatest of gm_at(level) over the swing; a pair that turns off inside it raises error."""
+    values = [gm_at(low + (high - low) * index / (points - 1)) for index in range(points)]
+    if min(values) <= 0:
+        raise error(f"the pair turns off inside the swing {low:.3f} to {high:.3f} V at {corner_name}")
+    return min(values), max(values)
+
+
+def pair_gm(sizes: A2Sizes, corner_name: str, level: float) -> float:
+    """Transconductance of one side of the pair at this common-mode level."""
+    return side_gm(sizes, corner_name, pair_current(sizes, corner_name, level))
 
 
 def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in: float,
@@ -669,10 +681,7 @@ _FIGURES: dict[tuple, Figures] = {}
 
 
 def gm_range(sizes: A2Sizes, corner_name: str, low: float, high: float, points: int = 21) -> tuple[float, float]:
-    values = [pair_gm(sizes, corner_name, low + (high - low) * index / (points - 1)) for index in range(points)]
-    if min(values) <= 0:
-        raise A2Error(f"the pair turns off inside the swing {low:.3f} to {high:.3f} V at {corner_name}")
-    return min(values), max(values)
+    return swing_range(lambda level: pair_gm(sizes, corner_name, level), corner_name, low, high, A2Error, points)
 
 
 def _figures(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, swing: float,
