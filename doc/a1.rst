@@ -59,6 +59,12 @@ n-well sits on y, its own gate, which forward-biases its source junction by its 
 its threshold. That keeps its VSG low enough at ff and 125 C for g to reach the bottom of the
 swing. Only MBN's gate loads the compensation node.
 
+The buffer's 2 uA is set by the pole it must keep clear of T1's crossover. With the extracted
+wiring the model puts the output follower's pole at 28.7 to 46.0 MHz and the level shift's at
+37.4 to 57.6 MHz, against T1 crossing at 3.1 to 5.9 MHz (doc/a1/model.txt). Twice the buffer
+current gained 1.8 degrees of T1 in a working run (see Attempts at T1), which the supply share
+does not pay for.
+
 Sizes
 -----
 
