@@ -15,7 +15,7 @@ Vx x 0 {vdd - 0.2}
 Vxr xr 0 {vdd - 0.2}
 Ibias2 VDD ib2 0.25u
 XA2 vc s2 s2 ib2 VDD 0 capmult_a2
-XRC s2 0 capmult_rc
+XRC s2 VDD 0 capmult_rc
 Vip ipd 0 {level}
 Rip ip ipd {t1 > 0.5 ? 1e15 : 1e-3}
 Cext ip 0 {t1 > 0.5 ? 10p : 1f}

@@ -16,7 +16,8 @@ Vx1 x1 0 {vdd - 0.2}
 Vxr1 xr1 0 {vdd - 0.2}
 XF1 g1 x1 xr1 vc1 s21 vr1 vc1 VDD 0 capmult_followers
 XC1 vc1 vr1 0 capmult_caps
-XR1 s21 0 capmult_rc
+XR1 s21 vrc1 0 capmult_rc
+VRC1 VDD vrc1 0
 Ibias1 VDD ib1 0.25u
 XA1 vc1 inn1 s21 ib1 VDD 0 capmult_a2
 Lopen1 s21 inn1 1e9
@@ -32,7 +33,8 @@ Vx2 x2 0 {vdd - 0.2}
 Vxr2 xr2 0 {vdd - 0.2}
 XF2 g2 x2 xr2 vc2 s22 vr2 vc2 VDD 0 capmult_followers
 XC2 vc2 vr2 0 capmult_caps
-XR2 s22 0 capmult_rc
+XR2 s22 vrc2 0 capmult_rc
+VRC2 VDD vrc2 0
 Ibias2 VDD ib2 0.25u
 XA2 vc2 inn2 s22 ib2 VDD 0 capmult_a2
 Lopen2 s22 inn2 1e9
@@ -48,7 +50,8 @@ Vx3 x3 0 {vdd - 0.2}
 Vxr3 xr3 0 {vdd - 0.2}
 XF3 g3 x3 xr3 vc3 s23 vr3 vc3 VDD 0 capmult_followers
 XC3 vc3 vr3 0 capmult_caps
-XR3 s23 0 capmult_rc
+XR3 s23 vrc3 0 capmult_rc
+VRC3 VDD vrc3 0
 Ibias3 VDD ib3 0.25u
 XA3 vc3 inn3 s23 ib3 VDD 0 capmult_a2
 Lopen3 s23 inn3 1e9
@@ -61,8 +64,15 @@ Vac3 ac3 0 DC 0 AC 1
 .control
 set wr_singlescale
 op
-let supply = -i(vdd) * 1e6 / 3
+* A2's own current, without the gate current that the RC's capacitor draws from VDD into s2
+let supply = (-i(vdd) - i(vrc1) - i(vrc2) - i(vrc3)) * 1e6 / 3
 echo "a2_supply_ua = $&supply"
+let gate1 = i(vrc1) * 1e9
+let gate2 = i(vrc2) * 1e9
+let gate3 = i(vrc3) * 1e9
+echo "a2_rc_gate_low_na = $&gate1"
+echo "a2_rc_gate_mid_na = $&gate2"
+echo "a2_rc_gate_high_na = $&gate3"
 let offset = (v(s22) - v(vc2)) * 1e3
 echo "a2_offset_mv = $&offset"
 

@@ -17,7 +17,7 @@ Vx x 0 {vdd - 0.2}
 Vxr xr 0 {vdd - 0.2}
 XF g x xr vc s2 vr vc VDD 0 capmult_followers
 XC vc vr 0 capmult_caps
-XR s2 0 capmult_rc
+XR s2 VDD 0 capmult_rc
 Ibias VDD ib 0.25u
 XA vc s2 s2 ib VDD 0 capmult_a2
 

@@ -245,10 +245,10 @@ def test_cc_side_gives_the_capacitance(sizes):
 def test_loop_fixture_carries_the_a2_cell():
     text = open("benches/a1_loop.sp").read()
     assert re.search(r"^XA2 vc s2 s2 \S+ VDD 0 capmult_a2$", text, re.MULTILINE)
-    assert re.search(r"^XRC s2 0 capmult_rc$", text, re.MULTILINE)
+    assert re.search(r"^XRC s2 VDD 0 capmult_rc$", text, re.MULTILINE)
     assert not re.search(r"^E", text, re.MULTILINE)
     command = open("signoff/capmult.toml").read()
-    assert "--include build/netlist/capmult_a2.spice --include build/netlist/capmult_rc.spice" in command
+    assert "--cell capmult_a2 --cell capmult_rc" in command
 
 
 # Second simulation of Rc and gm1: the triode chain at the diode's gate voltage, and one M1 unit

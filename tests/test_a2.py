@@ -9,6 +9,7 @@ from dowse import cli, kit, spec
 from dowse.cells import a2, common
 from dowse.cells.a2 import A2Error, Plan
 from dowse.simulation import spice
+from dowse.equations import headroom
 from dowse.equations.core import first_sizes
 
 DESIGN = "designs/capmult_m9.toml"
@@ -75,7 +76,7 @@ def test_unknown_part(sizes):
 
 def test_size_out_of_the_tables_raises(core, design):
     with pytest.raises(A2Error, match="gm/ID"):
-        a2.size(Plan(pair_gm_id=60.0), core, design.cmim_side_um)
+        a2.size(Plan(pair_gm_id=60.0), core)
 
 
 # Sizes
@@ -177,12 +178,85 @@ def test_cmim_side():
     assert capacitor.nets == ("h", "VSS")
 
 
-def test_rc_is_two_base_units_and_its_resistor(sizes, design):
-    assert [item.nets for item in sizes.rc_capacitors] == [("s2", "mid")] * 2
-    assert {item.side_um for item in sizes.rc_capacitors} == {design.cmim_side_um}
-    assert sizes.rc_c == pytest.approx(sizes.plan.rc_c, rel=0.01)
-    assert sizes.rc_resistor.nets == ("mid", "VSS", "VSS")
-    assert sizes.rc_area_um2() > sum(item.side_um ** 2 for item in sizes.rc_capacitors)
+def test_rc_is_a_resistor_into_pmos_gates(sizes, core):
+    gate = sizes.rc_capacitor
+    assert sizes.rc_resistor.nets == ("s2", "mid", "VSS")
+    assert gate.gate == "mid" and gate.l_um <= a2.RC_LONGEST_UM
+    assert gate.area_um2 == pytest.approx(gate.devices * gate.fingers * gate.finger_w_um * gate.l_um)
+
+    # the plan's capacitance at the DC level of every corner, and not a device more
+    rule = headroom.chosen_rule(core)
+    least = min(sizes.rc_c(name, rule.level(corner.vdd)) for name, corner in kit.CORNERS.items())
+    assert least >= sizes.plan.rc_c
+    assert least * (gate.devices - 1) / gate.devices < sizes.plan.rc_c
+    assert sizes.rc_area_um2() > gate.area_um2
+
+
+def test_rc_resistance_carries_the_channel(sizes):
+    for name in ("tt", "slow_cold"):
+        channel = sizes.rc_capacitor.channel_ohms(name, 0.4)
+        assert channel > 0
+        assert sizes.rc_r(name, 0.4) == pytest.approx(
+            sizes.rc_resistor.ohms(kit.CORNERS[name].res) + channel)
+
+
+@pytest.mark.parametrize("length, holds", [(8.0, True), (8.01, False)])
+def test_capacitor_fingers_at_most_8um(length, holds):
+    if holds:
+        Plan(rc_l=length)
+    else:
+        with pytest.raises(A2Error, match="8 um"):
+            Plan(rc_l=length)
+
+
+def test_capacitor_fingers_whole():
+    with pytest.raises(A2Error, match="rc_fingers"):
+        Plan(rc_fingers=2.5)
+
+
+def test_gate_capacitor_takes_the_least_corner():
+    levels = {"tt": 0.415, "slow_cold": 0.574}
+    unit = a2.GateCapacitor("XMC", "mid", 1, 4, 10.0, 8.0)
+    least = min(unit.farads(name, level) for name, level in levels.items())
+    assert least == unit.farads("slow_cold", 0.574)
+    for order in (levels, dict(reversed(list(levels.items())))):
+        found = a2.gate_capacitor("XMC", "mid", 10 * least, order, 8.0, 10.0, 4)
+        assert found.devices == 10
+    assert a2.gate_capacitor("XMC", "mid", 10.01 * least, levels, 8.0, 10.0, 4).devices == 11
+
+
+@pytest.fixture(scope="module")
+def gate_run(tmp_path_factory):
+    """One 40/8 um capacitor device at slow_cold with its gate at the top of the swing, as drawn and
+    as a chain of four 2 um segments in series, whose middle nodes give the channel its resistance."""
+    corner = kit.CORNERS["slow_cold"]
+    level = 0.574
+    lines = ["* gate capacitor check", *kit.model_lines(corner), f".temp {corner.temp:g}",
+             f"VDD VDD 0 {corner.vdd:g}",
+             f"V1 g1 0 dc {level} ac 1", "X1 VDD g1 VDD VDD sg13_lv_pmos w=40u l=8u ng=4",
+             f"V2 g2 0 dc {level} ac 1"]
+    nodes = ["VDD", "c1", "c2", "c3", "VDD"]
+    for index in range(4):
+        lines.append(f"X2_{index} {nodes[index]} g2 {nodes[index + 1]} VDD sg13_lv_pmos w=40u l=2u ng=4")
+    lines += [".control", "ac lin 1 3meg 3meg",
+              "let z1 = -1 / i(v1)", "let z2 = -1 / i(v2)",
+              "let c_pf = -1 / (2 * pi * 3e6 * imag(z1)) * 1e12", 'echo "c_pf = $&c_pf"',
+              "let chain_ohms = real(z2) - real(z1)", 'echo "chain_ohms = $&chain_ohms"',
+              ".endc", ".end"]
+    found = spice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("gate"), ("c_pf", "chain_ohms"))
+    return a2.GateCapacitor("XMC", "mid", 1, 4, 10.0, 8.0), level, found
+
+
+def test_gate_capacitance_against_ngspice(gate_run):
+    gate, level, found = gate_run
+    assert gate.farads("slow_cold", level) * 1e12 == pytest.approx(found["c_pf"], rel=0.15)
+
+
+def test_channel_resistance_against_a_chain(gate_run):
+    """The chain's middle nodes add the channel that the single device's model leaves out."""
+    gate, level, found = gate_run
+    assert found["chain_ohms"] > 0
+    assert gate.channel_ohms("slow_cold", level) == pytest.approx(found["chain_ohms"], rel=0.3)
 
 
 # Netlists
@@ -199,10 +273,16 @@ def test_netlist(sizes):
 
 
 def test_rc_netlist(sizes):
-    lines = a2.rc_netlist(sizes, DESIGN).splitlines()
-    assert lines[1] == ".subckt capmult_rc s2 VSS"
-    assert lines[2].startswith("XC1 s2 mid cap_cmim") and lines[3].startswith("XC2 s2 mid cap_cmim")
-    assert lines[4].startswith("XR mid VSS VSS rppd w=1u")
+    text = a2.rc_netlist(sizes, DESIGN)
+    lines = text.splitlines()
+    gate = sizes.rc_capacitor
+    assert lines[1] == ".subckt capmult_rc s2 VDD VSS"
+    assert lines[2].startswith("XR s2 mid VSS rppd w=1u")
+    devices = [line for line in lines if line.startswith("XMC")]
+    assert len(devices) == gate.devices
+    assert all(re.match(rf"XMC\d+ VDD mid VDD VDD sg13_lv_pmos w={gate.w_um:g}u l={gate.l_um:g}u "
+                        rf"ng={gate.fingers}$", line) for line in devices)
+    assert not re.search(r"\bm=", text)
     assert lines[-1] == ".ends capmult_rc"
 
 

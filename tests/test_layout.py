@@ -732,68 +732,324 @@ def test_pair_units_differ(old, new):
 
 # RC branch
 
+def rc_netlist(count=10, device="w=40u l=8u ng=4", resistor="XR s2 mid VSS rppd w=1u l=15.295u"):
+    lines = [line for line in RC_NETLIST.splitlines() if not line.startswith(("XMC", "XR "))]
+    body = [resistor] + [f"XMC{number} VDD mid VDD VDD sg13_lv_pmos {device}" for number in range(1, count + 1)]
+    return "\n".join(lines[:2] + body + lines[2:]) + "\n"
+
+
 @pytest.fixture(scope="module")
 def rc_plan():
     return floorplan.rc_plan(RC_NETLIST, um)
 
 
-def test_rc_units(rc_plan):
-    units = [item for item in rc_plan["instances"] if item["role"] == "cap"]
-    assert [item["name"] for item in units] == ["C1", "C2"]
-    assert all(item["params"] == {"w": "57.735u", "l": "57.735u"} for item in units)
-    assert all(item["nets"] == {"top": "s2", "bottom": "mid"} for item in units)
-    assert units[1]["at"][0] == pytest.approx(57.735 + rc_plan["gap"])
-    assert rc_plan["gap"] == pytest.approx(1.4 + 2 * floorplan.RC_CLEAR)
-    assert rc_plan["nets"] == {"top": "s2", "bottom": "mid", "ground": "VSS"}
+RC_SHAPES = [
+    (10, "w=40u l=8u ng=4"),
+    (1, "w=40u l=8u ng=4"),
+    (8, "w=40u l=8u ng=4"),
+    (9, "w=40u l=8u ng=4"),
+    (11, "w=40u l=8u ng=4"),
+    (12, "w=40u l=8u ng=4"),
+    (10, "w=20u l=8u ng=2"),
+    (10, "w=40u l=4u ng=4"),
+    (10, "w=30u l=6u ng=6"),
+]
 
 
-def test_rc_resistor_in_gap(rc_plan):
-    resistor = next(item for item in rc_plan["instances"] if item["role"] == "resistor")
-    tap = next(item for item in rc_plan["instances"] if item["role"] == "tap")
-    assert resistor["params"] == {"w": "1.000u", "l": "19.000u", "b": 0, "ps": "0.180u"}
-    box = outer(resistor)
-    assert 57.735 < box[0] and box[2] < 57.735 + rc_plan["gap"]
-    assert 0.0 <= box[1] and box[3] < tap["at"][1]
-    assert tap["pcell"] == "ptap1" and tap["nets"] == {"tie": "VSS"}
-    assert tap["at"][1] + tap["size"][1] <= 57.735
+def test_rc_case_netlist():
+    assert RC_NETLIST == rc_netlist()
+
+
+@pytest.mark.parametrize("count, device", RC_SHAPES)
+def test_rc_every_device_once(count, device):
+    text = rc_netlist(count, device)
+    _, devices = schematic.read(text, "capmult_rc")
+    plan = floorplan.rc_plan(text, um)
+    placed = [item for item in plan["instances"] if item["role"] in ("device", "resistor")]
+    assert sorted(item["name"] for item in placed) == sorted(device.name for device in devices)
+    by_name = {item["name"]: item for item in placed}
+    for device in devices:
+        assert by_name[device.name]["nets"] == device.nets
+        assert by_name[device.name]["params"]["w"] == um(device.w)
+        assert by_name[device.name]["params"]["l"] == um(device.l)
+    assert [item["params"]["ng"] for item in placed if item["role"] == "device"] == [
+        device.ng for device in devices if device.pcell == "pmos"]
+
+
+@pytest.mark.parametrize("count, device", RC_SHAPES)
+def test_rc_inside_outline(count, device):
+    plan = floorplan.rc_plan(rc_netlist(count, device), um)
+    left, bottom, right, top = plan["outline"]
+    boxes = [outer(item) for item in plan["instances"]] + [plan["well"]] + [
+        [plan["array"][0], low, plan["array"][1], high] for low, high in plan["gate_bars"]]
+    for box in boxes:
+        assert left - 1e-9 <= box[0] and box[2] <= right + 1e-9
+        assert bottom - 1e-9 <= box[1] and box[3] <= top + 1e-9
+    items = [item for item in plan["instances"]]
+    for index, one in enumerate(items):
+        for other in items[index + 1:]:
+            a, b = outer(one), outer(other)
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (one["name"], other["name"])
+
+
+def test_rc_area(rc_plan):
+    # two columns of five rows, though five columns of two rows would be 1.4% smaller
+    assert (rc_plan["columns"], rc_plan["rows"]) == (2, 5)
+    assert floorplan.area(rc_plan["outline"]) == pytest.approx(4102.2, abs=0.1)
+    assert floorplan.aspect(rc_plan["outline"]) <= floorplan.RC_ASPECT
+
+
+def squat(width, height):
+    return {"outline": [0.0, 0.0, width, height]}
+
+
+def test_aspect_both_orders():
+    assert floorplan.aspect([0.0, 0.0, 30.0, 10.0]) == floorplan.aspect([0.0, 0.0, 10.0, 30.0]) == 3.0
+
+
+@pytest.mark.parametrize("thin, chosen", [(squat(30.0, 10.0), 0), (squat(30.03, 10.0), 1)])
+def test_least_squat_limit(thin, chosen):
+    # the thin plan is the smaller one, and is taken at an aspect of 3 but not past it
+    plans = [thin, squat(20.0, 20.0)]
+    assert floorplan.least_squat(plans) is plans[chosen]
+    assert floorplan.least_squat(plans[::-1]) is plans[chosen]
+
+
+def test_least_squat_all_thin():
+    plans = [squat(40.0, 10.0), squat(50.0, 10.0)]
+    assert floorplan.least_squat(plans) is plans[0]
+    assert floorplan.least_squat(plans[::-1]) is plans[0]
+
+
+@pytest.mark.parametrize("count, device", RC_SHAPES)
+def test_rc_well_and_taps(count, device):
+    plan = floorplan.rc_plan(rc_netlist(count, device), um)
+    well = plan["well"]
+    strips = [item for item in plan["instances"] if item["pcell"] == "ntap1"]
+    ties = [item for item in plan["instances"] if item["pcell"] == "ptap1"]
+    assert strips and all(strip["nets"] == {"tie": "VDD"} for strip in strips)
+    assert [tie["nets"] for tie in ties] == [{"tie": "VSS"}]
+    for strip in strips:
+        box = outer(strip)
+        assert well[0] <= box[0] - floorplan.RC_TAP_WELL + 1e-9 and box[2] + floorplan.RC_TAP_WELL <= well[2] + 1e-9
+        assert well[1] <= box[1] - floorplan.RC_TAP_WELL + 1e-9 and box[3] + floorplan.RC_TAP_WELL <= well[3] + 1e-9
+    for item in plan["instances"]:
+        box = outer(item)
+        if item["pcell"] == "pmos":
+            assert well[0] <= box[0] - floorplan.RC_WELL + 1e-9 and box[2] + floorplan.RC_WELL <= well[2] + 1e-9
+            assert well[1] <= box[1] - floorplan.RC_WELL + 1e-9 and box[3] + floorplan.RC_WELL <= well[3] + 1e-9
+
+            # its own strip runs along it, and no point of it lies farther than the latch-up reach
+            strip = outer(strips[item["tap"]])
+            assert strip[0] <= box[0] + 1e-9 and box[2] <= strip[2] + 1e-9
+            gap = strip[1] - box[3] if strip[1] > box[3] else box[1] - strip[3]
+            assert gap == pytest.approx(floorplan.RC_TAP_CLEAR)
+            assert max(abs(strip[1] - box[1]), abs(box[3] - strip[3])) <= floorplan.LATCH_UP_REACH
+        elif item["pcell"] in ("rppd", "ptap1"):
+            assert box[2] + floorplan.RC_CLEAR <= well[0] + 1e-9
+
+
+def test_rc_gate_bars(rc_plan):
+    bars = rc_plan["gate_bars"]
+    assert len(bars) == 3
+    for item in rc_plan["instances"]:
+        if item["role"] != "device":
+            continue
+        low, high = bars[item["strap"]]
+        if item["row"] % 2:
+            assert low == pytest.approx(item["at"][1] + item["size"][1] + floorplan.RC_GATE_END)
+        else:
+            assert high == pytest.approx(item["at"][1] - floorplan.RC_GATE_END)
+    assert rc_plan["spines"]["mid"][1] < rc_plan["spines"]["VDD"][0]
 
 
 def test_rc_registered(tmp_path):
     netlist = tmp_path / "capmult_rc.spice"
     netlist.write_text(RC_NETLIST)
     plan = floorplan.PLANS["capmult_rc"](spec.load(DESIGN), um, netlist=netlist)
-    assert plan["cell"] == "capmult_rc" and plan["ports"] == ["s2", "VSS"]
+    assert plan["cell"] == "capmult_rc" and plan["ports"] == ["s2", "VDD", "VSS"]
+    assert plan["nets"] == {"gate": "mid", "supply": "VDD"}
     assert route.ROUTERS["capmult_rc"] is route.route_rc
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XC2 s2 mid cap_cmim w=57.735u l=57.735u", "XC2 s2 mid cap_cmim w=50u l=50u", "units differ"),
-    ("XR mid VSS VSS", "XR mid s2 VSS", "must join the bottom plates"),
-    ("w=1u l=19u", "w=1u l=60u", "does not fit"),
-    ("XR mid VSS VSS rppd w=1u l=19u", "XM mid VSS VSS VSS sg13_lv_nmos w=1u l=1u", "not M"),
+    ("XR s2 mid VSS rppd w=1u l=15.295u", "XR s2 mid VSS rppd w=1u l=15.295u\nXR2 s2 mid VSS rppd w=1u l=15u",
+     "10 PMOS and 2 resistors"),
+    ("XMC3 VDD mid VDD VDD sg13_lv_pmos", "XMC3 VDD mid VDD VSS sg13_lv_nmos", "not MC3"),
+    ("XMC2 VDD mid VDD VDD sg13_lv_pmos w=40u l=8u", "XMC2 VDD mid VDD VDD sg13_lv_pmos w=40u l=4u", "differ in size"),
+    ("XMC4 VDD mid VDD", "XMC4 s2 mid VDD", "MC4 must have its gate on mid"),
+    ("XMC5 VDD mid VDD VDD", "XMC5 VDD s2 VDD VDD", "MC5 must have its gate on mid"),
+    ("XR s2 mid VSS", "XR s2 VDD VSS", "R must join mid"),
+    ("XR s2 mid VSS", "XR s2 mid VDD", "port VSS reaches no device"),
 ])
 def test_rc_refused(old, new, message):
     assert old in RC_NETLIST
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(ValueError, match=f"capmult_rc: .*{message}"):
         floorplan.rc_plan(RC_NETLIST.replace(old, new, 1), um)
 
 
-def test_route_rc():
-    plan = {"cell": "capmult_rc", "ports": ["s2", "VSS"], "strap": 2.0,
-            "nets": {"top": "s2", "bottom": "mid", "ground": "VSS"},
-            "instances": [
-                {"name": "C1", "role": "cap", "shapes": {"metal5": [[-0.6, -0.6, 58.335, 58.335]],
-                                                         "topmetal1": [[0.515, 0.515, 57.215, 57.215]]}},
-                {"name": "C2", "role": "cap", "shapes": {"metal5": [[63.135, -0.6, 122.07, 58.335]],
-                                                         "topmetal1": [[64.25, 0.515, 120.95, 57.215]]}},
-                {"name": "R", "role": "resistor", "at": [60.235, 0.61], "box": [-0.2, -0.61, 1.2, 19.61],
-                 "bbox": [60.035, 0.0, 61.435, 20.22], "nets": {"plus": "mid", "minus": "VSS", "b": "VSS"},
-                 "shapes": {"metal1": [[60.255, 0.18, 61.215, 0.48], [60.255, 19.74, 61.215, 20.04]]}},
-                {"name": "TAP", "role": "tap", "nets": {"tie": "VSS"},
-                 "shapes": {"metal1": [[60.315, 21.25, 61.155, 22.19]]}}]}
+def test_rc_well_not_a_port():
+    text = rc_netlist(resistor="XR VDD mid VSS rppd w=1u l=15.295u").replace("XMC", "XMW").replace(" VDD mid VDD VDD ", " vw mid vw vw ")
+    text = text.replace(".subckt capmult_rc s2 VDD VSS", ".subckt capmult_rc VDD VSS")
+    with pytest.raises(ValueError, match="capmult_rc: the well net vw of the gate capacitors must be a port"):
+        floorplan.rc_plan(text, um)
+
+
+def test_rc_without_capacitor():
+    text = "\n".join(line for line in RC_NETLIST.splitlines() if not line.startswith("XMC"))
+    with pytest.raises(ValueError, match="capmult_rc: port VDD reaches no device"):
+        floorplan.rc_plan(text, um)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("w=1.2u l=8u ng=4", None),
+    ("w=1.16u l=8u ng=4", "under the 0.3 um"),
+    ("w=78.6u l=8u ng=4", None),
+    ("w=78.64u l=8u ng=4", "more than 20.0 um from the ntap strip"),
+    ("w=1u l=1.62u ng=1", None),
+    ("w=1u l=1.61u ng=1", "too short for the two spines"),
+])
+def test_rc_device_limits(device, message):
+    text = rc_netlist(4, device)
+    if message is None:
+        assert len([item for item in floorplan.rc_plan(text, um)["instances"] if item["role"] == "device"]) == 4
+    else:
+        with pytest.raises(ValueError, match=message):
+            floorplan.rc_plan(text, um)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("l=8u ng=4", "l=8q ng=4"),
+    ("l=8u ng=4", "l=8u ng=0"),
+    ("VDD sg13_lv_pmos w=40u", "VDD sg13_lv_pmoz w=40u"),
+    ("XMC1 VDD mid VDD VDD", "XMC1 VDD mid VDD"),
+    ("rppd w=1u l=15.295u", "rppd w=1u"),
+    (".ends capmult_rc", ""),
+])
+def test_rc_garbled_line(old, new):
+    assert old in RC_NETLIST
+    with pytest.raises(schematic.SchematicError):
+        floorplan.rc_plan(RC_NETLIST.replace(old, new, 1), um)
+
+
+def test_rc_netlist_of_other_cell():
+    with pytest.raises(schematic.SchematicError, match="no subcircuit capmult_rc"):
+        floorplan.rc_plan(A2_NETLIST, um)
+
+
+# RC wiring, on the shapes that the kit's PCells draw where the plan puts them
+
+def drawn(plan):
+    placed = json.loads(json.dumps(plan))
+    for item in placed["instances"]:
+        x, y = item["at"]
+        if item["pcell"] == "pmos":
+            length = float(item["params"]["l"].rstrip("u"))
+            pitch = length + 0.38
+            height = item["size"][1]
+            fingers = item["params"]["ng"]
+            item["shapes"] = {
+                "activ": [[x, y, x + item["size"][0], y + height]],
+                "gatpoly": [[x + 0.34 + k * pitch, y - 0.18, x + 0.34 + k * pitch + length, y + height + 0.18]
+                            for k in range(fingers)],
+                "metal1": [[x + 0.07 + k * pitch, y, x + 0.23 + k * pitch, y + height] for k in range(fingers + 1)]}
+        elif item["pcell"] in ("ntap1", "ptap1"):
+            # a long strip's Metal1 stops 0.23 um short of its ends
+            width, height = item["size"]
+            inset = 0.23 if width > 10.0 else 0.08
+            item["shapes"] = {"metal1": [[x + inset, y + 0.03, x + width - inset, y + height - 0.03]]}
+        else:
+            box = item["box"]
+            length = float(item["params"]["l"].rstrip("u"))
+            item["bbox"] = [x + box[0], y + box[1], x + box[2], y + box[3]]
+            item["shapes"] = {"metal1": [[x + 0.02, y - 0.43, x + 0.98, y - 0.13],
+                                         [x + 0.02, y + length + 0.13, x + 0.98, y + length + 0.43]]}
+    return placed
+
+
+def labels(cell):
+    return {label.text: (label.layer, *label.origin) for label in cell.labels}
+
+
+def test_route_rc(rc_plan):
+    placed = drawn(rc_plan)
     cell = gdstk.Cell("capmult_rc")
-    route.route_rc(cell, plan)
-    assert {label.text for label in cell.labels} == {"s2", "VSS"}
-    assert [box[:2] for box in boxes(cell, 67)] == [pytest.approx([-0.6, -0.6])]
-    assert any(box[0] < 60.735 < box[2] and box[1] < 0.33 < box[3] for box in boxes(cell, 66))
-    assert any(box[1] <= 19.74 and box[3] >= 22.19 for box in boxes(cell, 8))
+    route.route_rc(cell, placed)
+    found = labels(cell)
+    assert set(found) == {"s2", "VDD", "VSS"}
+    assert found["s2"][0] == 10 and found["VDD"][0] == 10 and found["VSS"][0] == 8
+    assert boxes(cell, 31) == [pytest.approx(rc_plan["well"])]
+
+    # a via row under the gate spine on every gate bar, and the spine up to the resistor's gate end
+    spine = rc_plan["spines"]["mid"]
+    cuts = [cut for cut in boxes(cell, 19) if spine[0] <= cut[0] and cut[2] <= spine[1]]
+    for low, high in rc_plan["gate_bars"]:
+        assert any(cut[1] < (low + high) / 2 < cut[3] for cut in cuts)
+    resistor = next(item for item in placed["instances"] if item["role"] == "resistor")
+    head = resistor["shapes"]["metal1"][1]
+    metal2 = boxes(cell, 10)
+    assert any(box[0] <= head[0] and box[2] >= spine[1] and box[1] < head[1] < box[3] for box in metal2)
+    assert any(box[0] == pytest.approx(spine[0]) and box[1] <= sum(rc_plan["gate_bars"][0]) / 2
+               and box[3] >= (head[1] + head[3]) / 2 for box in metal2)
+    assert not boxes(cell, 30)
+
+    # every contact stripe joined to its ntap strip
+    metal1 = boxes(cell, 8)
+    strips = [item for item in placed["instances"] if item["pcell"] == "ntap1"]
+    for item in placed["instances"]:
+        if item["role"] == "device":
+            tie = strips[item["tap"]]["shapes"]["metal1"][0]
+            for stripe in item["shapes"]["metal1"]:
+                assert any(box[0] <= stripe[0] + 1e-6 and stripe[2] <= box[2] + 1e-6
+                           and box[1] <= min(stripe[1], tie[1]) + 1e-6 and box[3] >= max(stripe[3], tie[3]) - 1e-6
+                           for box in metal1), (item["name"], stripe)
+
+
+@pytest.mark.parametrize("count", [10, 13])
+def test_route_rc_supply_cuts(count):
+    # thirteen devices go in two columns, and the top strip serves one device, so no stripe reaches its right end
+    placed = drawn(floorplan.rc_plan(rc_netlist(count), um))
+    assert placed["columns"] == 2 and sum(item.get("row") == placed["rows"] - 1 for item in placed["instances"]) == 2 - count % 2
+    cell = gdstk.Cell("capmult_rc")
+    route.route_rc(cell, placed)
+    spine = placed["spines"]["VDD"]
+    ties = [item["shapes"]["metal1"][0] for item in placed["instances"] if item["pcell"] == "ntap1"]
+    cuts = [cut for cut in boxes(cell, 19) if spine[0] <= cut[0] and cut[2] <= spine[1]]
+    assert len(cuts) >= 2 * len(ties)
+    for cut in cuts:
+        assert any(tie[0] + 0.01 <= cut[0] + 1e-6 and cut[2] <= tie[2] - 0.01 + 1e-6
+                   and tie[1] + 0.01 <= cut[1] + 1e-6 and cut[3] <= tie[3] - 0.01 + 1e-6 for tie in ties)
+    assert labels(cell)["VDD"][1] == pytest.approx(sum(spine) / 2)
+
+
+def test_route_rc_ends_at_foot(rc_plan):
+    # an odd number of bends: both ends at the foot, the gate end first, so its arm runs on Metal3
+    placed = drawn(rc_plan)
+    resistor = next(item for item in placed["instances"] if item["role"] == "resistor")
+    first, second = resistor["shapes"]["metal1"]
+    resistor["shapes"]["metal1"] = [first, [first[0] + 1.18, first[1], first[2] + 1.18, first[3]]]
+    for nets, arms in (({"plus": "mid", "minus": "s2", "b": "VSS"}, 1), ({"plus": "s2", "minus": "mid", "b": "VSS"}, 0)):
+        resistor["nets"] = nets
+        cell = gdstk.Cell("capmult_rc")
+        route.route_rc(cell, placed)
+        assert len(boxes(cell, 30)) == arms
+        assert labels(cell)["s2"][1] == pytest.approx(first[0] + 0.48 + (1.18 if arms else 0.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda plan: plan["ports"].append("x"), "port x reaches no pad"),
+    (lambda plan: plan["instances"][2]["shapes"]["metal1"].pop(), "MC3: 4 contact stripes for 4 fingers"),
+    (lambda plan: [gate.__setitem__(1, gate[1] + 0.1) for gate in plan["instances"][0]["shapes"]["gatpoly"]],
+     "MC1: its fingers end"),
+    (lambda plan: next(item for item in plan["instances"] if item["role"] == "resistor")["bbox"].__setitem__(3, 0.0),
+     "R: the kit drew"),
+    (lambda plan: plan.__setitem__("instances", [item for item in plan["instances"] if item["pcell"] != "ptap1"]),
+     "one substrate tie"),
+    (lambda plan: next(item for item in plan["instances"] if item["role"] == "resistor")["nets"].__setitem__("minus", "x"),
+     "R: neither end is on mid"),
+])
+def test_route_rc_refused(rc_plan, change, message):
+    placed = drawn(rc_plan)
+    change(placed)
+    with pytest.raises(RouteError, match=message):
+        route.route_rc(gdstk.Cell("capmult_rc"), placed)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from dowse import kit
-from dowse.simulation import spice
+from dowse.simulation import loopbench, spice
 
 CASES = Path(__file__).parent / "cases" / "loopbench"
 PROJECT_ROOT = Path(__file__).parents[1]
@@ -249,3 +249,162 @@ def test_cut_inside_cell(tmp_path):
     assert "XM1 x g__load vc vc sg13_lv_nmos" in cut
     assert "XMR x g__load vr vr sg13_lv_nmos" in cut
     assert ".subckt follower_row g x vc vr" in cut
+
+
+# Views of the loop's cells
+
+VIEWS = CASES / "views"
+
+
+def view_args(folder: Path, netlist: Path, *extra):
+    return ["--fixture", VIEWS / "cells_loop.sp", "--net", "g", "--load", "XFOL", "--loop", "t2",
+            "--level-fraction", FRACTION, "--swing", 0, "--header", empty_header(folder),
+            "--netlist", netlist, "--dir", folder / "run", "--vdd", VDD,
+            "--schematic-folder", VIEWS / "netlist", "--extracted-folder", VIEWS / "extracted", *extra]
+
+
+def prepared(folder: Path, netlist: Path, *extra):
+    return loopbench.prepare(loopbench.parse([str(arg) for arg in view_args(folder, netlist, *extra)]))
+
+
+def written(folder: Path, name: str, text: str) -> Path:
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("netlist, view", [
+    (VIEWS / "signoff_extracted.spice", "extracted"),
+    (VIEWS / "extracted" / "capmult_follow.spice", "extracted"),
+    (VIEWS / "signoff_schematic.spice", "schematic"),
+    (VIEWS / "netlist" / "capmult_follow.spice", "schematic"),
+])
+def test_view_read_from_netlist(tmp_path, monkeypatch, netlist, view):
+    monkeypatch.chdir(PROJECT_ROOT)
+    plan = prepared(tmp_path, netlist, "--cell", "capmult_base")
+    folder = VIEWS / ("extracted" if view == "extracted" else "netlist")
+    assert [(cell.name, cell.view) for cell in plan.views] == [("capmult_follow", view), ("capmult_base", view)]
+    assert plan.views[1].path == folder / "capmult_base.spice"
+    assert folder / "capmult_base.spice" in [source.path for source in plan.setup.others]
+
+    extracted = 2 if view == "extracted" else 0
+    assert loopbench.view_lines(plan.views) == [
+        f"# view capmult_follow {view} {netlist.relative_to(PROJECT_ROOT)}",
+        f"# view capmult_base {view} {folder.relative_to(PROJECT_ROOT)}/capmult_base.spice",
+        f"cells_extracted = {extracted}",
+        f"cells_schematic = {2 - extracted}",
+    ]
+
+
+NEITHER = {
+    # one value off the written netlist
+    "edited": "* capmult_follow\n.subckt capmult_follow g vc\nRF g vc 2.2k\n.ends capmult_follow\n",
+    "unmarked": ".subckt capmult_follow g vc\nR0 g vc 2.1k\n.ends\n",
+    "other cell's mark": "* capmult_base, extracted by Magic\n.subckt capmult_follow g vc\nR0 g vc 2.1k\n.ends\n",
+    "mark apart": "* capmult_follow, extracted by Magic\n* flat\n.subckt capmult_follow g vc\nR0 g vc 2.1k\n.ends\n",
+    "other tool": "* capmult_follow, extracted by hand\n.subckt capmult_follow g vc\nR0 g vc 2.1k\n.ends\n",
+}
+
+
+@pytest.mark.parametrize("case", sorted(NEITHER))
+def test_netlist_of_neither_form_refused(tmp_path, case):
+    netlist = written(tmp_path, "cells.spice", NEITHER[case])
+    with pytest.raises(loopbench.LoopBenchError, match="neither an extraction"):
+        prepared(tmp_path, netlist, "--cell", "capmult_base")
+
+
+def test_schematic_needs_the_written_netlist(tmp_path):
+    with pytest.raises(loopbench.LoopBenchError, match="no written netlist"):
+        prepared(tmp_path, VIEWS / "signoff_schematic.spice", "--schematic-folder", tmp_path)
+
+    # a netlist in the folder that the project did not write
+    written(tmp_path, "capmult_follow.spice", (VIEWS / "signoff_schematic.spice").read_text())
+    with pytest.raises(loopbench.LoopBenchError, match="not a netlist the project wrote"):
+        prepared(tmp_path, VIEWS / "signoff_schematic.spice", "--schematic-folder", tmp_path)
+
+
+def test_missing_extraction_refused(tmp_path):
+    with pytest.raises(loopbench.LoopBenchError, match="signoff extract .* capmult_base"):
+        prepared(tmp_path, VIEWS / "signoff_extracted.spice", "--cell", "capmult_base",
+                 "--extracted-folder", tmp_path)
+
+
+def test_missing_schematic_cell_refused(tmp_path):
+    folder = tmp_path / "netlist"
+    folder.mkdir()
+    written(folder, "capmult_follow.spice", (VIEWS / "netlist" / "capmult_follow.spice").read_text())
+    with pytest.raises(loopbench.LoopBenchError, match="no written netlist of capmult_base"):
+        prepared(tmp_path, VIEWS / "signoff_schematic.spice", "--cell", "capmult_base",
+                 "--schematic-folder", folder)
+
+
+@pytest.mark.parametrize("extra", [
+    ["--include", VIEWS / "netlist" / "capmult_base.spice"],
+    # a --cell file taken from a folder of written netlists
+    ["--cell", "capmult_base", "--extracted-folder", VIEWS / "netlist"],
+], ids=["include", "cell"])
+def test_extracted_view_refuses_schematic_netlist(tmp_path, extra):
+    with pytest.raises(loopbench.LoopBenchError, match="extracted view of the loop would take the schematic"):
+        prepared(tmp_path, VIEWS / "signoff_extracted.spice", *extra)
+
+
+def test_schematic_view_refuses_extracted_netlist(tmp_path):
+    with pytest.raises(loopbench.LoopBenchError, match="schematic view of the loop would take the extracted"):
+        prepared(tmp_path, VIEWS / "signoff_schematic.spice", "--include", VIEWS / "extracted" / "capmult_base.spice")
+
+
+@pytest.mark.parametrize("first, second", [("extracted", "netlist"), ("netlist", "extracted")])
+def test_netlist_of_mixed_views_refused(tmp_path, first, second):
+    text = (VIEWS / first / "capmult_follow.spice").read_text() + (VIEWS / second / "capmult_base.spice").read_text()
+    netlist = written(tmp_path, "cells.spice", text)
+    with pytest.raises(loopbench.LoopBenchError, match="holds capmult_follow .* and capmult_base"):
+        prepared(tmp_path, netlist)
+
+
+def test_cells_need_a_cell_in_the_netlist(tmp_path):
+    with pytest.raises(loopbench.LoopBenchError, match="holds no cell"):
+        prepared(tmp_path, CASES / "no_cells.spice", "--cell", "capmult_base")
+    with pytest.raises(loopbench.LoopBenchError, match="holds no cell"):
+        prepared(tmp_path, CASES / "no_cells.spice", "--include", VIEWS / "extracted" / "capmult_base.spice")
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--cell", "base"], "must be a cell name"),
+    (["--cell", "../capmult_base"], "must be a cell name"),
+    (["--cell", "capmult_base", "--cell", "CAPMULT_BASE"], "more than once"),
+    (["--cell", "capmult_follow"], "defined in both"),
+])
+def test_bad_cell_refused(tmp_path, extra, message):
+    with pytest.raises(loopbench.LoopBenchError, match=message):
+        prepared(tmp_path, VIEWS / "signoff_extracted.spice", *extra)
+
+
+def test_plain_include_kept_in_extracted_view(tmp_path):
+    plan = prepared(tmp_path, VIEWS / "signoff_extracted.spice", "--cell", "capmult_base",
+                    "--include", CASES / "follower_row.spice")
+    assert [cell.view for cell in plan.views] == ["extracted", "extracted"]
+    assert CASES / "follower_row.spice" in [source.path for source in plan.setup.others]
+
+
+@pytest.mark.parametrize("view", ["extracted", "schematic"])
+def test_views_run_as_signoff_runs_them(tmp_path, view):
+    netlist = VIEWS / f"signoff_{view}.spice"
+    folder = VIEWS / ("extracted" if view == "extracted" else "netlist")
+    environment = {"SIGNOFF_HEADER": str(empty_header(tmp_path)), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": f"{VDD:g}", "SIGNOFF_CORNER": "tt"}
+    result = bench("--fixture", VIEWS / "cells_loop.sp", "--net", "g", "--load", "XFOL", "--loop", "t2",
+                   "--level-fraction", FRACTION, "--swing", 0, "--cell", "capmult_base",
+                   "--schematic-folder", VIEWS / "netlist", "--extracted-folder", VIEWS / "extracted",
+                   environment=environment)
+    assert result.returncode == 0, result.stderr
+
+    lines = result.stdout.splitlines()
+    assert lines[:2] == [f"# view capmult_follow {view} {netlist.relative_to(PROJECT_ROOT)}",
+                         f"# view capmult_base {view} {(folder / 'capmult_base.spice').relative_to(PROJECT_ROOT)}"]
+    found = figures(result.stdout)
+    assert found["cells_extracted"] == [2.0 if view == "extracted" else 0.0]
+    assert found["cells_schematic"] == [0.0 if view == "extracted" else 2.0]
+    assert len(found["t2_pm_deg"]) == 1
+
+    deck = (tmp_path / "run" / "t2_dc" / "deck.sp").read_text()
+    assert f'.include "{folder / "capmult_base.spice"}"' in deck

@@ -2,7 +2,7 @@
 
 import sys
 
-from dowse.cells import a1, a2, a2cases, followers
+from dowse.cells import a1, a2, a2cases, followers, gate
 from dowse.devices import sweep
 from dowse.simulation import loopbench
 from dowse.study import design, loopsim, windowsim
@@ -12,6 +12,7 @@ COMMANDS = {
     "a2": a2.main,
     "a2cases": a2cases.main,
     "amplifiers": a1.main,
+    "gate": gate.main,
     "loopbench": loopbench.main,
     "loopsim": loopsim.main,
     "netlist": followers.main,

@@ -675,40 +675,46 @@ def _rows(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float]
         supply = band("a1_supply_ua")
         if supply:
             rows.append(Row(name, "supply, uA", f"{sizes.supply * 1e6:.2f}", f"{supply[0]:.2f}",
-                            abs(supply[0] * 1e-6 - sizes.supply) <= SUPPLY_TOLERANCE * sizes.supply))
+                            abs(supply[0] * 1e-6 - sizes.supply) <= SUPPLY_TOLERANCE * sizes.supply,
+                            key="dowse:predict:a1_supply"))
             rows.append(Row(name, "supply within its budget, uA", f"{SUPPLY_BUDGET * 1e6:.2f}",
-                            f"{supply[0]:.2f}", supply[0] * 1e-6 <= SUPPLY_BUDGET))
+                            f"{supply[0]:.2f}", supply[0] * 1e-6 <= SUPPLY_BUDGET, key="dowse:sizing:a1_supply"))
         gain = band("a1_gain_db")
         if gain:
             rows.append(Row(name, "open-loop gain v(g)/v(vc) at 100 Hz, dB", f"{f.gain_db:.1f}",
-                            f"{gain[0]:.1f}", abs(gain[0] - f.gain_db) <= GAIN_TOLERANCE_DB))
+                            f"{gain[0]:.1f}", abs(gain[0] - f.gain_db) <= GAIN_TOLERANCE_DB,
+                            key="dowse:predict:a1_gain"))
         fu = band("a1_fu_hz")
         if fu:
             holds = f.fu_least * (1 - FU_TOLERANCE) <= fu[0] <= f.fu_greatest * (1 + FU_TOLERANCE)
             rows.append(Row(name, "fu at the DC level, MHz", f"{f.fu_least / 1e6:.2f}-{f.fu_greatest / 1e6:.2f}",
-                            f"{fu[0] / 1e6:.2f}", holds))
+                            f"{fu[0] / 1e6:.2f}", holds, key="dowse:predict:a1_fu"))
         for loop, margin in (("t2", f.t2), ("t1", f.t1)):
             value = band(f"{loop}_pm_deg")
             if value:
                 rows.append(Row(name, f"{loop.upper()} margin, least over the swing, deg",
                                 f"{margin.margin_deg:.1f}", f"{value[0]:.1f}",
-                                abs(value[0] - margin.margin_deg) <= MARGIN_TOLERANCE_DEG))
+                                abs(value[0] - margin.margin_deg) <= MARGIN_TOLERANCE_DEG,
+                                key=f"dowse:predict:a1_{loop}_margin"))
         error = band("t2_h_error_dc_deg")
         if error:
             rows.append(Row(name, "error of H at 100 kHz at the DC level, deg", f"{f.h_error_deg:.2f}",
-                            f"{error[0]:.2f}", abs(error[0] - f.h_error_deg) <= PHASE_TOLERANCE_DEG))
+                            f"{error[0]:.2f}", abs(error[0] - f.h_error_deg) <= PHASE_TOLERANCE_DEG,
+                            key="dowse:predict:a1_h_error"))
             rows.append(Row(name, "error of H at the DC level within its budget, deg", f"{H_BUDGET_DEG:.2f}",
-                            f"{error[0]:.2f}", error[0] <= H_BUDGET_DEG))
+                            f"{error[0]:.2f}", error[0] <= H_BUDGET_DEG, key="dowse:sizing:a1_phase_budget"))
         low, high = band("a1_cm_low_v"), band("a1_cm_high_v")
         if low and high:
             rows.append(Row(name, "input range covers the swing, V",
                             f"{level - headroom.PEAK_V:.3f}-{level + headroom.PEAK_V:.3f}",
                             f"{low[0]:.3f}-{high[0]:.3f}",
-                            low[0] <= level - headroom.PEAK_V and high[0] >= level + headroom.PEAK_V))
+                            low[0] <= level - headroom.PEAK_V and high[0] >= level + headroom.PEAK_V,
+                            key="dowse:sizing:a1_input_range"))
         low, high = band("a1_out_low_v"), band("a1_out_high_v")
         if low and high:
             rows.append(Row(name, "output range covers g, V", f"{f.g_low:.3f}-{f.g_high:.3f}",
-                            f"{low[0]:.3f}-{high[0]:.3f}", low[0] <= f.g_low and high[0] >= f.g_high))
+                            f"{low[0]:.3f}-{high[0]:.3f}", low[0] <= f.g_low and high[0] >= f.g_high,
+                            key="dowse:sizing:a1_output_range"))
     return rows
 
 

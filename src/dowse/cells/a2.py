@@ -2,8 +2,9 @@
 
 A2 has one PMOS input pair whose n-well sits a little below its tail, folded into NMOS cascodes
 over a cascoded PMOS mirror, each cascode with a one-transistor booster of its own, and a
-common-source NMOS output MO that sinks the M2 row's current from s2. A series RC from s2 to VSS,
-the cell capmult_rc, lets the row carry its current above A2's bandwidth.
+common-source NMOS output MO that sinks the M2 row's current from s2. A series RC on s2, the cell
+capmult_rc, lets the row carry its current above A2's bandwidth: a poly resistor into the gates of
+lv PMOS devices whose drains, sources and well sit on VDD.
 """
 
 from __future__ import annotations
@@ -28,7 +29,7 @@ from dowse.devices.tables import TableError
 CELL = "capmult_a2"
 RC_CELL = "capmult_rc"
 PORTS = ("inp", "inn", "out", "ibias", "VDD", "VSS")
-RC_PORTS = ("s2", "VSS")
+RC_PORTS = ("s2", "VDD", "VSS")
 TERM_HZ = 100.0
 
 
@@ -47,11 +48,14 @@ class Plan:
     i_well: float = 0.25e-6
     i_replica: float = 0.3e-6
     forward_v: float = 0.275
-    cc: float = 15e-15
+    cc: float = 25e-15
     c_booster: float = 20e-15
     c_booster_n: float = 10e-15
-    rc_c: float = 10e-12
-    rc_r: float = 9e3
+    rc_c: float = 33e-12
+    rc_r: float = 3.5e3
+    rc_l: float = 8.0
+    rc_finger_w: float = 10.0
+    rc_fingers: int = 4
     pair_gm_id: float = 25.0
     pair_l: float = 2.0
     mirror_gm_id: float = 10.0
@@ -59,10 +63,10 @@ class Plan:
     mirror_l: float = 16.0
     pmos_mirror_l: float = 8.0
     load_gm_id: float = 13.0
-    load_l: float = 2.0
+    load_l: float = 1.5
     cascode_gm_id: float = 20.0
     pmos_cascode_gm_id: float = 26.5
-    cascode_l: float = 1.0
+    cascode_l: float = 0.5
     booster_gm_id: float = 13.0
     booster_l: float = 8.0
     pmos_booster_gm_id: float = 26.5
@@ -80,6 +84,11 @@ class Plan:
                           f"{self.i_replica:g} A against {self.i_well:g} A")
         if not 0.2 <= self.forward_v <= 0.35:
             raise A2Error(f"a forward bias of {self.forward_v:g} V on the well is outside 0.2 V to 0.35 V")
+        if self.rc_l > RC_LONGEST_UM:
+            raise A2Error(f"the capacitor's fingers are {self.rc_l:g} um long, past {RC_LONGEST_UM:g} um, "
+                          f"where the channel's resistance eats the capacitance at A2's crossover")
+        if not isinstance(self.rc_fingers, int):
+            raise A2Error(f"rc_fingers must be a whole number, not {self.rc_fingers!r}")
 
     @property
     def branch(self) -> float:
@@ -152,13 +161,74 @@ def cmim(name: str, nets: tuple[str, str], farads: float) -> Capacitor:
     return Capacitor(name, nets, round(side, 3))
 
 
+# The gate capacitor's fingers stay at or under 8 um, because the channel's resistance, which the
+# quasi-static models leave out, takes a third of a 32 um finger's capacitance at 3 MHz (DR-40).
+RC_LONGEST_UM = 8.0
+# The tables' least VDS stands in for the capacitor's VDS of zero
+GATE_VDS = 0.05
+# A channel contacted at both ends acts as a twelfth of its resistance in series with the gate
+CHANNEL_SHARE = 1 / 12
+
+
+@dataclass(frozen=True)
+class GateCapacitor:
+    """lv PMOS devices used as a capacitor: gates on one net, drain, source and well on VDD."""
+
+    name: str
+    gate: str
+    devices: int
+    fingers: int
+    finger_w_um: float
+    l_um: float
+
+    @property
+    def w_um(self) -> float:
+        """Width of all fingers of one device."""
+        return round(self.fingers * self.finger_w_um, 3)
+
+    @property
+    def area_um2(self) -> float:
+        return self.devices * self.w_um * self.l_um
+
+    def farads(self, corner_name: str, level: float) -> float:
+        """Gate capacitance with the gate at level, from the tables at that corner."""
+        corner = kit.CORNERS[corner_name]
+        pmos = lookups(corner)["pmos"]
+        return self.devices * self.w_um * pmos("cgg", self.l_um, vgs=corner.vdd - level, vds=GATE_VDS)
+
+    def channel_ohms(self, corner_name: str, level: float) -> float:
+        """Series resistance of the channels, all fingers in parallel, each fed from both ends.
+
+        The channel's conductance at VDS = 0 is 2·ID/VDS - gds at the tables' least VDS, which is
+        exact for a square-law device in triode.
+        """
+        corner = kit.CORNERS[corner_name]
+        pmos = lookups(corner)["pmos"]
+        vsg = corner.vdd - level
+        per_um = (2 * pmos("id", self.l_um, vgs=vsg, vds=GATE_VDS) / GATE_VDS
+                  - pmos("gds", self.l_um, vgs=vsg, vds=GATE_VDS))
+        return CHANNEL_SHARE / (self.devices * self.w_um * per_um)
+
+    def lines(self) -> list[str]:
+        return [f"{self.name}{index} VDD {self.gate} VDD VDD sg13_lv_pmos w={um(self.w_um)} "
+                f"l={um(self.l_um)} ng={self.fingers}" for index in range(1, self.devices + 1)]
+
+
+def gate_capacitor(name: str, gate: str, farads: float, levels: dict[str, float], l_um: float,
+                   finger_w_um: float, fingers: int) -> GateCapacitor:
+    """Enough devices of the given fingers for farads at the least of the corners' levels."""
+    unit = GateCapacitor(name, gate, 1, fingers, finger_w_um, l_um)
+    least = min(unit.farads(corner, level) for corner, level in levels.items())
+    return GateCapacitor(name, gate, max(1, math.ceil(farads / least - 1e-9)), fingers, finger_w_um, l_um)
+
+
 @dataclass(frozen=True)
 class A2Sizes:
     plan: Plan
     parts: tuple[Part, ...]
     capacitors: tuple[Capacitor, ...]
     well: Resistor
-    rc_capacitors: tuple[Capacitor, ...]
+    rc_capacitor: GateCapacitor
     rc_resistor: Resistor
     out_current: float
 
@@ -183,9 +253,13 @@ class A2Sizes:
     def c_booster_n(self) -> float:
         return self.capacitor("XCNA").farads
 
-    @property
-    def rc_c(self) -> float:
-        return sum(item.farads for item in self.rc_capacitors)
+    def rc_c(self, corner_name: str, level: float) -> float:
+        return self.rc_capacitor.farads(corner_name, level)
+
+    def rc_r(self, corner_name: str, level: float) -> float:
+        """The resistor at the corner's resistor case, and the capacitor's channels in series."""
+        case = kit.CORNERS[corner_name].res
+        return self.rc_resistor.ohms(case) + self.rc_capacitor.channel_ohms(corner_name, level)
 
     @property
     def pair_side(self) -> Device:
@@ -194,15 +268,15 @@ class A2Sizes:
         return Device("pmos", 2 * unit.width, unit.device.l_um, self.plan.i_tail / 2)
 
     def rc_area_um2(self) -> float:
-        """Area of the RC's capacitor plates and resistor body, without their spacing."""
+        """Area of the RC's gates and resistor body, without their spacing."""
         resistor = self.rc_resistor
-        return sum(item.side_um ** 2 for item in self.rc_capacitors) + resistor.w_um * resistor.length_um
+        return self.rc_capacitor.area_um2 + resistor.w_um * resistor.length_um
 
 
-def size(plan: Plan, core: CoreSizes, base_side_um: float) -> A2Sizes:
+def size(plan: Plan, core: CoreSizes) -> A2Sizes:
     """Every device of A2 and its RC from the plan at tt and 27 C, with MO at the M2 row's current.
 
-    The RC's capacitor is drawn in units of the base capacitor, whose side is base_side_um.
+    The RC's gate capacitor carries plan.rc_c at the DC level of every corner.
     """
     out_current = core.m * core.ib
     branch = plan.branch
@@ -264,16 +338,16 @@ def size(plan: Plan, core: CoreSizes, base_side_um: float) -> A2Sizes:
                   cmim("XCNB", ("gnb", "VSS"), plan.c_booster_n))
     well = rppd("XRW", ("tr", "nw", "VSS"), plan.forward_v / plan.i_well, 0.5)
 
-    # RC on s2: the base capacitor's units with their bottom plates on the resistor's side
-    unit_f = base_side_um ** 2 * CMIM_F_PER_UM2
-    units = max(1, round(plan.rc_c / unit_f))
-    rc_capacitors = tuple(Capacitor(f"XC{index}", ("s2", "mid"), base_side_um) for index in range(1, units + 1))
-    rc_resistor = rppd("XR", ("mid", "VSS", "VSS"), plan.rc_r, 1.0)
-    return A2Sizes(plan, tuple(parts), capacitors, well, rc_capacitors, rc_resistor, out_current)
+    # RC on s2: the resistor into the gates, sized at the DC level of s2
+    rule = headroom.chosen_rule(core)
+    levels = {name: rule.level(corner.vdd) for name, corner in kit.CORNERS.items()}
+    rc_capacitor = gate_capacitor("XMC", "mid", plan.rc_c, levels, plan.rc_l, plan.rc_finger_w, plan.rc_fingers)
+    rc_resistor = rppd("XR", ("s2", "mid", "VSS"), plan.rc_r, 1.0)
+    return A2Sizes(plan, tuple(parts), capacitors, well, rc_capacitor, rc_resistor, out_current)
 
 
 def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A2Sizes:
-    return size(plan or Plan(), first_sizes(design), design.cmim_side_um)
+    return size(plan or Plan(), first_sizes(design))
 
 
 # Netlists
@@ -298,8 +372,8 @@ def netlist(sizes: A2Sizes, source: str) -> str:
 
 def rc_netlist(sizes: A2Sizes, source: str) -> str:
     lines = [f"* {RC_CELL}: written by dowse.cells.a2 from {source}, do not edit",
-             f".subckt {RC_CELL} {' '.join(RC_PORTS)}", *(capacitor_line(item) for item in sizes.rc_capacitors),
-             resistor_line(sizes.rc_resistor), f".ends {RC_CELL}"]
+             f".subckt {RC_CELL} {' '.join(RC_PORTS)}", resistor_line(sizes.rc_resistor),
+             *sizes.rc_capacitor.lines(), f".ends {RC_CELL}"]
     return "\n".join(lines) + "\n"
 
 
@@ -318,6 +392,9 @@ FU_TOLERANCE = 0.10
 OFFSET_TOLERANCE = 0.3
 WELL_TOLERANCE = 0.05
 TERM_FACTOR = 2.0
+SUPPLY_TOLERANCE = 0.05
+RC_TOLERANCE = 0.10
+SUPPLY_BUDGET = 2.5e-6
 
 # Surface potential twice over, for the square-root body effect that carries the tables' VSB
 # slope to the forward-biased well, where the tables have no points.
@@ -551,9 +628,9 @@ def point(sizes: A2Sizes, core: CoreSizes, corner_name: str, level: float, gm_in
                   gain_p, booster_p_point.gm / (2 * math.pi * c_booster_p) / gain_p)
     f_mirror = load_point.gm / (2 * math.pi * (2 * load_point.cgg + point_n.cdd + point_p.cdd + loads["mirror"]))
 
-    r_rc = sizes.rc_resistor.ohms(corner.res)
     return Point(level=level, gm_in=gm_in, gm_out=out.gm, r_h=r_h, c_h=c_h, g_s2=g_s2, g_row=g_row,
-                 c_s2=c_s2, r_rc=r_rc, c_rc=sizes.rc_c * cap, fold_n=fold_n, fold_p=fold_p,
+                 c_s2=c_s2, r_rc=sizes.rc_r(corner_name, level), c_rc=sizes.rc_c(corner_name, level),
+                 fold_n=fold_n, fold_p=fold_p,
                  f_mirror=f_mirror, gds_out=gds_out, gm1_total=m * unit.gm, h=h, fb=fb, pb=pb,
                  stack_n=h - fb - point_n.vdsat, stack_p=pb - h - point_p.vdsat, tail=tail,
                  tail_slope=tail_slope, tail_slope_budgeted=tail_slope_budgeted)
@@ -757,9 +834,17 @@ def report(design: spec.DesignSpec, out=None) -> int:
           f"{sizes.c_booster_n * 1e15:.1f} fF on each NMOS booster, "
           f"MO at {sizes.out_current * 1e6:.2f} uA; {supply(sizes) * 1e6:.2f} uA by design; "
           f"DC level {rule.describe()}", file=out)
-    print(f"RC on s2: {sizes.rc_c * 1e12:.1f} pF in {len(sizes.rc_capacitors)} cmim units and "
-          f"{sizes.rc_resistor.ohms() / 1e3:.2f} kOhm of rppd, {sizes.rc_area_um2():.0f} um2 of plates "
-          f"and resistor body", file=out)
+    gate = sizes.rc_capacitor
+    print(f"RC on s2: {sizes.rc_resistor.ohms() / 1e3:.2f} kOhm of rppd into {gate.devices} lv PMOS of "
+          f"{gate.fingers} fingers {gate.finger_w_um:g}/{gate.l_um:g} um, {gate.area_um2:.0f} um2 of gate, "
+          f"{sizes.rc_area_um2():.0f} um2 with the resistor body", file=out)
+    print(f"{'corner':13s} {'C pF':>12s} {'R kOhm':>12s} {'RC ns':>10s}   at the bottom, DC level and top of s2", file=out)
+    for name, corner in kit.CORNERS.items():
+        swing = [rule.level(corner.vdd) + step for step in (-headroom.PEAK_V, 0.0, headroom.PEAK_V)]
+        cs = [sizes.rc_c(name, level) for level in swing]
+        rs = [sizes.rc_r(name, level) for level in swing]
+        print(f"{name:13s} {min(cs) * 1e12:5.1f}-{max(cs) * 1e12:<6.1f} {min(rs) / 1e3:5.2f}-{max(rs) / 1e3:<6.2f} "
+              f"{cs[1] * rs[1] * 1e9:10.0f}", file=out)
     print(f"{'corner':13s} {'gm uS':>11s} {'dB@100':>11s} {'fu MHz':>9s} {'PM deg':>6s} {'x':>2s} "
           f"{'h V':>5s} {'stack mV':>9s} {'well V':>6s} {'term nS':>7s} {'budg nS':>7s} {'plan nS':>7s} "
           f"{'100k deg':>8s} {'Vos mV':>6s} {'CMRR dB':>7s} {'sigma nS':>8s} {'budg':>6s}", file=out)
@@ -791,7 +876,7 @@ def report(design: spec.DesignSpec, out=None) -> int:
 
 # Comparison with the cell bench
 
-SIM_LINE = re.compile(r"^(a2|a2term) (\w+): (.*)$")
+SIM_LINE = re.compile(r"^(a2|a2term|rc) (\w+): (.*)$")
 SAMPLE_LINE = re.compile(r"^(a2|a2term) (\w+) sample (\d+): (.*)$")
 PHASE_WINDOW = (-100.0, -80.0)
 
@@ -828,36 +913,60 @@ def _rows(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets:
             gain = sim.get(f"a2_gain_{side}_db")
             if gain:
                 rows.append(Row(name, f"loop gain at 100 Hz, {p.level:.3f} V, dB", f"{p.gain_db():.1f}",
-                                f"{gain[0]:.1f}", abs(gain[0] - p.gain_db()) <= GAIN_TOLERANCE_DB))
+                                f"{gain[0]:.1f}", abs(gain[0] - p.gain_db()) <= GAIN_TOLERANCE_DB,
+                                key="dowse:predict:a2_gain"))
             fu = sim.get(f"a2_{side}_fu_hz")
             if fu:
                 rows.append(Row(name, f"unity-gain frequency, {p.level:.3f} V, MHz",
                                 f"{found.crossover_hz / 1e6:.2f}", f"{fu[0] / 1e6:.2f}",
-                                abs(fu[0] / found.crossover_hz - 1) <= FU_TOLERANCE))
+                                abs(fu[0] / found.crossover_hz - 1) <= FU_TOLERANCE, key="dowse:predict:a2_fu"))
             margin = sim.get(f"a2_{side}_pm_deg")
             if margin:
                 rows.append(Row(name, f"phase margin, {p.level:.3f} V, deg", f"{found.margin_deg:.1f}",
-                                f"{margin[0]:.1f}", abs(margin[0] - found.margin_deg) <= MARGIN_TOLERANCE_DEG))
+                                f"{margin[0]:.1f}", abs(margin[0] - found.margin_deg) <= MARGIN_TOLERANCE_DEG,
+                                key="dowse:predict:a2_margin"))
             count = sim.get(f"a2_{side}_crossings")
             if count:
                 rows.append(Row(name, f"crossings of unity, {p.level:.3f} V", f"{found.count}",
-                                f"{count[1]:.0f}", count[1] == found.count))
+                                f"{count[1]:.0f}", count[1] == found.count, key="dowse:predict:a2_crossings"))
         well = sim.get("a2_well_mid_mv")
         if well:
             rows.append(Row(name, "well below the replica of the tail, mV", f"{f.well_v * 1e3:.1f}",
-                            f"{well[0]:.1f}", abs(well[0] / (f.well_v * 1e3) - 1) <= WELL_TOLERANCE))
+                            f"{well[0]:.1f}", abs(well[0] / (f.well_v * 1e3) - 1) <= WELL_TOLERANCE,
+                            key="dowse:predict:a2_well"))
+        current = sim.get("a2_supply_ua")
+        if current:
+            rows.append(Row(name, "supply without the RC's gate current, uA", f"{supply(sizes) * 1e6:.2f}",
+                            f"{current[0]:.2f}", abs(current[0] * 1e-6 / supply(sizes) - 1) <= SUPPLY_TOLERANCE,
+                            key="dowse:predict:a2_supply"))
+            rows.append(Row(name, "supply within its budget, uA", f"{SUPPLY_BUDGET * 1e6:.2f}",
+                            f"{current[0]:.2f}", current[0] * 1e-6 <= SUPPLY_BUDGET, key="dowse:sizing:a2_supply"))
+        for p, side in zip(f.points, ("low", "mid", "high")):
+            capacitance = sim.get(f"rc_c_{side}_pf")
+            if capacitance:
+                predicted = sizes.rc_c(name, p.level) * 1e12
+                rows.append(Row(name, f"RC's capacitance at 100 kHz, {p.level:.3f} V, pF", f"{predicted:.1f}",
+                                f"{capacitance[0]:.1f}", abs(capacitance[0] / predicted - 1) <= RC_TOLERANCE,
+                                key="dowse:predict:rc_c"))
+            resistance = sim.get(f"rc_r3m_{side}_kohm")
+            if resistance:
+                predicted = sizes.rc_r(name, p.level) / 1e3
+                rows.append(Row(name, f"RC's resistance at 3 MHz, {p.level:.3f} V, kOhm", f"{predicted:.2f}",
+                                f"{resistance[0]:.2f}", abs(resistance[0] / predicted - 1) <= RC_TOLERANCE,
+                                key="dowse:predict:rc_r"))
         value = sim.get("a2_term_ns")
         if value:
             # the bench holds IP at the DC level, where the middle point of the figures sits
             predicted = term(f.points[1], core.m, core.base_f * kit.CAP_FACTOR[corner.cap]).real * 1e9
             rows.append(Row(name, "A2 term at 100 Hz, nS", f"{predicted:.4f}", f"{value[0]:.4f}",
-                            within_factor(value[0], predicted, TERM_FACTOR)))
+                            within_factor(value[0], predicted, TERM_FACTOR), key="dowse:predict:a2_term"))
     if offsets is not None:
         tt = kit.CORNERS["tt"]
         predicted = figures(sizes, core, "tt", rule.level(tt.vdd), loads=loads).offset_mv
         found = sigma(offsets)
         rows.append(Row("tt", f"offset sigma over {len(offsets)} samples, mV", f"{predicted:.2f}",
-                        f"{found:.2f}", abs(found / predicted - 1) <= OFFSET_TOLERANCE))
+                        f"{found:.2f}", abs(found / predicted - 1) <= OFFSET_TOLERANCE,
+                        key="dowse:predict:a2_offset"))
     for name, values in (terms or {}).items():
         if name not in kit.CORNERS:
             raise A2Error(f"unknown corner {name!r} in the term samples")
@@ -865,7 +974,8 @@ def _rows(sizes: A2Sizes, core: CoreSizes, rule: headroom.DcRule, runs, offsets:
         predicted = figures(sizes, core, name, rule.level(corner.vdd), loads=loads).term_sigma_ns
         found = sigma(values)
         rows.append(Row(name, f"A2 term sigma over {len(values)} samples, nS", f"{predicted:.3f}",
-                        f"{found:.3f}", within_factor(found, predicted, TERM_FACTOR)))
+                        f"{found:.3f}", within_factor(found, predicted, TERM_FACTOR),
+                        key="dowse:predict:a2_term_sigma"))
     return rows
 
 

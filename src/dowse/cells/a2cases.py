@@ -161,7 +161,7 @@ def thd_deck(corner_name: str, followers: str, caps: str, rc: str, amplifier: st
         "IB vc 0 0.4u", "IBR vr 0 0.4u",
         f"Vx x 0 {vdd - 0.2:g}", f"Vx2 x2 0 {vdd - 0.2:g}", f"Vxr xr 0 {vdd - 0.2:g}",
         "XF g x x2 xr vc s2 vr vc VDD 0 capmult_followers_split",
-        "XC vc vr 0 capmult_caps", f"XR s2 0 {a2.RC_CELL}",
+        "XC vc vr 0 capmult_caps", f"XR s2 VDD 0 {a2.RC_CELL}",
         "Ibias VDD ib 0.25u", f"XA vc s2 s2 ib VDD 0 {a2.CELL}",
         f".nodeset v(vc)={level:.6g} v(s2)={level:.6g}",
         ".control", "option method=gear", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
@@ -195,7 +195,7 @@ def well_deck(corner_name: str, followers: str, caps: str, rc: str, amplifier: s
                   f"Vx{index} x{index} 0 {vdd - 0.2:g}", f"Vxr{index} xr{index} 0 {vdd - 0.2:g}",
                   f"XF{index} g{index} x{index} xr{index} vc{index} s2{index} vr{index} vc{index} VDD 0 "
                   "capmult_followers",
-                  f"XC{index} vc{index} vr{index} 0 capmult_caps", f"XR{index} s2{index} 0 {a2.RC_CELL}",
+                  f"XC{index} vc{index} vr{index} 0 capmult_caps", f"XR{index} s2{index} VDD 0 {a2.RC_CELL}",
                   f"Ibias{index} VDD ib{index} 0.25u",
                   f"XA{index} vc{index} s2{index} s2{index} ib{index} VDD 0 {a2.CELL}"]
     lines.append(".nodeset " + " ".join(f"v(vc{index})={value:.6g} v(s2{index})={value:.6g}"

@@ -124,6 +124,7 @@ class Row:
     simulated: str
     holds: bool
     extracted: str = ""
+    key: str = ""
 
 
 VIEWS = ("schematic", "extracted")
@@ -150,19 +151,21 @@ def merged(tables: list[Row], extracted: list[Row] | None, view: str) -> list[Ro
         if view == "extracted":
             raise CellError("the extracted view needs the extracted netlist's capacitances")
         return tables
-    if [(row.corner, row.figure) for row in tables] != [(row.corner, row.figure) for row in extracted]:
+    if [(row.corner, row.figure, row.key) for row in tables] != \
+            [(row.corner, row.figure, row.key) for row in extracted]:
         raise CellError("the two predictions give different rows")
     return [Row(row.corner, row.figure, row.predicted, row.simulated,
-                other.holds if view == "extracted" else row.holds, other.predicted)
+                other.holds if view == "extracted" else row.holds, other.predicted, row.key)
             for row, other in zip(tables, extracted)]
 
 
 def print_rows(rows: list[Row], out=None) -> None:
+    """The rows as a table, each ending in its verdict and its pending key ('-' for none)."""
     out = out or sys.stdout
     both = any(row.extracted for row in rows)
     second = f" {'extracted':>13s}" if both else ""
-    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s}{second} {'simulated':>13s}", file=out)
+    print(f"{'corner':13s} {'figure':44s} {'predicted':>13s}{second} {'simulated':>13s}  {'':5s}  key", file=out)
     for row in rows:
         second = f" {row.extracted:>13s}" if both else ""
         print(f"{row.corner:13s} {row.figure:44s} {row.predicted:>13s}{second} {row.simulated:>13s}"
-              f"  {'holds' if row.holds else 'MISS'}", file=out)
+              f"  {'holds' if row.holds else 'MISS':5s}  {row.key or '-'}", file=out)

@@ -683,65 +683,154 @@ def amplifier(design, um, cell: str, netlist: Path | None = None):
     return amplifier_plan(Path(netlist or NETLISTS / f"{cell}.spice").read_text(), um, cell)
 
 
-# RC branch: capacitor units in a row on one bottom-plate sheet, with the resistor and its
-# substrate tap in the first gap
+# RC branch: the resistor into the gates of PMOS devices used as a capacitor. The devices sit
+# in rows on one well, and the rows alternate, so that each gate strap and each ntap strip
+# serves the two rows beside it.
 
-RC_CLEAR = 1.0
+RC_GATE_GAP = 1.0
+RC_GATE_END = 0.18  # um of finger past the Activ
+RC_TAP_HEIGHT = 1.0
+RC_WELL = 0.31  # NWell enclosure of P+ Activ (NW.c)
+RC_TAP_WELL = 0.24  # NWell enclosure of an N+ tie (NW.e)
+RC_CLEAR = 1.0  # resistor and substrate tie off the well
+RC_SPINE = 1.0
+RC_ASPECT = 3.0
+
+# The ntap strip keeps this far from the PMOS Activ, past the PMOS pSD, which the kit draws
+# 0.3 um beyond the Activ, and the 0.03 um that pSD keeps from N+ Activ in a well (pSD.d1).
+RC_TAP_CLEAR = 0.35
+
+
+def aspect(outline: list[float]) -> float:
+    sides = sorted([outline[2] - outline[0], outline[3] - outline[1]])
+    return sides[1] / sides[0]
+
+
+def least_squat(plans: list[dict]) -> dict:
+    """The plan of least area, among those within RC_ASPECT where there are any.
+
+    A long thin cell would have long gate straps, so its small gain in area is not taken."""
+    squat = [plan for plan in plans if aspect(plan["outline"]) <= RC_ASPECT + 1e-9] or plans
+    return min(squat, key=lambda plan: area(plan["outline"]))
+
+
+def rc_devices(cell: str, ports: list[str], devices: list):
+    """The gate devices and the resistor, after the checks that the drawing relies on."""
+    for device in devices:
+        if device.pcell not in ("pmos",) + schematic.RESISTORS:
+            raise ValueError(f"{cell}: the plan draws PMOS gate capacitors and one resistor, not {device.name}")
+    gates = [device for device in devices if device.pcell == "pmos"]
+    resistors = [device for device in devices if device.pcell in schematic.RESISTORS]
+    if not gates or len(resistors) != 1:
+        raise ValueError(f"{cell}: {len(gates)} PMOS and {len(resistors)} resistors in the netlist, "
+                         f"the plan needs one resistor and a PMOS at least")
+    if len({(device.w, device.l, device.ng) for device in gates}) != 1:
+        raise ValueError(f"{cell}: the PMOS gate capacitors differ in size")
+    supply = gates[0].nets["b"]
+    gate = gates[0].nets["g"]
+    for device in gates:
+        nets = device.nets
+        if {nets["d"], nets["s"], nets["b"]} != {supply} or nets["g"] != gate:
+            raise ValueError(f"{cell}: {device.name} must have its gate on {gate} and its drain, source "
+                             f"and well on {supply}")
+    if supply not in ports:
+        raise ValueError(f"{cell}: the well net {supply} of the gate capacitors must be a port")
+    resistor = resistors[0]
+    ends = [resistor.nets["plus"], resistor.nets["minus"]]
+    if ends.count(gate) != 1 or supply in ends:
+        raise ValueError(f"{cell}: {resistor.name} must join {gate} to a port other than {supply}")
+    first = gates[0]
+    if first.w / first.ng < FINGER_CONTACT - 1e-9:
+        raise ValueError(f"{cell}: {first.name} has fingers of {first.w / first.ng:.3f} um, under the "
+                         f"{FINGER_CONTACT} um that a contact stripe needs")
+    if first.w / first.ng + RC_TAP_CLEAR > LATCH_UP_REACH + 1e-9:
+        raise ValueError(f"{cell}: a finger of {first.w / first.ng:.3f} um leaves its far end more than "
+                         f"{LATCH_UP_REACH} um from the ntap strip")
+    if transistor_size(first.w, first.l, first.ng)[0] < 2 * RC_SPINE + ROW_GAP - 1e-9:
+        raise ValueError(f"{cell}: {first.name} is too short for the two spines over its row")
+    return gates, resistor
+
+
+def rc_layout(cell: str, ports: list[str], gates: list, resistor, columns: int, um) -> dict:
+    first = gates[0]
+    length, height = transistor_size(first.w, first.l, first.ng)
+    rows = math.ceil(len(gates) / columns)
+    width = snap(columns * length + (columns - 1) * ROW_GAP)
+    supply, gate = first.nets["b"], first.nets["g"]
+    tap_gap = snap(2 * RC_TAP_CLEAR + RC_TAP_HEIGHT)
+
+    # resistor and substrate tie on the left, the well to their right
+    item = resistor_item(resistor, um)
+    box = item["box"]
+    tie_width = max(TAP_WIDTH, resistor.w)
+    column = max(snap(box[2] - box[0]), tie_width)
+    left = snap(column + RC_CLEAR + RC_WELL)
+
+    # Rows upwards from a gate strap. Even rows have their gates below, odd rows above.
+    straps = [[0.0, RC_GATE_GAP]]
+    strips = []
+    tops = []
+    y = RC_GATE_GAP
+    for row in range(rows):
+        tops.append(y)
+        y = snap(y + height)
+        if row % 2 == 0:
+            strips.append(snap(y + RC_TAP_CLEAR))
+            y = snap(y + tap_gap)
+        else:
+            straps.append([y, snap(y + RC_GATE_GAP)])
+            y = snap(y + RC_GATE_GAP)
+
+    instances = []
+    for index, device in enumerate(gates):
+        row, place = divmod(index, columns)
+        instances.append({"name": device.name, "pcell": "pmos", "role": "device", "nets": dict(device.nets),
+                          "params": {"w": um(device.w), "l": um(device.l), "ng": device.ng},
+                          "size": [length, height], "row": row, "strap": (row + 1) // 2, "tap": row // 2,
+                          "at": [snap(left + place * (length + ROW_GAP)), tops[row]]})
+    for number, strip in enumerate(strips):
+        instances.append({"name": f"TAP_{number + 1}", "pcell": "ntap1", "role": "tap", "nets": {"tie": supply},
+                          "params": {"w": um(width), "l": um(RC_TAP_HEIGHT)}, "size": [width, RC_TAP_HEIGHT],
+                          "at": [left, strip]})
+    gate_bars = [[snap(low + RC_GATE_END), snap(high - RC_GATE_END)] for low, high in straps]
+    well_top = max([snap(tops[-1] + height + RC_WELL)] + [snap(strip + RC_TAP_HEIGHT + RC_TAP_WELL) for strip in strips])
+    well = [snap(left - RC_WELL), snap(tops[0] - RC_WELL), snap(left + width + RC_WELL), well_top]
+
+    # The resistor stands on the lowest gate bar's line, the tie above it.
+    bottom = gate_bars[0][0]
+    resistor_at = [snap(column / 2 - (box[0] + box[2]) / 2), snap(bottom - box[1])]
+    tie_at = [snap(column / 2 - tie_width / 2), snap(resistor_at[1] + box[3] + RC_CLEAR)]
+    instances.append({**item, "at": resistor_at})
+    instances.append({"name": "TAP_SUBSTRATE", "pcell": "ptap1", "role": "tap",
+                      "nets": {"tie": resistor.nets["b"]}, "params": {"w": um(tie_width), "l": um(TAP_WIDTH)},
+                      "size": [tie_width, TAP_WIDTH], "at": tie_at})
+
+    boxes = [well] + [[0.0, low, column, high] for low, high in gate_bars]
+    for entry in instances:
+        x, y = entry["at"]
+        low_x, low_y, high_x, high_y = entry.get("box", [0.0, 0.0, *entry["size"]])
+        boxes.append([x + low_x, y + low_y, x + high_x, y + high_y])
+    outline = [snap(min(box[axis] for box in boxes)) for axis in (0, 1)] + [
+        snap(max(box[axis] for box in boxes)) for axis in (2, 3)]
+    return {"cell": cell, "ports": ports, "columns": columns, "rows": rows,
+            "nets": {"gate": gate, "supply": supply},
+            "gate_bars": gate_bars, "array": [left, snap(left + width)], "well": well, "outline": outline,
+            "spines": {gate: [left, snap(left + RC_SPINE)], supply: [snap(left + width - RC_SPINE), snap(left + width)]},
+            "instances": instances}
 
 
 def rc_plan(text: str, um, cell: str = "capmult_rc") -> dict:
     ports, devices = schematic.read(text, cell)
     check_nets(cell, ports, devices)
     check_substrate(cell, devices)
-    units = [device for device in devices if device.pcell == "cmim"]
-    resistors = [device for device in devices if device.pcell in schematic.RESISTORS]
-    for device in devices:
-        if device.pcell not in ("cmim",) + schematic.RESISTORS:
-            raise ValueError(f"{cell}: the plan draws capacitors and one resistor, not {device.name}")
-    if not units or len(resistors) != 1:
-        raise ValueError(f"{cell}: {len(units)} capacitors and {len(resistors)} resistors in the netlist, "
-                         f"the plan needs one resistor and a capacitor at least")
-    if len({(unit.w, unit.l, unit.nets["top"], unit.nets["bottom"]) for unit in units}) != 1:
-        raise ValueError(f"{cell}: the capacitor units differ in size or nets")
-    unit = units[0]
-    resistor = resistors[0]
-    top, bottom = unit.nets["top"], unit.nets["bottom"]
-    ends = [resistor.nets["plus"], resistor.nets["minus"]]
-    if bottom not in ends or resistor.nets["b"] not in ends:
-        raise ValueError(f"{cell}: {resistor.name} must join the bottom plates on {bottom} to its own bulk")
-    ground = resistor.nets["b"]
+    gates, resistor = rc_devices(cell, ports, devices)
 
-    # units in a row
-    item = resistor_item(resistor, um)
-    box = item["box"]
-    gap = snap(box[2] - box[0] + 2 * RC_CLEAR)
-    if box[3] - box[1] + RC_CLEAR + TAP_WIDTH > unit.l:
-        raise ValueError(f"{cell}: {resistor.name} is {box[3] - box[1]} um long, "
-                         f"which does not fit beside a unit {unit.l} um high with its tap")
-    instances = [{"name": device.name, "pcell": "cmim", "role": "cap", "nets": dict(device.nets),
-                  "params": {"w": um(device.w), "l": um(device.l)}, "size": [device.w, device.l],
-                  "at": [snap(index * (unit.w + gap)), 0.0]}
-                 for index, device in enumerate(units)]
-
-    # resistor and tap in the first gap
-    stripes = resistor.bends + 1
-    plus_ground = ends[0] == ground
-    ground_on_top = not plus_ground and stripes % 2 == 1
-    tap_width = max(TAP_WIDTH, resistor.w)
-    x = snap(unit.w + gap / 2 - (box[0] + box[2]) / 2)
-    if ground_on_top:
-        y = snap(-box[1])
-        tap_y = snap(y + box[3] + RC_CLEAR)
-    else:
-        tap_y = 0.0
-        y = snap(TAP_WIDTH + RC_CLEAR - box[1])
-    ground_x = x + resistor.w / 2 if plus_ground else x + box[2] - SALBLOCK_OVER - resistor.w / 2
-    instances.append({**item, "at": [x, y]})
-    instances.append({"name": "TAP", "pcell": "ptap1", "role": "tap", "nets": {"tie": ground},
-                      "params": {"w": um(tap_width), "l": um(TAP_WIDTH)}, "size": [tap_width, TAP_WIDTH],
-                      "at": [snap(ground_x - tap_width / 2), tap_y]})
-    return {"cell": cell, "ports": ports, "gap": gap, "strap": STRAP,
-            "nets": {"top": top, "bottom": bottom, "ground": ground}, "instances": instances}
+    # the column count of least area, no row left empty
+    plans = [rc_layout(cell, ports, gates, resistor, columns, um) for columns in range(1, len(gates) + 1)
+             if math.ceil(len(gates) / columns) * columns - len(gates) < columns]
+    best = least_squat(plans)
+    check_once(cell, devices, best["instances"])
+    return best
 
 
 def rc(design, um, netlist: Path | None = None):

@@ -12,7 +12,7 @@ import gdstk
 from dowse.layout.floorplan import GRID, snap
 
 LAYERS = {
-    "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+    "nwell": (31, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
     "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
@@ -24,6 +24,7 @@ CONT_SPACE = 0.18
 VIA1 = 0.19
 VIA1_SPACE = 0.22
 VIA = 0.19  # Via2 to Via4
+VIA_SPACE = 0.22
 TOPVIA1 = 0.42
 TOPVIA2 = 0.9
 
@@ -403,45 +404,106 @@ def route_amplifier(cell, plan):
 
 # RC branch
 
+GATE_STRAP_INSET = 0.04  # Metal1 inside the gate bar, so 0.22 um off the contact stripes' ends (M1.e)
+SPINE_END = 0.3
+ARM = 0.5
+
+
+def tie_metal(tap):
+    return bounds(tap["shapes"]["metal1"])
+
+
+def via_row(cell, x0, x1, y):
+    row_of(cell, "via1", x0, x1, y, VIA1, VIA1_SPACE)
+
+
 def route_rc(cell, plan):
-    units = [device for device in plan["instances"] if device["role"] == "cap"]
-    resistor = next(device for device in plan["instances"] if device["role"] == "resistor")
-    tap = next(device for device in plan["instances"] if device["role"] == "tap")
+    devices = [device for device in plan["instances"] if device["role"] == "device"]
+    strips = [device for device in plan["instances"] if device["pcell"] == "ntap1"]
+    resistors = [device for device in plan["instances"] if device["role"] == "resistor"]
+    ties = [device for device in plan["instances"] if device["pcell"] == "ptap1"]
+    if not devices or len(resistors) != 1 or len(ties) != 1:
+        raise RouteError(f"{plan['cell']}: the plan needs gate devices, one resistor and one substrate tie")
     nets = plan["nets"]
-    half = plan["strap"] / 2
+    bars = plan["gate_bars"]
+    rect(cell, "nwell", *plan["well"])
 
-    # bottom plates on one sheet
-    sheet = bounds([box for unit in units for box in unit["shapes"]["metal5"]])
-    rect(cell, "metal5", *sheet)
+    # gate fingers into the bars, and source and drain stripes into the ntap strips
+    reach = [[math.inf, -math.inf] for _ in bars]
+    for device in devices:
+        gates = unique(device["shapes"]["gatpoly"])
+        stripes = unique(device["shapes"]["metal1"])
+        if len(stripes) != len(gates) + 1:
+            raise RouteError(f"{device['name']}: {len(stripes)} contact stripes for {len(gates)} fingers")
+        low, high = bars[device["strap"]]
+        ends = [gate[3] for gate in gates] if device["row"] % 2 else [gate[1] for gate in gates]
+        if any(abs(end - (low if device["row"] % 2 else high)) > 1e-6 for end in ends):
+            raise RouteError(f"{device['name']}: its fingers end at {sorted(set(ends))}, off the gate bar "
+                             f"from {low} to {high}")
+        span = reach[device["strap"]]
+        span[0] = min(span[0], gates[0][0])
+        span[1] = max(span[1], gates[-1][2])
+        tie = tie_metal(strips[device["tap"]])
+        for stripe in stripes:
+            rect(cell, "metal1", stripe[0], min(stripe[1], tie[1]), stripe[2], max(stripe[3], tie[3]))
 
-    # top plates across the gaps
-    plates = [bounds(unit["shapes"]["topmetal1"]) for unit in units]
-    for left, right in zip(plates, plates[1:]):
-        y = snap((left[1] + left[3]) / 2)
-        rect(cell, "topmetal1", left[2] - 3.0, y - half, right[0] + 3.0, y + half)
-    label = {nets["top"]: ("topmetal1", plates[0][2] - 1.0, snap((plates[0][1] + plates[0][3]) / 2)),
-             nets["bottom"]: ("metal5", sheet[0] + 0.3, sheet[1] + 0.3)}
+    left, right = plan["array"]
+    for (low, high), (start, end) in zip(bars, reach):
+        if start > end:
+            raise RouteError(f"{plan['cell']}: no fingers reach the gate bar from {low} to {high}")
+        middle = snap((low + high) / 2)
+        rect(cell, "gatpoly", start, low, end, high)
+        row_of(cell, "cont", start + 0.07, end - 0.07, middle, CONT, CONT_SPACE)
+        rect(cell, "metal1", left, low + GATE_STRAP_INSET, right, high - GATE_STRAP_INSET)
 
-    # resistor ends, to the sheet and the tap
-    tie = bounds(tap["shapes"]["metal1"])
+    # spines: the gate bars on one, the ntap strips on the other
+    gate_spine = plan["spines"][nets["gate"]]
+    supply_spine = plan["spines"][nets["supply"]]
+    for low, high in bars:
+        via_row(cell, gate_spine[0] + 0.1, gate_spine[1] - 0.1, snap((low + high) / 2))
+    supply_ys = []
+    for strip in strips:
+        metal = tie_metal(strip)
+        supply_ys.append(snap((metal[1] + metal[3]) / 2))
+        via_row(cell, max(supply_spine[0], metal[0]) + 0.05, min(supply_spine[1], metal[2]) - 0.05, supply_ys[-1])
+    rect(cell, "metal2", supply_spine[0], min(supply_ys) - SPINE_END, supply_spine[1], max(supply_ys) + SPINE_END)
+
+    # resistor: a pad on each end, the gate end's pad on an arm to the spine
+    resistor = resistors[0]
+    label = {}
+    pads = {}
     for terminal, head in zip(("plus", "minus"), resistor_ends(resistor)):
         net = resistor["nets"][terminal]
-        x, y = snap((head[0] + head[2]) / 2), snap((head[1] + head[3]) / 2)
-        if net == nets["bottom"]:
-            square(cell, "via1", x, y, VIA1)
-            for metal, via in (("metal2", "via2"), ("metal3", "via3"), ("metal4", "via4")):
-                square(cell, metal, x, y, STACK_PAD)
-                square(cell, via, x, y, VIA)
-        elif net == nets["ground"]:
-            rect(cell, "metal1", head[0], min(head[1], tie[1]), head[2], max(head[3], tie[3]))
-        else:
-            raise RouteError(f"{resistor['name']}: its {terminal} end is on {net}, neither {nets['bottom']} "
-                             f"nor {nets['ground']}")
-    label[nets["ground"]] = ("metal1", snap((tie[0] + tie[2]) / 2), snap((tie[1] + tie[3]) / 2))
+        y = snap((head[1] + head[3]) / 2)
+        via_row(cell, head[0] + 0.05, head[2] - 0.05, y)
+        pads[net] = [head[0], y - ARM / 2, head[2], y + ARM / 2]
+        rect(cell, "metal2", *pads[net])
+        if net != nets["gate"]:
+            label[net] = ("metal2", snap((head[0] + head[2]) / 2), y)
+    if nets["gate"] not in pads:
+        raise RouteError(f"{resistor['name']}: neither end is on {nets['gate']}")
+    pad = pads.pop(nets["gate"])
+    arm = [pad[0], pad[1], gate_spine[1], pad[3]]
+    y = snap((pad[1] + pad[3]) / 2)
 
+    # With an odd number of bends both ends lie at the foot, and an arm from the first end
+    # would cross the second's pad, so that arm runs on Metal3.
+    if any(pad[2] <= other[0] < arm[2] and abs(other[1] - pad[1]) < ARM_APART for other in pads.values()):
+        rect(cell, "metal3", *arm)
+        for x0, x1 in ((pad[0], pad[2]), gate_spine):
+            row_of(cell, "via2", x0 + 0.1, x1 - 0.1, y, VIA, VIA_SPACE)
+    else:
+        rect(cell, "metal2", *arm)
+    gate_ys = [snap((low + high) / 2) for low, high in bars] + [y]
+    rect(cell, "metal2", gate_spine[0], min(gate_ys) - SPINE_END, gate_spine[1], max(gate_ys) + SPINE_END)
+
+    # port labels
+    tie = tie_metal(ties[0])
+    label[ties[0]["nets"]["tie"]] = ("metal1", snap((tie[0] + tie[2]) / 2), snap((tie[1] + tie[3]) / 2))
+    label[nets["supply"]] = ("metal2", snap(sum(supply_spine) / 2), supply_ys[0])
     for net in plan["ports"]:
         if net not in label:
-            raise RouteError(f"{plan['cell']}: port {net} reaches no plate and no tap")
+            raise RouteError(f"{plan['cell']}: port {net} reaches no pad, spine or tie")
         layer, x, y = label[net]
         port(cell, layer, net, x, y)
 

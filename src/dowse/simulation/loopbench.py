@@ -52,6 +52,16 @@ LEAST_FIELDS = {**FIXED_NODES, "d": 3, "f": 3, "h": 3, "w": 3, "j": 4, "z": 4, "
                 "q": 4, "e": 2, "g": 2}
 CONTROLLED = {"e", "g"}
 
+# Cells of the project and the two views they come in
+CELL_PREFIX = "capmult_"
+EXTRACTED = "extracted"
+SCHEMATIC = "schematic"
+EXTRACTED_MARK = ", extracted by Magic"
+WRITTEN_MARK = ": written by "
+SCHEMATIC_FOLDER = "build/netlist"
+EXTRACTED_FOLDER = "build/extracted"
+CONFIG = "signoff/capmult.toml"
+
 
 class LoopBenchError(Exception):
     pass
@@ -504,6 +514,135 @@ def quoted(path: Path) -> str:
     return f'.include "{path}"'
 
 
+# Cell views
+
+@dataclass(frozen=True)
+class CellView:
+    name: str
+    view: str
+    path: Path
+
+
+def shown(path: Path) -> str:
+    try:
+        return str(path.relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def mark_above(source: Source, start: int) -> str | None:
+    """The comment line nearest above a card, blank lines skipped."""
+    for card in reversed(source.cards[:start]):
+        if card.fields:
+            return None
+        text = card.lines[0].strip()
+        if text:
+            return text if text.startswith("*") else None
+    return None
+
+
+def definition_cards(source: Source, start: int, end: int) -> list[list[str]]:
+    return [card.fields for card in source.cards[start:end + 1] if card.fields]
+
+
+def written_cards(folder: Path, name: str) -> list[list[str]]:
+    """Cards of a cell's subcircuit in the netlist the project wrote for it."""
+    path = folder / f"{name}.spice"
+    if not path.is_file():
+        raise LoopBenchError(f"{name} is not an extraction, and there is no written netlist {shown(path)} "
+                             f"to hold it against")
+    title, cards = read_cards(path, has_title=True)
+    if not title.lower().startswith(f"* {name.lower()}{WRITTEN_MARK}"):
+        raise LoopBenchError(f"{shown(path)} does not begin with '* {name}{WRITTEN_MARK}...', "
+                             f"so it is not a netlist the project wrote")
+    source = Source(path, cards)
+    definitions = source.definitions()
+    if name.lower() not in definitions:
+        raise LoopBenchError(f"{shown(path)} does not define subcircuit {name}")
+    return definition_cards(source, *definitions[name.lower()])
+
+
+def view_of(source: Source, start: int, end: int, schematic_folder: Path) -> str:
+    """Extracted when Magic's line stands above the .subckt, schematic when the subcircuit is
+    exactly the one the project wrote, and an error otherwise."""
+    name = source.cards[start].fields[1]
+    above = mark_above(source, start)
+    if above is not None and above.lower() == f"* {name}{EXTRACTED_MARK}".lower():
+        return EXTRACTED
+    if definition_cards(source, start, end) == written_cards(schematic_folder, name):
+        return SCHEMATIC
+    raise LoopBenchError(f"subcircuit {name} in {shown(source.path)} is neither an extraction (a line "
+                         f"'* {name}{EXTRACTED_MARK}' above its .subckt) nor the netlist written in "
+                         f"{shown(schematic_folder / f'{name}.spice')}")
+
+
+def cell_views(sources: list[Source], schematic_folder: Path) -> list[CellView]:
+    views, seen = [], {}
+    for source in sources:
+        for key, (start, end) in source.definitions().items():
+            if not key.startswith(CELL_PREFIX):
+                continue
+            if key in seen:
+                raise LoopBenchError(f"cell {key} is defined in both {shown(seen[key])} and {shown(source.path)}")
+            seen[key] = source.path
+            views.append(CellView(key, view_of(source, start, end, schematic_folder), source.path))
+    return views
+
+
+def cell_file(name: str, view: str, schematic_folder: Path, extracted_folder: Path) -> Source:
+    folder = extracted_folder if view == EXTRACTED else schematic_folder
+    path = (folder / f"{name}.spice").resolve()
+    if not path.is_file():
+        if view == EXTRACTED:
+            raise LoopBenchError(f"there is no extraction of {name} at {shown(path)}, so run "
+                                 f"'signoff extract {CONFIG} {name}' first")
+        raise LoopBenchError(f"there is no written netlist of {name} at {shown(path)}")
+    source = Source(path, read_cards(path)[1])
+    if name.lower() not in source.definitions():
+        raise LoopBenchError(f"{shown(path)} does not define subcircuit {name}")
+    return source
+
+
+def loop_cells(netlist: Source, others: list[Source], names: list[str], schematic_folder: Path,
+               extracted_folder: Path) -> tuple[list[Source], list[CellView]]:
+    """Files of the loop's other cells in the view of the bench's own cell, and the view of every
+    cell, refusing a loop that mixes the two views."""
+    keys = [name.lower() for name in names]
+    for name in names:
+        if not NAME.match(name) or not name.lower().startswith(CELL_PREFIX):
+            raise LoopBenchError(f"--cell {name!r} must be a cell name beginning with {CELL_PREFIX}")
+        if keys.count(name.lower()) > 1:
+            raise LoopBenchError(f"--cell {name} is given more than once")
+
+    own = cell_views([netlist], schematic_folder)
+    if not own:
+        if names or any(key.startswith(CELL_PREFIX) for source in others for key in source.definitions()):
+            raise LoopBenchError(f"the netlist {shown(netlist.path)} holds no cell named {CELL_PREFIX}*, "
+                                 f"so the view of the loop's cells cannot be read from it")
+        return [], []
+    view = own[0].view
+    for cell in own[1:]:
+        if cell.view != view:
+            raise LoopBenchError(f"the netlist {shown(netlist.path)} holds {own[0].name} {view} "
+                                 f"and {cell.name} {cell.view}")
+
+    cells = [cell_file(name, view, schematic_folder, extracted_folder) for name in names]
+    views = cell_views([netlist, *cells, *others], schematic_folder)
+    for cell in views:
+        if cell.view != view:
+            raise LoopBenchError(f"the {view} view of the loop would take the {cell.view} netlist of "
+                                 f"{cell.name} from {shown(cell.path)}")
+    return cells, views
+
+
+def view_lines(views: list[CellView]) -> list[str]:
+    if not views:
+        return []
+    counts = {kind: sum(cell.view == kind for cell in views) for kind in (EXTRACTED, SCHEMATIC)}
+    return [*(f"# view {cell.name} {cell.view} {shown(cell.path)}" for cell in views),
+            f"cells_extracted = {counts[EXTRACTED]}", f"cells_schematic = {counts[SCHEMATIC]}"]
+
+
 # Run
 
 @dataclass(frozen=True)
@@ -595,9 +734,20 @@ def existing(path: str, what: str) -> Path:
     return result
 
 
-def measure(args) -> list[str]:
+@dataclass(frozen=True)
+class Plan:
+    setup: Setup
+    loops: list[str]
+    levels: list[float]
+    folder: Path
+    corner: str | None
+    views: list[CellView]
+
+
+def prepare(args) -> Plan:
+    """Everything the runs need, read and checked before the first ngspice run."""
     header = existing(setting(args.header, "SIGNOFF_HEADER", "--header"), "header")
-    netlist = existing(setting(args.netlist, "SIGNOFF_NETLIST", "--netlist"), "netlist")
+    netlist_path = existing(setting(args.netlist, "SIGNOFF_NETLIST", "--netlist"), "netlist")
     folder = Path(setting(args.dir, "SIGNOFF_DIR", "--dir")).resolve()
     vdd_text = setting(args.vdd, "SIGNOFF_VDD", "--vdd")
     try:
@@ -618,10 +768,16 @@ def measure(args) -> list[str]:
     check_fixture(fixture)
     # the header is read only to refuse a garbled one
     read_cards(header)
-    others = [Source(netlist, read_cards(netlist)[1])]
+    netlist = Source(netlist_path, read_cards(netlist_path)[1])
+    includes = []
     for path in args.include:
         resolved = existing(path, "include")
-        others.append(Source(resolved, read_cards(resolved)[1]))
+        includes.append(Source(resolved, read_cards(resolved)[1]))
+
+    # views before the cut, which rewrites the cards it moves
+    cells, views = loop_cells(netlist, [*includes, fixture], args.cell, Path(args.schematic_folder),
+                              Path(args.extracted_folder))
+    others = [netlist, *includes, *cells]
 
     scope = find_scope(fixture, others, args.inside)
     make_cut(scope, args.net, args.load)
@@ -629,13 +785,17 @@ def measure(args) -> list[str]:
     if "t1" in loops:
         check_servo_node(fixture, args.servo_node)
     setup = Setup(fixture, header, others, scope, args.net, args.servo_node)
+    return Plan(setup, loops, levels(args.level_fraction, args.swing, vdd), folder, corner, views)
 
-    output = []
-    for label, level in zip(("dc", "low", "high"), levels(args.level_fraction, args.swing, vdd)):
-        for loop in loops:
-            at = f" ({corner})" if corner else ""
+
+def measure(args) -> list[str]:
+    plan = prepare(args)
+    output = view_lines(plan.views)
+    for label, level in zip(("dc", "low", "high"), plan.levels):
+        for loop in plan.loops:
+            at = f" ({plan.corner})" if plan.corner else ""
             output.append(f"# {loop} at level {level:.4f} V{at}")
-            results, margin = run_loop(setup, loop, level, folder / f"{loop}_{label}")
+            results, margin = run_loop(plan.setup, loop, level, plan.folder / f"{loop}_{label}")
             if margin.count > 1:
                 output.append(f"# {loop} margin {margin.describe()}")
             if label == "dc" and f"{loop}_h_error_deg" in results:
@@ -645,7 +805,7 @@ def measure(args) -> list[str]:
     return output
 
 
-def main(argv=None) -> int:
+def parse(argv=None) -> argparse.Namespace:
     parser = argparse.ArgumentParser(description="Loop gain by Middlebrook injection at a cut net")
     parser.add_argument("--fixture", required=True)
     parser.add_argument("--net", required=True)
@@ -654,14 +814,21 @@ def main(argv=None) -> int:
     parser.add_argument("--level-fraction", type=float, required=True)
     parser.add_argument("--swing", type=float, required=True)
     parser.add_argument("--include", action="append", default=[])
+    parser.add_argument("--cell", action="append", default=[],
+                        help="another cell of the loop, taken in the view of the netlist's own cell")
+    parser.add_argument("--schematic-folder", default=SCHEMATIC_FOLDER)
+    parser.add_argument("--extracted-folder", default=EXTRACTED_FOLDER)
     parser.add_argument("--inside")
     parser.add_argument("--servo-node", default="ip")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--vdd")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def main(argv=None) -> int:
+    args = parse(argv)
     try:
         output = measure(args)
     except (LoopBenchError, KitError, OSError) as error:

@@ -1,0 +1,4 @@
+* capmult_follow, extracted by Magic
+.subckt capmult_follow g vc
+R0 g vc 2.1k
+.ends
