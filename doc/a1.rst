@@ -61,7 +61,7 @@ swing. Only MBN's gate loads the compensation node.
 
 The buffer's 2 uA is set by the pole it must keep clear of T1's crossover. With the extracted
 wiring the model puts the output follower's pole at 28.7 to 46.0 MHz and the level shift's at
-37.4 to 57.6 MHz, against T1 crossing at 3.1 to 5.9 MHz (doc/a1/model.txt). Twice the buffer
+37.4 to 57.6 MHz, against T1 crossing at 3.0 to 5.3 MHz (doc/a1/model.txt). Twice the buffer
 current gained 1.8 degrees of T1 in a working run (see Attempts at T1), which the supply share
 does not pay for.
 
@@ -150,8 +150,8 @@ on s2 it reduces to the plan's m·TA2/(1 + TA2) (``test_row_share_is_the_plans_w
 and ``test_row_share_by_hand_with_the_rc`` against a hand calculation).
 
 The plan's term leaves out the current that the RC takes from s2 above A2's bandwidth. With it
-the model gives T1 38.0 to 42.1 degrees, and with the plan's term only 12.1 to 18.2 degrees
-(doc/a1/model.txt). This is finding A1-1 of the design review.
+the model gives T1 49.0 to 53.8 degrees with the RC of the A2 page, and with the plan's term
+only 0.2 to 12.3 degrees (doc/a1/model.txt). This is finding A1-1 of the design review.
 
 The ratio in the model runs from 4.21 (slow_cold) to 5.04 (fast_hot_low) against 4.50 at tt,
 12% at most from tt. As a second simulation, the deck of ``test_rc_and_ratio_against_ngspice``
@@ -196,20 +196,30 @@ of tt. The first A1, with Rc on a diode at a fixed current, spanned 0.99 to 1.66
 
 ``dowse amplifiers`` searches ratios of 3 to 5 and crossovers of 0.5 to 1.0 MHz with the
 extracted wiring, and prints for each the worst corner's error of H at 100 kHz at the DC level,
-both least margins and the greatest peak of \|H| (doc/a1/model.txt). No choice holds the error
-within 5.5 degrees and both margins at 45 degrees at every corner. A lower crossover buys T1 and
-costs phase at 100 kHz. At 4.5 and 0.5 MHz the error is 5.92 degrees with T1 at 44.4, and at 3.0
-and 0.5 MHz T1 is 47.1 degrees with an error of 9.25. The chosen 4.5 and 0.6 MHz gives 4.89
-degrees, T2 49.6 and T1 38.0 degrees in the worst corners, with \|H| peaking at 1.36.
+both least margins and the greatest peak of \|H| (doc/a1/model.txt). With the RC of the A2 page
+three choices hold the error within 5.5 degrees and both margins at 45 degrees at every corner
+in the model: the chosen ratio of 4.5 at 0.6 MHz, which gives 4.89 degrees, T2 49.6 and T1 49.0
+degrees in the worst corners with \|H| peaking at 1.36, and a ratio of 5.0 at 0.5 or 0.6 MHz,
+which peaks at 1.42 to 1.43 and leaves T2 at 46.1 to 47.2 degrees. A lower crossover buys T1 and
+costs phase at 100 kHz: at 3.0 and 0.5 MHz T1 is 55.4 degrees with an error of 9.25. The model
+puts T2 at the fast corners at 125 C about 5 degrees above the bench, so the choice was not
+moved toward a ratio of 5.0.
 
 Benches
 -------
 
 ``make a1-bench`` runs two benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
-corners, first on the schematic and then on the extracted cell, and holds each result against
-the prediction (``doc/a1/``, generated). A1 drives the follower row and the base capacitors,
-which both benches take from their schematics. A2 is the cell capmult_a2 with the series RC
-capmult_rc on s2 (``test_loop_fixture_carries_the_a2_cell``). The parts of the core that are
+corners, first on the schematic and then after extraction, and holds each result against the
+prediction (``doc/a1/``, generated). A1 drives the follower row and the base capacitors, and A2
+is the cell capmult_a2 with the series RC capmult_rc on s2
+(``test_loop_fixture_carries_the_a2_cell``). In the extracted view every cell of the loop is
+extracted (DR-33). signoff hands the a1loop command bench A1's extracted netlist alone, so
+``make a1-bench`` first runs ``signoff extract`` on the followers, the caps, A2 and the RC, and
+``dowse.simulation.loopbench`` takes each cell named by ``--cell`` from the same view as A1:
+``build/netlist`` on the schematic, ``build/extracted`` after extraction. It refuses a mix of
+views, and prints a ``# view`` line for each cell and the figures cells_extracted and
+cells_schematic, which the printouts carry (``tests/test_loopbench.py``, where a run whose
+extracted view would include a schematic netlist fails). The parts of the core that are
 not drawn yet are ideal in the benches: x is held at VDD - 0.2 V, the sinks at vc and vr are
 0.4 uA sources, and 0.5 uA comes into ibias.
 
@@ -228,8 +238,9 @@ Results
 
 The figures come from one run of ``make a1-bench``. Its printouts and comparisons are
 ``doc/a1/schematic.txt``, ``doc/a1/extracted.txt``, ``doc/a1/model.txt`` and
-``doc/a1/compare_*.txt``. Margins are the least over the three levels of IP, and every loop
-crossed unity once.
+``doc/a1/compare_*.txt``. After extraction every cell of the loop is extracted (the printouts'
+``# view`` lines and cells_extracted=5). Margins are the least over the three levels of IP, and
+every loop crossed unity once.
 
 .. list-table::
    :header-rows: 1
@@ -244,61 +255,63 @@ crossed unity once.
    * - tt
      - 7.49
      - 0.61
-     - 52.8 / 51.5
-     - 51.1 / 41.6
+     - 52.7 / 51.6
+     - 61.0 / 53.8
      - 3.26
      - 0.072 to 0.799
    * - slow_cold
      - 7.45
      - 0.69
      - 60.2 / 58.8
-     - 47.3 / 35.3
-     - 3.29
+     - 58.8 / 49.4
+     - 3.30
      - 0.047 to 0.582
    * - fast_hot
      - 7.38
      - 0.42
      - 45.1 / 44.1
-     - 48.1 / 41.9
+     - 53.6 / 49.3
      - 5.31
      - 0.207 to 1.021
    * - slow_hot
      - 7.28
      - 0.40
      - 54.3 / 53.2
-     - 51.5 / 44.2
-     - 5.87
+     - 64.2 / 57.8
+     - 5.88
      - 0.117 to 0.678
    * - fast_hot_low
      - 7.22
      - 0.40
      - 45.4 / 44.5
-     - 46.6 / 42.0
-     - 5.90
+     - 53.0 / 49.1
+     - 5.91
      - 0.187 to 0.793
 
 The swing is the DC level and 0.2 V either side, from 0.215 V to 0.615 V at tt, 0.174 V to
 0.574 V at 1.08 V and 0.257 V to 0.657 V at fast_hot. fu is the schematic's at the DC level.
-T1 crosses at 3.7 to 3.9 MHz at tt after extraction, against 11 MHz for the first A1, and at
-1.5 to 5.2 MHz over all corners. The open-loop gain at 100 Hz is 41.2 dB (fast_hot_low) to
-59.0 dB (tt). \|H| peaks at 1.45 at most after extraction, and the servo carries 5.4 nA at most.
+T1 crosses at 3.4 to 3.5 MHz at tt after extraction, against 11 MHz for the first A1, and at
+1.4 to 4.5 MHz over all corners. The open-loop gain at 100 Hz is 41.2 dB (fast_hot_low) to
+59.0 dB (tt). \|H| peaks at 1.45 at most after extraction, and the servo carries 3.7 nA at most.
 The range of g with A1 open covers what the followers need at every corner.
 
-What holds: the supply within 8 uA at every corner, T2 at 51.5 degrees or more except at the
-fast corners at 125 C, the error of H at the DC level at tt, slow_cold and fast_hot, and the
-input range everywhere but at fast_hot_low.
+What holds: T1 at 49.1 degrees or more after extraction with every cell extracted, against the
+45 degrees of t1_margin and the 48 degrees aimed at (DR-34), the supply within 8 uA at every
+corner, T2 at 51.6 degrees or more except at the fast corners at 125 C, the error of H at the DC
+level at tt, slow_cold and fast_hot, and the input range everywhere but at fast_hot_low. T1 stays
+on the pending list with its figures until the whole block is built, because M3, the sinks and
+the mirror will add their poles.
 
 What does not, each a row of the pending list:
 
-- T1 after extraction, 35.3 to 44.2 degrees (t1_margin). The next section says what sets it.
 - T2 at fast_hot and fast_hot_low, 44.1 and 44.5 degrees after extraction (t2_margin). There
   fu falls to 0.40 to 0.42 MHz and T2 crosses below the Rc·Cc zero.
-- The error of H at 100 kHz at the DC level, 5.87 degrees at slow_hot and 5.90 at fast_hot_low
+- The error of H at 100 kHz at the DC level, 5.88 degrees at slow_hot and 5.91 at fast_hot_low
   against the plan's 5.5 (a1_phase_budget). A1's tail and the follower current are fixed, so
   every frequency of T2 falls with temperature. A tail that tracks gm1 belongs to the bias
   section.
-- The error of H at the ends of the swing, 9.95 degrees at the bottom at fast_hot_low, 8.05 at
-  slow_hot and 6.54 at the top at slow_cold (a1_h_error_ends).
+- The error of H at the ends of the swing, 9.98 degrees at the bottom at fast_hot_low, 8.07 at
+  slow_hot and 6.56 at the top at slow_cold (a1_h_error_ends).
 - The bottom of the input range at fast_hot_low, 0.187 V against 0.174 V (a1_input_range). The
   first A1 reached 0.207 V there. At the bottom of the swing g sits near 0.29 V, and y one VSG of
   MBP below it, so MBNS runs near triode, and MN6 with it on the side of a. The open-loop gain
@@ -306,8 +319,9 @@ What does not, each a row of the pending list:
 - The supply, 7.22 to 7.49 uA against 7.05 uA by design, 6% over at tt, because the narrow NMOS
   mirror outputs carry 9% to 21% more than their share (a1_supply in the predict rows). It is
   within the 8 uA budget everywhere.
-- The model's fu, gain, T2 and error of H at the fast corners at 125 C (the a1 rows among the
-  predict rows). In one study run of the fast_hot loop deck the bench's T2 was about 0.7 times
+- The model's fu, gain, T2 and error of H at the fast corners at 125 C, and its T1 from the
+  tables alone at the fast corners at 125 C, 63.2 degrees against 53.6 and 53.0 on the schematic
+  (the a1 rows among the predict rows). In one study run of the fast_hot loop deck the bench's T2 was about 0.7 times
   the model's between 100 kHz and 1 MHz.
 
 What sets T1 after extraction
@@ -315,10 +329,10 @@ What sets T1 after extraction
 
 Extraction puts 18.8 fF on a, 17.2 fF on rc, 13.0 fF on the fold nodes, 20.2 fF on y and
 7.0 fF on g, read from the extracted cell by ``dowse.simulation.extracted``. Wiring between a
-and rc lies across Cc, so it is left out of both. The model with these loads puts T1 at 38.0 to
-42.1 degrees against 35.3 to 44.2 in the bench, within 5 degrees, and from the tables alone at
-51.6 to 53.8. Removing one node's wiring at a time in the model shows where the loss sits
-(doc/a1/model.txt, ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
+and rc lies across Cc, so it is left out of both. The model with these loads puts T1 at 49.0 to
+53.8 degrees against 49.1 to 57.8 in the bench with every cell extracted, within 5 degrees, and
+from the tables alone at 61.7 to 65.0. Removing one node's wiring at a time in the model shows
+where the loss sits (doc/a1/model.txt, ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
 
 .. list-table::
    :header-rows: 1
@@ -330,11 +344,11 @@ and rc lies across Cc, so it is left out of both. The model with these loads put
      - slow_hot
      - fast_hot_low
    * - as drawn
-     - 41.3
-     - 38.0
-     - 41.6
-     - 42.1
-     - 41.4
+     - 51.8
+     - 49.0
+     - 52.6
+     - 53.8
+     - 52.6
    * - A2 ideal
      - 55.1
      - 53.8
@@ -342,41 +356,47 @@ and rc lies across Cc, so it is left out of both. The model with these loads put
      - 54.7
      - 54.4
    * - without the wiring of a
-     - 45.4
-     - 42.5
-     - 45.2
-     - 46.0
-     - 44.9
+     - 55.9
+     - 53.4
+     - 56.2
+     - 57.7
+     - 56.2
    * - without the wiring of rc
-     - 45.5
-     - 42.6
-     - 45.2
-     - 45.9
-     - 44.9
+     - 55.7
+     - 53.2
+     - 55.9
+     - 57.4
+     - 56.0
    * - without the wiring of the fold
-     - 43.4
-     - 40.1
-     - 43.5
-     - 44.0
-     - 43.2
+     - 53.7
+     - 51.0
+     - 54.4
+     - 55.6
+     - 54.5
    * - without the wiring of y
-     - 43.0
-     - 39.7
-     - 43.2
-     - 43.6
-     - 42.9
+     - 53.3
+     - 50.6
+     - 54.0
+     - 55.2
+     - 54.1
    * - without the wiring of g
-     - 41.5
-     - 38.2
-     - 41.8
-     - 42.3
-     - 41.6
+     - 52.0
+     - 49.2
+     - 52.8
+     - 54.0
+     - 52.8
 
-The path that sets T1 is the M2 row through A2. Above A2's bandwidth the row no longer carries
-m·ic, and that costs 13 to 16 degrees (``test_a2_in_t1_costs_margin``,
-``test_paths_name_the_a2_path``). Of the wiring, a and rc cost about 4 degrees each through the
-pole 1/(Rc·(Ca + Crc)), the fold about 2 and y about 1.5. Rc is now 157 kOhm at tt. The first
-A1 had Rc near 400 kOhm, and the wiring took 26 to 30 degrees from its model's T1.
+The path through A2 now costs 1 to 5 degrees, against 13 to 16 degrees with the earlier 10 pF of
+cmim and 9 kOhm on s2 (``test_a2_in_t1_costs_margin``, ``test_paths_name_the_a2_path``). Above
+A2's bandwidth the row no longer carries m·ic through A2, but the RC's 3,200 um2 of PMOS gate
+behind 3.5 kOhm carries it. Of the wiring, a and rc cost about 4 degrees each through the pole
+1/(Rc·(Ca + Crc)), the fold about 2 and y about 1.5. Rc is 157 kOhm at tt. The first A1 had Rc
+near 400 kOhm, and the wiring took 26 to 30 degrees from its model's T1.
+
+The review's runs that led to the change (DR-33, DR-34) had T1 at 32.6 to 41.2 degrees with
+every cell extracted and the earlier RC, against 35.3 to 44.2 degrees in the printouts of the
+earlier loop bench, which took the followers, the caps, A2 and the RC from their schematics.
+The working runs that set the RC's resistor and device count are on the A2 page.
 
 Attempts at T1
 --------------
@@ -402,17 +422,21 @@ Each attempt ran both benches at the five corners.
      - T1 34.8 to 48.6 and T2 44.7 to 72 degrees after extraction, supply up to 8.24 uA, over
        its budget
    * - 4
-     - this page
-     - T1 35.3 to 44.2 and T2 44.1 to 58.8 degrees after extraction, 7.49 uA at most
+     - A1 of this page, with the earlier A2 and 10 pF of cmim and 9 kOhm on s2
+     - T1 35.3 to 44.2 and T2 44.1 to 58.8 degrees with A1 alone extracted, 7.49 uA at most;
+       32.6 to 41.2 degrees of T1 in the review's runs with every cell extracted
+   * - 5
+     - A1 unchanged; the RC and A2 of the A2 page (3.5 kOhm into 3,200 um2 of PMOS gate)
+     - T1 49.1 to 57.8 and T2 44.1 to 58.8 degrees with every cell extracted, 7.49 uA at most
 
 The printouts of attempts 1 to 3 were not kept. Further working runs, whose printouts were not
 kept either, tried single changes. A 5 kOhm RC on s2 instead of 9 kOhm raised T1 at slow_cold
 from 38 to 46.5 degrees, but A2's own margin fell to 40.6 degrees at fast_hot. Twice the buffer
 current gained 1.8 degrees, an ideal A2 18 degrees, and NMOS cascodes of L = 2 um gave more gain
 but cost 2 degrees of T1. A tail that tracks temperature, constant-gm or PTAT, is left to the
-bias section. In the model no single node's wiring brings T1 at slow_cold to 45 degrees, while
-the path through A2 holds 13 to 16 degrees. The next attempt therefore belongs with A2's
-bandwidth or the RC on s2, weighed against A2's own margin.
+bias section. In the model of attempt 4 no single node's wiring brought T1 at slow_cold to 45
+degrees, while the path through A2 held 13 to 16 degrees, so attempt 5 went to the RC on s2,
+weighed against A2's own margin (the A2 page).
 
 Layout
 ------

@@ -4,8 +4,8 @@ A2, the m-ratio amplifier
 A2 holds the common source s2 of the nine M2 units on vc, so that M2 carries exactly m times
 M1's current (architecture, The block). It has one PMOS input pair, a gain-boosted folded
 cascode and a common-source NMOS output MO, whose drain is s2 and which sinks the whole current
-of the M2 row. A series RC from s2 to VSS, the cell capmult_rc, lets the row carry its share of
-the signal above A2's bandwidth. ``dowse a2 designs/capmult_m9.toml`` sizes both cells from the
+of the M2 row. A series RC on s2, the cell capmult_rc, lets the row carry its share of the
+signal above A2's bandwidth: a poly resistor into lv PMOS gate capacitance on VDD. ``dowse a2 designs/capmult_m9.toml`` sizes both cells from the
 gm/ID tables and prints the predicted loop at every corner. ``make`` writes their netlists
 (``views/capmult_a2.spice`` and ``views/capmult_rc.spice``, generated) and their layouts.
 
@@ -53,7 +53,7 @@ The pair folds into NMOS sinks of 0.55 uA (MN3, MN4) with NMOS cascodes (MN5, MN
 cascoded PMOS mirror (MP3 to MP6) gives the output h. Each cascode has its own booster, one
 transistor with a current-source load, and each booster's output carries a cmim to VSS: 20 fF
 on the PMOS boosters, as the study behind DR-27 found, and 10 fF on the NMOS ones (see
-Stability). A 15 fF cmim from h to VSS sets the dominant pole with the wiring at h.
+Stability). A 25 fF cmim from h to VSS sets the dominant pole with the wiring at h.
 
 Sizes
 -----
@@ -80,10 +80,10 @@ Every device is sized at tt and 27 C from its current and gm/ID.
      - 19.3, 8 um
    * - load mirror MP3, MP4
      - 0.25 uA
-     - 13, 2 um
+     - 13, 1.5 um
    * - cascodes MN5, MN6 and MP5, MP6
      - 0.25 uA
-     - 20 and 26.5, 1 um
+     - 20 and 26.5, 0.5 um
    * - NMOS boosters MGNA, MGNB
      - 0.1 uA
      - 13, 8 um
@@ -102,31 +102,93 @@ sigma at tt over 40 samples), and at 0.56/16 um their gate capacitance on the fo
 the boosters' loops close to A2's crossover (see Stability). MO at gm/ID 7.6 and L = 2 um lifts
 h, which leaves the NMOS cascode 36 mV above its VDSsat at tt and 28 mV at fast_hot. The cell
 takes 2.30 uA by design, its reference included, and 2.31 to 2.39 uA in the bench after
-extraction, within A2's 2.5 uA.
+extraction, within A2's 2.5 uA (the RC's gate current is counted apart, see below).
+
+The cascodes at L = 0.5 um and the load mirror at L = 1.5 um, with Cc at 25 fF, come from the
+review's study of T1 (DR-34). A2's fold and mirror poles sat near 10 to 13 MHz with the cascodes
+at L = 1 um, and they lag A2 near T1's crossover at 1.3 to 4.5 MHz. Shorter cascodes move those
+poles up. The load mirror stays at 1.5 um, because at L = 1 um its mismatch raised the term's
+sigma by 45% in the review's runs.
 
 The RC on s2
 ------------
 
 Above A2's closed-loop bandwidth s2 is fed only by MO's current, so the M2 row stops carrying
-m·ic, and that lag enters T1 (DR-22). 10 pF from s2 to VSS lets the row carry its current by
-itself above about 1 MHz. The capacitor is two 5 pF cmim units, the same units as the base
-capacitors, with their bottom plates (Metal5) on the node mid, and a 9 kOhm rppd (1 um wide,
-34.8 um long) runs from mid to VSS. The bottom plate's capacitance to the substrate then sits
-across the resistor and not on s2. The plates and the resistor take 6,700 um2, and the cell
-7,076 um2 as drawn. The resistor puts a zero at 1.8 MHz behind the pole that the capacitor makes
-with the row's conductance, so the capacitor costs A2's loop a phase dip of 14 to 18 degrees
-near 1 MHz instead of a pole inside its crossover.
+m·ic, and that lag enters T1 (DR-22). A capacitor from s2 through a resistor lets the row carry
+its current by itself above A2's bandwidth. Two things set its size (DR-34). A2's margin needs
+the RC's zero at or below A2's crossover, an R·C of 120 ns or more, and T1 needs R well under
+the row's 1/g_row of about 10 kOhm. With every cell extracted, the review found T1 at 32.6
+degrees at best with 10 pF and 45.8 degrees with 30 pF and 4 kOhm. 30 pF of cmim would take
+21,488 um2, which breaks the area row, so the capacitor is lv PMOS gate capacitance.
 
-A MOS capacitor of the kit's lv PMOS was not used. With its gate on s2 and the rest on VDD, its
-VSG at the top of the swing at slow_cold is 0.5 V, near its threshold.
+The cell capmult_rc is a 3.5 kOhm rppd (1 um wide, 13.35 um long) from s2 to the node mid, and
+ten lv PMOS devices with their gates on mid and their drains, sources and wells on VDD, each
+40/8 um in four fingers of 10 um: 3,200 um2 of gate. With the gate on VDD the channel is
+inverted over the whole swing; at the top of the swing at slow_cold s2 sits 0.63 V below VDD,
+where the capacitance falls (28.6 pF in the model, 31.8 pF in the bench). ``dowse a2`` sizes the
+capacitor for 33 pF at the DC level of the worst corner from the tables' cgg of the lv PMOS at
+VSG = VDD - v(s2), and prints its capacitance and resistance over the swing at each corner.
 
-The study behind DR-22 had 5 kOhm. In working runs of earlier versions of this A2 on the
-schematic, A2's margin at the fast corners grew with the resistor, from 26 to 30 degrees at
-3 kOhm and 30 to 36 degrees at 5 kOhm to 52 to 54 degrees at 10 kOhm, while T1 in the review's
-T1 deck (its plan-like A1 with this A2 and RC on s2) fell from 46.9 to 54.9 degrees at 5 kOhm to
-44.9 to 51.1 at 10 kOhm. 9 kOhm keeps A2 at 45 degrees or more after extraction, and the same T1
-deck gives 45.1 to 51.7 degrees. A1's loop bench, which carries this cell and the RC, gives T1
-35.3 to 44.2 degrees after extraction with the drawn A1 (``make a1-bench``, the A1 page).
+The fingers stay at L = 8 um or less (DR-40). The gate reaches mid through the channel's
+resistance, which the kit's quasi-static models leave out: 0.2 kOhm or less for L of 8 um, but
+17% of the capacitance at 3 MHz for L = 16 um. The model adds a twelfth of the channels'
+resistance in series, 40 Ohm at the DC level at tt, and ``dowse a2`` refuses fingers longer
+than 8 um.
+
+The gate leaks. At 125 C the 3,200 um2 draw 0.29 uA at the DC level and 0.65 uA at the bottom
+of the swing at fast_hot (bench rc). That current flows from VDD into s2, and MO takes it. Its
+slope over the swing adds a conductance at IP, and the A2 term at 100 Hz is 0.85 nS at fast_hot
+and 0.74 nS at fast_hot_low against 0.18 nS or less at the other corners (DR-39). The supply
+budget of the plan has no share for it; it stands on the pending list (dowse:sizing:rc_gate).
+
+With the capacitor on VDD a supply fall reaches s2 through the gate. The bench supplystep holds
+IP at the DC level at tt and lets VDD fall from 1.32 V to 1.08 V in 1 us: the row's current
+peaks at 9.18 uA against 4.0 uA at rest, 3.92 pC more passes through the row than with the
+capacitor on VSS, and the row settles within 1% in 2.1 us (after extraction,
+``doc/a2/supply_step_extracted.txt``). No row of the specification drives VDD, so this is a
+figure for the datasheet.
+
+Working runs with every cell extracted weighed the number of devices and the resistor against
+T1 and A2's margin (scripts of the loop bench and the a2 bench on extracted netlists, whose
+printouts were not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices of 40/8 um, R
+     - least T1, deg
+     - least A2 margin, deg
+   * - 10, 4.0 kOhm
+     - 47.5
+     - 50.4
+   * - 12, 4.0 kOhm
+     - 47.3
+     - not kept
+   * - 10, 4.5 kOhm
+     - 45.8
+     - not kept
+   * - 10, 3.0 kOhm
+     - not kept
+     - 43.4
+   * - 8, 3.5 kOhm
+     - not kept
+     - 44.5
+   * - 12, 3.0 kOhm
+     - not kept
+     - 45.3
+   * - 9, 3.5 kOhm
+     - 48.6
+     - 46.1
+   * - 9, 3.75 kOhm
+     - 47.9
+     - 47.8
+   * - 10, 3.5 kOhm (drawn)
+     - 49.1
+     - 47.2
+
+A smaller resistor gives T1 and costs A2's margin; more gate lowers the RC's zero but adds its
+own load on s2. Ten devices at 3.5 kOhm hold both with two degrees or more to spare, and the
+term at fast_hot stays within its share.
 
 The A2 term
 -----------
@@ -143,9 +205,14 @@ threshold difference and does not move. The sinks' and the mirror's offsets are 
 referred to the input by the pair's gm, and they move with the tail's current as the level
 moves the tail's VSD. ``dowse a2`` takes each group's Pelgrom sigma and the tail's output
 conductance from the tables and prints the sigma of the term and the common-mode rejection,
-84 to 89 dB by the kit's models. With every PMOS output conductance at the NMOS value (the
+82 to 88 dB by the kit's models. With every PMOS output conductance at the NMOS value (the
 plan's rule for the lv PMOS), the tail's conductance is 15 times higher, and the term's sigma
-would be 22 to 62 nS.
+would be 27 to 76 nS.
+
+At DC, Y(RC) is the slope of the gate capacitor's leakage over v(s2), which A2's loop divides like
+MO's gds. At fast_hot the leakage falls from 646 nA to 105 nA over the swing, about 1.35 uS, and
+with 66.7 dB of loop gain that alone is about 0.6 nS at IP. The tables carry no gate current, so
+``dowse a2`` leaves this part out (0.25 nS predicted against 0.85 nS in the bench at fast_hot).
 
 The bench ``a2term`` measures the term with A2 as drawn. It holds IP at the DC level with an AC
 source and drives g from a controlled source that keeps vc on IP. It runs one copy twice: once
@@ -158,12 +225,13 @@ sample, so the difference is A2's alone.
 Benches
 -------
 
-``make a2-bench`` runs two benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
-corners, on the schematic and after extraction, bench a2 over 40 mismatch samples at tt and
-bench a2term over 40 samples at tt and slow_cold. It holds each result against the prediction
-and runs ``dowse a2cases`` (``doc/a2/``, generated). The parts of the core that are not drawn
-yet are ideal: g comes from a clamped controlled source that holds vc on IP, x is held at
-VDD - 0.2 V, the sinks at vc and vr are 0.4 uA sources, and 0.25 uA comes into ibias.
+``make a2-bench`` runs four benches of ``signoff/capmult.toml`` with ``signoff sim``, on the
+schematic and after extraction: a2, a2term and rc at the five corners, supplystep at tt, bench a2
+over 40 mismatch samples at tt, and bench a2term over 120 samples at tt and slow_cold. It holds
+each result against the prediction and runs ``dowse a2cases`` (``doc/a2/``, generated). The parts
+of the core that are not drawn yet are ideal: g comes from a clamped controlled source that
+holds vc on IP, x is held at VDD - 0.2 V, the sinks at vc and vr are 0.4 uA sources, and 0.25 uA
+comes into ibias.
 
 - ``a2`` (``benches/a2_cell.sp``) runs three copies of A2 with the follower row, the base
   capacitors and capmult_rc, with IP at the DC level and 0.2 V either side. Each loop is closed
@@ -172,10 +240,18 @@ VDD - 0.2 V, the sinks at vc and vr are 0.4 uA sources, and 0.25 uA comes into i
   (``dowse.simulation.loopdata``) reads every crossing of unity and prints the least margin, the
   first crossing as fu, the number of crossings and the frequency of the worst. The deck prints
   the gain at 100 Hz, the offset and the supply at the DC level, the well's drop below tr at each
-  level, and the tail's headroom at the top.
+  level, and the tail's headroom at the top. Each RC has a supply source of its own, so A2's
+  supply leaves out the gate current, which the deck prints apart (a2_rc_gate_*_na).
 - ``a2term`` (``benches/a2_term.sp``) prints the term at 100 Hz and 100 kHz, the ratio error it
   adds to Ceq, and the phase at 100 Hz that the term gives with the vc sink, the IP sink and
   M3's drain at their shares (3.5 nS).
+- ``rc`` (``benches/rc_cell.sp``) drives three copies of capmult_rc at the bottom of the swing,
+  the DC level and the top, and prints the gate current, the capacitance at 100 kHz, and the
+  series resistance and capacitance at 3 MHz.
+- ``supplystep`` (``benches/supply_step.sp``) holds IP at the DC level and lets VDD fall from
+  1.32 V to 1.08 V in 1 us, with the RC as drawn and, in a second copy, with its capacitor on VSS,
+  and prints the row's current at rest, at its peak and at the end, the charge that the fall
+  pulls through the row, and the time the row takes to settle within 1%.
 
 ``dowse a2cases tests/cases/a2 --design designs/capmult_m9.toml`` runs the fixed cases on the
 schematic: the term at tt and slow_cold with 2 mV in series with one device's gate, and a 10 kHz,
@@ -185,16 +261,19 @@ at every corner and the term for 2 mV on one device of each matched pair, scaled
 Pelgrom sigma.
 
 The comparison uses the plan's 5 degrees on phase margin, and of its own 3 dB on gain, 10% on
-fu, 30% on the offset's sigma, 5% on the well's drop (R·I from the resistor's corner) and a
-factor of two on the A2 term and on its sigma over 40 samples.
+fu, 30% on the offset's sigma, 5% on the well's drop (R·I from the resistor's corner), 5% on the
+supply, 10% on the RC's capacitance and resistance, and a factor of two on the A2 term and on its
+sigma over the samples. ``make test`` runs the comparison again from the committed printouts, and
+``dowse gate`` fails it when a row misses with no ``dowse:predict`` or ``dowse:sizing`` row of
+the pending list naming it, or when a listed row holds everywhere.
 
 Results
 -------
 
 All figures come from one run of ``make a2-bench`` (``doc/a2/extracted.txt``,
-``doc/a2/terms_extracted.txt``, ``doc/a2/cases.txt`` and ``doc/a2/compare_*.txt``), after
-extraction unless said otherwise. Gain and fu are ranges over the three levels, the margin is
-the least over them, and every loop crossed unity once.
+``doc/a2/terms_extracted.txt``, ``doc/a2/supply_step_extracted.txt``, ``doc/a2/cases.txt`` and
+``doc/a2/compare_*.txt``), after extraction unless said otherwise. Gain and fu are ranges over
+the three levels, the margin is the least over them, and every loop crossed unity once.
 
 .. list-table::
    :header-rows: 1
@@ -208,50 +287,88 @@ the least over them, and every loop crossed unity once.
      - phase at 100 kHz from the term
    * - tt
      - 2.36 uA
-     - 84.1 to 86.7 dB
-     - 3.24 to 3.62 MHz
-     - 57.6 deg
-     - -0.032 nS
-     - 0.66 deg
+     - 83.9 to 86.4 dB
+     - 1.67 to 1.84 MHz
+     - 59.3 deg
+     - -0.018 nS
+     - 0.49 deg
    * - slow_cold
      - 2.39 uA
-     - 86.1 to 89.2 dB
-     - 3.87 to 4.44 MHz
-     - 62.1 deg
-     - 0.028 nS
-     - 0.59 deg
+     - 84.8 to 87.7 dB
+     - 2.07 to 2.38 MHz
+     - 63.8 deg
+     - 0.036 nS
+     - 0.48 deg
    * - fast_hot
      - 2.33 uA
-     - 62.6 to 64.5 dB
-     - 2.31 to 2.63 MHz
-     - 45.1 deg
-     - 0.366 nS
-     - 0.84 deg
+     - 64.2 to 66.7 dB
+     - 1.18 to 1.33 MHz
+     - 48.8 deg
+     - 0.851 nS
+     - 0.55 deg
    * - slow_hot
      - 2.36 uA
-     - 59.3 to 69.2 dB
-     - 1.43 to 2.38 MHz
-     - 58.3 deg
-     - 0.267 nS
-     - 0.95 deg
+     - 61.3 to 72.7 dB
+     - 0.83 to 1.28 MHz
+     - 51.0 deg
+     - 0.179 nS
+     - 0.81 deg
    * - fast_hot_low
      - 2.31 uA
-     - 56.7 to 64.0 dB
-     - 1.67 to 2.57 MHz
-     - 45.4 deg
-     - 0.501 nS
-     - 0.87 deg
+     - 57.7 to 66.0 dB
+     - 0.90 to 1.30 MHz
+     - 47.2 deg
+     - 0.740 nS
+     - 0.59 deg
 
-The phase at 100 kHz is the term at 100 kHz over ωCeq, with the corner's cmim case. Over 40
-mismatch samples the term has a sigma of 2.08 nS at tt and 4.01 nS at slow_cold (2.67 and
-4.76 nS on the schematic), against 2.49 and 6.12 nS predicted. With the other shares at their
-budgets the phase at 100 Hz stays within -90.6 to -82.5 degrees at tt and -92.8 to -80.6
-degrees at slow_cold, so all 40 samples would keep it inside -100 to -80 degrees. On the
-schematic one sample of 40 at slow_cold reaches -79.2 degrees. That is the cell's share of the
-phase_yield row, which the whole block's Monte Carlo will measure. The offset at the DC level has
-a sigma of 1.78 mV over 40 samples against 1.56 mV predicted.
+The phase at 100 kHz is the term at 100 kHz over ωCeq, with the corner's cmim case. The RC, from
+the same run (bench rc), at the bottom of the swing, the DC level and the top:
 
-The fixed cases (``doc/a2/cases.txt``, and ``tests/test_a2cases.py``):
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - capacitance at 100 kHz
+     - resistance at 3 MHz
+     - gate current
+   * - tt
+     - 38.8, 38.3, 36.5 pF
+     - 3.50 kOhm
+     - 111, 45, 13 nA
+   * - slow_cold
+     - 38.1, 37.1, 31.8 pF
+     - 3.81 kOhm
+     - 20, 7.3, 1.3 nA
+   * - fast_hot
+     - 38.8, 38.9, 38.2 pF
+     - 3.22 kOhm
+     - 646, 287, 105 nA
+   * - slow_hot
+     - 36.9, 35.8, 32.4 pF
+     - 3.91 kOhm
+     - 36, 13, 3.1 nA
+   * - fast_hot_low
+     - 38.9, 38.4, 36.5 pF
+     - 3.21 kOhm
+     - 346, 133, 38 nA
+
+The resistance at 3 MHz is the rppd alone, because the models leave out the channel's
+resistance; the model of ``dowse a2`` adds 26 to 156 Ohm for it. The supply fall pulls 3.92 pC
+through the row at tt (3.90 pC on the schematic), against -0.01 pC with the capacitor on VSS.
+
+Over 120 mismatch samples the term has a sigma of 2.72 nS at tt and 4.88 nS at slow_cold, from
+-6.63 to 8.31 nS and from -12.49 to 15.02 nS, against 3.06 and 7.46 nS predicted. Samples 1 to
+40 alone give 3.03 and 5.07 nS. With the other shares at their budgets the phase at 100 Hz lies
+within -92.74 to -79.46 degrees at tt and -96.93 to -75.13 degrees at slow_cold, and it leaves
+-100 to -80 degrees in 1 sample of 120 at tt and 3 of 120 at slow_cold. On the schematic the
+spread is larger, 3.26 and 5.99 nS, with 2 and 8 samples of 120 outside; why the schematic
+spreads more than the extracted cell was not worked out. The review measured 2.58 and 4.75 nS
+over 120 samples of the earlier A2, and 2.70 nS at tt over 100 samples of the version with the
+cascodes at 0.5 um and the load mirror at 1.5 um. The phase_yield row asks 36 of 40 at tt, which
+the whole block's Monte Carlo will measure. The offset at the DC level has a sigma of 1.59 mV
+over 40 samples against 1.84 mV predicted.
+
+The fixed cases (``doc/a2/cases.txt``, and ``tests/test_a2cases.py``), on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -261,27 +378,26 @@ The fixed cases (``doc/a2/cases.txt``, and ``tests/test_a2cases.py``):
      - term at slow_cold
      - THD of the M2 current at slow_cold
    * - none
-     - -0.032 nS
-     - 0.028 nS
-     - -77.6 dB
+     - -0.018 nS
+     - 0.036 nS
+     - -77.0 dB
    * - 2 mV on MPB_1, a pair device
-     - 0.243 nS
-     - 2.314 nS
-     - -60.7 dB
+     - 0.256 nS
+     - 2.322 nS
+     - -61.0 dB
    * - 2 mV on MN4, a fold sink
-     - 1.031 nS
-     - 4.209 nS
-     - -54.5 dB
+     - 1.042 nS
+     - 4.204 nS
+     - -54.6 dB
 
 2 mV is more than one sigma of the threshold difference of the pair (0.77 mV) and of the sinks
-(1.07 mV). Scaled to one sigma, the
-runs of ``dowse a2cases`` put the largest parts of the spread in the NMOS boosters (2.0 nS at tt,
-3.4 nS at slow_cold), the sinks (0.6 and 2.2 nS) and the load mirror (1.1 and 0.4 nS), and their
-root sum of squares, 2.4 nS at tt and 4.2 nS at slow_cold, is a second estimate of the sigma that
-the 40 samples give. The model's spread holds the pair, the sinks and the mirror only. How a
-booster's offset reaches the term was not worked out: it moves the fold node by its own offset,
-and 2 mV there gives about the same term as 2 mV on a sink, where the sink's output conductance
-alone would give a fiftieth.
+(1.07 mV). Scaled to one sigma, the runs of ``dowse a2cases`` put the largest parts of the spread
+in the NMOS boosters (2.0 nS at tt, 3.4 nS at slow_cold), the sinks (0.6 and 2.2 nS) and the
+load mirror (1.5 and 0.5 nS), and their root sum of squares, 2.6 nS at tt and 4.2 nS at
+slow_cold, is a second estimate of the sigma that the 120 samples give. The model's spread holds
+the pair, the sinks and the mirror only. How a booster's offset reaches the term was not worked
+out: it moves the fold node by its own offset, and 2 mV there gives about the same term as 2 mV
+on a sink, where the sink's output conductance alone would give a fiftieth.
 
 Stability
 ---------
@@ -296,16 +412,21 @@ boosters' gate capacitance on the fold node put the cascode's source pole near t
 unity-gain frequency. At 0.28/8 um with 10 fF on each output, every loop crosses once on the
 schematic and after extraction.
 
-Attempts at fu(A2)
-------------------
+fu(A2) and T1
+-------------
 
 The plan asks fu(A2) of 3.4 MHz or more, so that the term's phase at 100 kHz stays within its
-1.5 degrees. After extraction fu is 1.43 MHz to 4.44 MHz, under 3.4 MHz at four corners,
-mostly because the pair's gm in weak inversion falls by a fifth to a third at 125 C and MO
-leaves saturation at the bottom of the swing at 1.08 V. The measured term at 100 kHz still
-turns the phase by 0.95 degrees at most, because the RC on s2 takes part of m·C from the error
-on s2. Each attempt was a working run of the a2 bench, on the schematic with the extracted
-wiring added by hand, and the last one after extraction.
+1.5 degrees. After extraction fu is now 0.83 MHz to 2.38 MHz, under 3.4 MHz at every corner.
+That is the price of T1 (DR-34). A faster A2 made T1 worse in the review's runs, because A2's
+phase near T1's crossover is set by its fold and mirror poles; what T1 needs is the RC's zero at
+or below A2's crossover, which the larger capacitor and the 25 fF of Cc give. The term measured
+at 100 kHz turns the phase by 0.81 degrees at most, inside its 1.5, because the RC takes most of
+m·C from the error on s2.
+
+Attempts 1 to 4 below were made on the earlier A2 (Cc 15 fF, cascodes at L = 1 um, 10 pF of
+cmim and 9 kOhm on s2), each a working run of the a2 bench, on the schematic with the extracted
+wiring added by hand, and the last one after extraction. They raised fu by at most 28% at tt and
+cost margin at the fast corners. Attempt 5 is the repair on this page.
 
 .. list-table::
    :header-rows: 1
@@ -325,29 +446,37 @@ wiring added by hand, and the last one after extraction.
    * - 4
      - Cc of 22 fF, RC of 7.5 kOhm (after extraction)
      - fu down by 9% to 11%, least margin 43.7 degrees at fast_hot
+   * - 5
+     - cascodes at 0.5 um, load mirror at 1.5 um, Cc 25 fF, 3.5 kOhm into 3,200 um2 of PMOS gate
+       (after extraction, every cell extracted)
+     - fu 0.83 to 2.38 MHz, least margin 47.2 degrees, T1 49.1 degrees or more (the A1 page)
 
 What holds and what does not
 ----------------------------
 
-What holds after extraction: the margin at every corner and level (45.1 degrees or more, one
-crossing each), the supply (2.39 uA at most), the nominal term (0.50 nS at most against its
-1 nS share), its phase at 100 kHz (0.95 degrees at most against 1.5), the term's sigma against
-its prediction, and the offset's sigma. The gain at 100 Hz is 63.9 dB or more at the DC level,
-where the plan asks about 64 dB.
+What holds after extraction: the margin at every corner and level (47.2 degrees or more, one
+crossing each), the supply (2.39 uA at most, the RC's gate current apart), the nominal term
+(0.85 nS at most against its 1 nS share), its phase at 100 kHz (0.81 degrees at most against
+1.5), the term's sigma and the offset's sigma against their predictions, and the RC's
+capacitance and resistance against the model at every level but the top at slow_cold. The gain
+at 100 Hz is 66.0 dB or more at the DC level, where the plan asks about 64 dB.
 
 Each of these is a row of the pending list, with its figure:
 
-- fu(A2) under 3.4 MHz at four corners (above).
-- The gain at 100 Hz at the bottom of the swing, 56.7 dB at fast_hot_low and 59.3 dB at slow_hot,
+- fu(A2) under 3.4 MHz at every corner (above).
+- The gain at 100 Hz at the bottom of the swing, 57.7 dB at fast_hot_low and 61.3 dB at slow_hot,
   where MO nears triode.
 - The well's drop below the tail at the DC level, 238.6 to 301.3 mV against 0.25 V to 0.3 V, and
   190 mV at the bottom of the swing at fast_hot_low. The rppd's corners move the drop of a fixed
   current by -10% to +12%, and the window is ±9% wide.
-- The term's sigma over mismatch, 2.1 nS and 4.0 nS, past the 1 nS share, and the fixed cases at
-  slow_cold (and the sink case at tt), although all 40 samples keep the phase inside its row.
-- With the PMOS output conductance budgeted, the term by the model at fast_hot_low, 1.23 nS.
-- The predictions of gain, margin, fu and the nominal term, each past its tolerance at some
-  corners (``doc/a2/compare_*.txt``).
+- The term's sigma over mismatch, 2.72 nS and 4.88 nS over 120 samples, past the 1 nS share, and
+  the fixed cases at slow_cold (and the sink case at tt).
+- With the PMOS output conductance budgeted, the term by the model at fast_hot_low, 1.65 nS.
+- The RC's gate current, 0.29 uA at the DC level and 0.65 uA at the bottom of the swing at
+  fast_hot, for which the plan's current budget has no share (dowse:sizing:rc_gate).
+- The predictions of gain and of the nominal term, each past its tolerance at some corners, and
+  of the RC's capacitance at the top of the swing at slow_cold, 28.6 pF against 31.8 pF
+  (``doc/a2/compare_*.txt``).
 
 Prediction after extraction
 ---------------------------
@@ -355,19 +484,28 @@ Prediction after extraction
 ``dowse a2`` also predicts each figure with the wiring of the extracted cell, read by
 ``dowse.simulation.extracted`` as on the A1 page. The model's nodes take h, out (s2), the
 greater of the fold nodes fa and fb and of pa and pb, the greater of the boosters' outputs gna
-and gnb and of gpa and gpb, and oa for the mirror. The cell as drawn gives 19.4 fF on h, 16.9 fF
-to 17.5 fF on the NMOS fold nodes and 14.1 fF to 17.4 fF on the PMOS boosters' outputs. The
-wiring lowers the predicted fu by 29% to 41%, to within 10% of the bench except at slow_cold
-and at the top of the swing at fast_hot_low.
+and gnb and of gpa and gpb, and oa for the mirror. The cell as drawn gives 18.5 fF on h,
+14.6 fF on the NMOS fold nodes, 6.8 fF on the PMOS ones, 29.5 fF and 29.3 fF on the NMOS and
+PMOS boosters' outputs and 12.0 fF on the mirror. The wiring lowers the predicted fu by 21% to
+27%, to within 10% of the bench at every corner and level, and the predicted margin by 4 to 7
+degrees, to within 5 degrees of the bench.
 
 Layout
 ------
 
-A2 is 4,032 um2 with 461 fF of wiring, of which about 140 fF sits on the well resistor's body,
-and capmult_rc is 7,076 um2 (``signoff run``, figures capmult_a2.area_um2 and
-capmult_rc.area_um2). The pair sits in a row of its own on its nw well, ABBA with a shorted
+
+A2 is 4,032 um2 with 455 fF of wiring, of which about 140 fF sits on the well resistor's body,
+and capmult_rc is 4,102 um2 with 382 fF of wiring, against 7,076 um2 for the earlier cmim RC
+(``signoff run`` in ``make test``, figures capmult_a2.area_um2, capmult_rc.area_um2 and the
+wiring_fF figures). The pair sits in a row of its own on its nw well, ABBA with a shorted
 dummy at each end, with the replica beside it in the same well. The well resistor is drawn by
 the kit's rppd PCell in 55 legs of 38.7 um under the transistor rows, and the five cmim
-capacitors sit in notches beside the short rows. ``signoff run signoff/capmult.toml`` passes
-DRC, LVS (34 devices and 6 ports for capmult_a2, 3 devices and 2 ports for capmult_rc) and
-extraction for both cells.
+capacitors sit in notches beside the short rows.
+
+In capmult_rc the ten PMOS devices stand in five rows of two in one n-well on VDD, 71 by 58 um.
+Their gates meet on three gate bars, below the first row, between the second and third and
+between the fourth and fifth, and their sources and drains reach ntap strips on VDD above the
+first, third and fifth rows. The rppd stands beside the
+well on the lowest gate bar's line, with a substrate tie above it. ``signoff run
+signoff/capmult.toml`` passes DRC, LVS (34 devices and 6 ports for capmult_a2, 11 devices and 3
+ports for capmult_rc) and extraction for both cells.

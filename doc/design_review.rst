@@ -250,8 +250,8 @@ land, and the cell names the test or run that will cover the finding.
        at 157 kOhm. ``make a1-bench`` runs the loop bench at the five corners and three levels on
        the schematic and after extraction, and prints beside it a prediction with the node
        capacitances that ``dowse.simulation.extracted`` reads from the extracted cell (the A1
-       page, doc/a1/model.txt). After extraction T1 is 35.3 to 44.2 degrees and crosses at 1.5
-       to 5.2 MHz, and the error of H at 100 kHz at the DC level is 3.26 to 5.90 degrees.
+       page, doc/a1/model.txt). With every cell extracted T1 is 49.1 to 57.8 degrees and crosses
+       at 1.4 to 4.5 MHz, and the error of H at 100 kHz at the DC level is 3.26 to 5.91 degrees.
        ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most`` holds the loss on a and rc.
        Rows t1_margin, a1_phase_budget and a1_h_error_ends stay pending. Not built yet: the
        phase rows at 100 kHz.
@@ -300,15 +300,16 @@ land, and the cell names the test or run that will cover the finding.
        after the review, 10 pF in series with 5 kOhm from s2 to VSS, with A2's capacitor at h
        cut from 100 fF to 25 fF, held T1 at 51.0 to 57.4 degrees at the DC level (ideal parts
        in the study). The plan takes that series RC (architecture, NFL1).
-     - The RC is drawn as the cell capmult_rc: 10 pF of cmim with its bottom plates on the
-       resistor's side and 9 kOhm of rppd, clean in DRC and LVS. A2's own loop with it, every
-       crossing read, keeps 45.1 degrees or more after extraction at the five corners and three
-       levels (``make a2-bench``, the A2 page). A1's loop fixture carries capmult_a2 and
-       capmult_rc on s2 (``benches/a1_loop.sp``, ``test_loop_fixture_carries_the_a2_cell``), and
-       ``dowse amplifiers`` takes the row's share with the RC (finding A1-1,
-       ``test_row_share_by_hand_with_the_rc``). After extraction T1 is 35.3 to 44.2 degrees
-       (``make a1-bench``, the A1 page), and the model puts 13 to 16 degrees of the loss on the
-       path through A2 (``test_a2_in_t1_costs_margin``). Row t1_margin stays pending.
+     - The RC is drawn as the cell capmult_rc: 3.5 kOhm of rppd into 3,200 um2 of lv PMOS gate
+       on VDD (DR-34), clean in DRC and LVS. A2's own loop with it, every crossing read, keeps
+       47.2 degrees or more after extraction at the five corners and three levels
+       (``make a2-bench``, the A2 page). A1's loop fixture carries capmult_a2 and capmult_rc on
+       s2 (``benches/a1_loop.sp``, ``test_loop_fixture_carries_the_a2_cell``), and ``dowse
+       amplifiers`` takes the row's share with the RC (finding A1-1,
+       ``test_row_share_by_hand_with_the_rc``). With every cell extracted T1 is 49.1 to 57.8
+       degrees (``make a1-bench``, the A1 page), and the model puts 1 to 5 degrees of the loss
+       on the path through A2 (``test_a2_in_t1_costs_margin``). Row t1_margin stays pending
+       until the whole block is built.
    * - DR-23
      - The A2 term also holds m·gm1·dVos/dVcm. With 2 mV in series with the + gates of the NMOS
        pair only, the a2term bench moved from 0.026 to -18.1 nS at tt and from -0.158 to
@@ -391,6 +392,68 @@ land, and the cell names the test or run that will cover the finding.
        crossing with ``dowse.simulation.loopdata`` (``tests/test_loopdata.py``, with a resonant
        loop that crosses three times). Every A2 loop crosses once on the schematic and after
        extraction, with 20 fF on each PMOS booster and 10 fF on each NMOS booster (finding A2-3).
+   * - DR-33
+     - The a1loop bench is a command bench on capmult_a1, so signoff hands it A1's extracted
+       netlist alone, and its command took the followers, the caps, A2 and the RC from their
+       schematics. With every cell extracted T1 fell to 32.6 to 41.2 degrees, against 35.3 to
+       44.2 in the printouts.
+     - high
+     - In the extracted view every cell of a loop is extracted. ``make a1-bench`` runs
+       ``signoff extract`` on the other cells first, ``dowse.simulation.loopbench`` takes each
+       cell named by ``--cell`` from the view of the netlist that signoff hands it, refuses a mix
+       of views, and prints the view of each cell.
+     - ``tests/test_loopbench.py``: ``test_extracted_view_refuses_schematic_netlist`` fails a run
+       whose extracted view would include a schematic netlist, with
+       ``test_schematic_view_refuses_extracted_netlist``,
+       ``test_netlist_of_mixed_views_refused`` and ``test_views_run_as_signoff_runs_them``. The
+       rerun of ``make a1-bench`` prints cells_extracted=5 at every corner, with T1 49.1 to 57.8
+       degrees (the A1 page).
+   * - DR-34
+     - A faster A2 cannot hold T1: its fold and mirror poles near 10 to 13 MHz lag it near T1's
+       crossover, and A2 at 3.4 to 3.9 uA gave T1 34.0 degrees. The capacitor on s2 sets T1, and
+       30 pF of cmim would break the area row.
+     - high
+     - The capacitor on s2 is lv PMOS gate capacitance to VDD behind a poly resistor: 3.5 kOhm
+       of rppd into ten 40/8 um devices, 3,200 um2 of gate, sized by ``dowse a2`` for 33 pF at
+       the DC level of the worst corner. A2's cascodes at L = 0.5 um, its load mirror at
+       L = 1.5 um and Cc at 25 fF.
+     - ``make a1-bench`` with every cell extracted: T1 49.1 degrees or more at five corners and
+       three levels, one crossing each. ``make a2-bench``: A2's margin 47.2 degrees or more, the
+       RC's capacitance and gate current over the swing (bench rc), held against ``dowse a2``
+       (``doc/a2/compare_*.txt``). capmult_rc is 4,102 um2 (``signoff run``). The working runs
+       of resistor and device count are on the A2 page.
+   * - DR-36
+     - 40 samples put the A2 term's sigma a quarter low: 2.08 and 4.01 nS over samples 1 to 40,
+       2.58 and 4.75 nS over 120.
+     - medium
+     - A sigma that a sizing relies on comes from 120 samples.
+     - ``make a2-bench`` runs bench a2term over 120 samples at tt and slow_cold, on the
+       schematic and after extraction (``doc/a2/terms_*.txt``): 2.72 and 4.88 nS after
+       extraction, with the count outside -100 to -80 degrees at 100 Hz (1 and 3 of 120), in
+       the pending rows a2_term and phase_yield.
+   * - DR-39
+     - 3,000 um2 of lv PMOS gate draws about 0.26 uA at the DC level and 0.6 uA at the bottom of
+       the swing at fast_hot, and its slope over the swing moved the A2 term at 100 Hz from
+       0.245 to 0.736 nS at fast_hot.
+     - medium
+     - The gate current over the swing and the term at the hot corners are figures of the RC,
+       and the capacitor takes no more gate than T1 needs.
+     - Bench rc prints the gate current at three levels and bench a2 prints it apart from A2's
+       supply, at five corners (``make a2-bench``): 0.29 uA at the DC level and 0.65 uA at the
+       bottom at fast_hot, and the A2 term 0.85 nS at fast_hot in bench a2term. The budget has
+       no share for the gate current (pending row dowse:sizing:rc_gate), and the tables carry
+       no gate current, so the model misses the term there (dowse:predict:a2_term).
+   * - DR-40
+     - The gate capacitance reaches the RC through the channel's resistance, which the kit's
+       quasi-static models leave out: 17% of the capacitance at 3 MHz is lost with L = 16 um
+       and a third with L = 32 um.
+     - medium
+     - The capacitor's fingers have L of 8 um or less, and the model adds a twelfth of the
+       channels' resistance in series.
+     - ``dowse a2`` refuses fingers longer than 8 um (``test_capacitor_fingers_at_most_8um``).
+       ``test_channel_resistance_against_a_chain`` holds the model's channel resistance
+       against an ngspice chain of four segments, and ``test_gate_capacitance_against_ngspice``
+       the capacitance against one device at the top of the swing at slow_cold.
 
 Findings of later work
 ----------------------
@@ -447,19 +510,21 @@ came up in the A2 repair, and A1-1 in the A1 repair.
      - high
      - NMOS boosters of 0.28/8 um with 10 fF of cmim on each output.
      - A2's cell bench reads every crossing at the five corners and three levels, on the
-       schematic and after extraction (``make a2-bench``): one crossing each, 45.1 degrees or
-       more after extraction.
+       schematic and after extraction (``make a2-bench``): one crossing each, 47.2 degrees or
+       more after extraction with the A2 and RC of DR-34.
    * - A1-1
      - The plan's share of the M2 row in T1, m·TA2/(1 + TA2), leaves out the current that the
-       series RC on s2 takes above A2's bandwidth. With that share ``dowse amplifiers`` gives T1
-       12.1 to 18.2 degrees after extraction, against 35.3 to 44.2 in A1's loop bench.
+       series RC on s2 takes above A2's bandwidth. With that share ``dowse amplifiers`` gave T1
+       12.1 to 18.2 degrees after extraction, against 35.3 to 44.2 in A1's loop bench, with the
+       earlier RC of 10 pF of cmim and 9 kOhm.
      - medium
      - The model takes the share as m - g_row·(m - Y/(sC))/((g_row + Y)·(1 + TA2)), with Y the
        RC, MO's drain and the node's capacitance on s2. It reduces to the plan's term with
-       nothing on s2, and gives T1 38.0 to 42.1 degrees (doc/a1/model.txt).
+       nothing on s2. With the RC of DR-34 it gives T1 49.0 to 53.8 degrees, and the plan's
+       share 0.2 to 12.3 (doc/a1/model.txt).
      - ``test_row_share_is_the_plans_with_nothing_on_s2``, ``test_row_share_by_hand_with_the_rc``
        and ``test_row_share_held_by_a_strong_a2``. The model holds T1 within 5 degrees of the
-       bench after extraction (``make a1-bench``, doc/a1/compare_extracted.txt).
+       bench with every cell extracted (``make a1-bench``, doc/a1/compare_extracted.txt).
 
 Second review of the plan
 -------------------------

@@ -118,7 +118,7 @@ def test_thd_limit(thd_db, holds):
 MISSES = {
     ("pair_2mv", "slow_cold"): "listed miss dowse:sizing:a2_offset_cases: 2 mV on one pair device gives 2.3 nS at "
                                "slow_cold, past the 1 nS share",
-    ("sink_2mv", "tt"): "listed miss dowse:sizing:a2_offset_cases: 2 mV on one fold sink gives 1.03 nS at tt",
+    ("sink_2mv", "tt"): "listed miss dowse:sizing:a2_offset_cases: 2 mV on one fold sink gives 1.04 nS at tt",
     ("sink_2mv", "slow_cold"): "listed miss dowse:sizing:a2_offset_cases: 2 mV on one fold sink gives 4.2 nS at "
                                "slow_cold",
 }

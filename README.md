@@ -12,7 +12,7 @@ judges them after extraction over corners and mismatch.
 Two commands, from the project's root:
 
     make          # makes the venv .venv if needed, sweeps the gm/ID tables, builds every netlist and layout
-    make test     # runs the tests, then `signoff run signoff/capmult.toml`
+    make test     # runs the tests and the comparisons, then `signoff run signoff/capmult.toml`
 
 `make` makes its own venv in `.venv` with the system's `python3` (set `BASE_PYTHON` to use
 another) and installs Dowse there with its test and doc extras. It does so again whenever
@@ -28,12 +28,17 @@ second simulations. It is not part of `make` and takes about a minute.
 the schematic and after extraction, and holds them against the two predictions of
 `dowse amplifiers`: one from the gm/ID tables alone for the schematic bench, and one with the
 wiring capacitance of the extracted cell (`signoff extract`) for the bench after extraction
-(`doc/a1.rst`). It takes about 15 minutes and is not part of `make test`. `make a2-bench` does
-the same for A2 and its RC on s2 with `dowse a2` (`doc/a2.rst`), and adds the offset over 40
-mismatch samples, the conductance that A2 adds at IP over 40 samples at tt and slow_cold, and
-`dowse a2cases`, which runs the fixed offset cases of `tests/cases/a2`, the THD of the M2
-current and the current of A2's input well. It takes about 6 minutes on 8 cores.
+(`doc/a1.rst`). In the extracted view it extracts every cell of the loop first, so that the loop
+bench runs with every cell extracted. It takes about 15 minutes and is not part of `make test`.
+`make a2-bench` does the same for A2 and its RC on s2 with `dowse a2` (`doc/a2.rst`), with the
+benches of the RC alone and of a supply fall, and adds the offset over 40 mismatch samples, the
+conductance that A2 adds at IP over 120 samples at tt and slow_cold, and `dowse a2cases`, which
+runs the fixed offset cases of `tests/cases/a2`, the THD of the M2 current and the current of
+A2's input well. It took 10 minutes on 8 cores.
 `make a1-compare` and `make a2-compare` redo only the comparisons from the committed printouts.
+`make test` runs both, and then `dowse gate`, which fails when a compared row misses its
+tolerance with no `dowse:predict` or `dowse:sizing` row of `signoff/pending` naming it, or when a
+pending row's compared rows all hold.
 
 `make bench` times the gm/ID lookup and the three reports on the array path against the scalar
 reference path and writes `doc/bench.txt`.
@@ -73,7 +78,7 @@ runs inside the KLayout application, which loads the kit's PCell library.
 | `src/dowse/` | the `dowse` command, the kit (`kit.py`), the design file (`spec.py`) and loop margins (`margins.py`) |
 | `src/dowse/devices/` | the gm/ID tables, their lookup and the mismatch fit |
 | `src/dowse/equations/` | the design equations: operating points, headroom and loops |
-| `src/dowse/cells/` | A1, A2 with its RC on s2 and its offset cases, the capacitors and the followers, with their shared parts |
+| `src/dowse/cells/` | A1, A2 with its RC on s2 and its offset cases, the capacitors and the followers, with their shared parts, and the gate of the comparisons against the pending list |
 | `src/dowse/simulation/` | the ngspice runner, its readers, the loop bench, the crossings of a written loop, THD and the extracted-netlist reader |
 | `src/dowse/study/` | the design study and its two second simulations |
 | `src/dowse/layout/` | placement, wiring and the floorplans |
