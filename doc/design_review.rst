@@ -264,11 +264,12 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - The plan takes that term. A2 then needs about 64 dB at 100 Hz, and fu(A2) of 3.4 MHz or
        more to keep its 1.5 degrees at 100 kHz (architecture, A2, the m-ratio loop).
-     - ``benches/a2_term.sp`` measures the term at the five corners and over 40 mismatch samples
-       at tt and slow_cold, and prints the term at 100 kHz and the phase at 100 Hz that it gives
-       (``make a2-bench``, the A2 page). After extraction the term is -0.03 to 0.50 nS at 100 Hz
-       with 56.7 dB or more of gain, and its phase at 100 kHz 0.95 degrees at most, while fu(A2)
-       is 1.43 to 4.44 MHz, under 3.4 MHz at four corners (row dowse:sizing:a2_fu).
+     - ``benches/a2_term.sp`` measures the term at the five corners and over 120 mismatch
+       samples at tt and slow_cold, and prints the term at 100 kHz and the phase at 100 Hz that
+       it gives (``make a2-bench``, the A2 page). After extraction the term is -0.02 to 0.85 nS
+       at 100 Hz with 57.7 dB or more of gain, and its phase at 100 kHz 0.81 degrees at most,
+       while fu(A2) is 0.83 to 2.38 MHz, under 3.4 MHz at every corner, because the RC's zero
+       sits below A2's crossover for T1 (DR-34, row dowse:sizing:a2_fu).
        ``tests/test_a2.py`` holds the model's term against the bench, and the model misses at tt
        and slow_hot (a strict xfail and row dowse:predict:a2_term). Not built yet: phase_ip at
        100 Hz and 100 kHz.
@@ -324,13 +325,13 @@ land, and the cell names the test or run that will cover the finding.
        n-well 0.25 V to 0.3 V below its tail. The pair's part stayed under 2e-6 per volt at every
        corner, and the sinks added -3.4e-6 to -1.7e-5 per volt at the DC level.
      - A2 has one PMOS pair with its well below a replica of its tail (0.239 to 0.301 V at the
-       DC level, row dowse:sizing:a2_well_bias). The a2term bench over 40 mismatch samples
-       gives a sigma of 2.1 nS at tt and 4.0 nS at slow_cold after extraction, and all 80 samples
-       keep the phase at 100 Hz inside -100 to -80 degrees with the other shares at their
-       budgets (``make a2-bench``, the A2 page). ``dowse a2`` predicts that sigma from the Pelgrom
+       DC level, row dowse:sizing:a2_well_bias). The a2term bench over 120 mismatch samples
+       gives a sigma of 2.72 nS at tt and 4.88 nS at slow_cold after extraction, and with the
+       other shares at their budgets the phase at 100 Hz leaves -100 to -80 degrees in 1 sample
+       of 120 at tt and 3 at slow_cold (``make a2-bench``, the A2 page). ``dowse a2`` predicts that sigma from the Pelgrom
        sigma of the pair, the sinks and the mirror to a factor of two. The fixed cases of
        ``tests/cases/a2`` (2 mV on a pair device and on a sink) run in ``tests/test_a2cases.py``:
-       their THD at slow_cold is -60.7 and -54.5 dB, and their term at slow_cold 2.3 and 4.2 nS,
+       their THD at slow_cold is -61.0 and -54.6 dB, and their term at slow_cold 2.3 and 4.2 nS,
        past the 1 nS share (strict xfails, row dowse:sizing:a2_offset_cases). Not built yet: the
        phase_yield row of the whole block.
    * - DR-24
@@ -499,8 +500,8 @@ came up in the A2 repair, and A1-1 in the A1 repair.
        of vc, so that both runs share one mismatch sample.
      - ``benches/a2_term.sp`` and the term's spread in ``make a2-bench`` (the A2 page), held
        against a second estimate from 2 mV on one device of each matched pair, scaled to its
-       Pelgrom sigma (``dowse a2cases``: 2.4 nS at tt and 4.2 nS at slow_cold against 2.1 and
-       4.0 nS over the samples).
+       Pelgrom sigma (``dowse a2cases``: 2.6 nS at tt and 4.2 nS at slow_cold against 2.72 and
+       4.88 nS over 120 samples).
    * - A2-3
      - With NMOS boosters of 0.56/16 um, A2 crossed unity once on the schematic, but three times
        after extraction at tt, fast_hot and slow_hot, near 8 MHz and with the least margin past
