@@ -25,7 +25,7 @@ from dowse import kit, margins, spec
 from dowse.equations import headroom, loops
 from dowse.equations.core import (CoreError, CoreSizes, Device, first_sizes, lookups, operating_point, sized)
 from dowse.devices.tables import TableError
-from dowse.cells import a2
+from dowse.cells import a1thd, a2
 from dowse.cells.a2 import Capacitor, Resistor, capacitor_line, cmim, forward_vgs, resistor_line, rppd
 from dowse.cells.common import (VIEWS, WIDTH_MIN_UM, CellError, Part, Row, check_positive, dc_rule, find_part, merged,
                                 print_rows, read_runs, scaled, transistor_lines, wiring)
@@ -66,13 +66,13 @@ class Plan:
 
     i_ref: float = 0.5e-6
     i_pbias: float = 0.25e-6
-    i_tail: float = 2.0e-6
+    i_tail: float = 1.8e-6
     i_well: float = 0.25e-6
     forward_v: float = 0.275
-    i_fold: float = 1.5e-6
+    i_fold: float = 1.4e-6
     i_cascode_bias: float = 0.1e-6
     i_level: float = 0.75e-6
-    i_buffer: float = 2.0e-6
+    i_buffer: float = 1.7e-6
     ratio: float = 4.5
     crossover_hz: float = 0.6e6
     pair_gm_id: float = 24.0
@@ -88,7 +88,7 @@ class Plan:
     load_l: float = 1.0
     stack_gm_id: float = 20.0
     stack_l: float = 4.0
-    level_gm_id: float = 25.0
+    level_gm_id: float = 23.0
     buffer_gm_id: float = 25.0
     buffer_l: float = 0.5
     bias_gm_id: float = 8.0
@@ -96,6 +96,16 @@ class Plan:
     rc_w: float = 0.5
     rc_fingers: int = 0
     rc_series: int = 0
+    # PTAT core: its branch current at tt, its resistor, and the copies of its PMOS unit in the
+    # tail (the same current comes off both sinks)
+    i_ptat: float = 0.1e-6
+    ptat_ohms: float = 760e3
+    ptat_units: int = 5
+    # Rc's diode: its feed from vbp and the PTAT current taken off it, both over its current
+    rc_feed: float = 1.4
+    rc_ptat: float = 0.4
+    # MBN in an isolated p-well with its bulk on y
+    level_well: bool = True
 
     def __post_init__(self):
         for name in ("rc_fingers", "rc_series"):
@@ -103,7 +113,20 @@ class Plan:
             if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= RC_COUNT_MAX:
                 raise AmplifierError(f"{name} is a count from 0 (chosen by the sizing) to "
                                      f"{RC_COUNT_MAX}, not {value!r}")
-        check_positive(vars(self), AmplifierError, skip=("rc_fingers", "rc_series"))
+        check_positive(vars(self), AmplifierError,
+                       skip=("rc_fingers", "rc_series", "ptat_units", "rc_ptat", "level_well"))
+        if not isinstance(self.ptat_units, int) or isinstance(self.ptat_units, bool) or self.ptat_units < 0:
+            raise AmplifierError(f"ptat_units is a count of the core's unit, not {self.ptat_units!r}")
+        if not isinstance(self.rc_ptat, (int, float)) or isinstance(self.rc_ptat, bool) or not self.rc_ptat >= 0:
+            raise AmplifierError(f"rc_ptat must be zero or more, not {self.rc_ptat!r}")
+        if not isinstance(self.level_well, bool):
+            raise AmplifierError(f"level_well must be true or false, not {self.level_well!r}")
+        if self.ptat_units * self.i_ptat >= self.i_tail:
+            raise AmplifierError(f"the PTAT share of {self.ptat_units * self.i_ptat:g} A leaves nothing "
+                                 f"fixed in a tail of {self.i_tail:g} A")
+        if self.rc_feed <= self.rc_ptat:
+            raise AmplifierError(f"Rc's diode needs a feed above the PTAT current taken off it, "
+                                 f"not {self.rc_feed:g} and {self.rc_ptat:g}")
         if self.i_fold <= self.i_tail / 2:
             raise AmplifierError(f"each folding sink must carry more than half the tail: "
                                  f"{self.i_fold:g} A against {self.i_tail / 2:g} A")
@@ -116,10 +139,21 @@ class Plan:
         return self.i_fold - self.i_tail / 2
 
     @property
+    def has_core(self) -> bool:
+        """Whether any part takes a PTAT current."""
+        return self.ptat_units > 0 or self.rc_ptat > 0
+
+    @property
+    def tail_ptat(self) -> float:
+        return self.ptat_units * self.i_ptat
+
+    @property
     def supply(self) -> float:
-        """The cell's current from VDD by design, its reference into ibias included."""
+        """The cell's current from VDD by design at tt, its reference into ibias included, without
+        Rc's feed. The PTAT core takes two branches and the feed of the sinks' PTAT line one more."""
+        core = (3 if self.ptat_units else 2) * self.i_ptat if self.has_core else 0.0
         return (self.i_ref + self.i_pbias + self.i_tail + self.i_well + 2 * self.branch
-                + 2 * self.i_cascode_bias + self.i_level + self.i_buffer)
+                + 2 * self.i_cascode_bias + self.i_level + self.i_buffer + core)
 
 
 @dataclass(frozen=True)
@@ -131,6 +165,7 @@ class A1Sizes:
     follower: Device
     ib: float
     base_f: float
+    ptat_resistor: Resistor | None = None
 
     def part(self, name: str) -> Part:
         return find_part(self.parts, name, CELL, AmplifierError)
@@ -158,7 +193,7 @@ class A1Sizes:
 
     @property
     def supply(self) -> float:
-        return self.plan.supply + self.rc_current
+        return self.plan.supply + self.rc_current * self.plan.rc_feed
 
     @property
     def pair_side(self) -> Device:
@@ -167,9 +202,10 @@ class A1Sizes:
         return Device("pmos", 2 * unit.width, unit.device.l_um, self.plan.i_tail / 2)
 
 
-def rc_diode(follower: Device, plan: Plan) -> Device:
-    """One Rc finger as a diode at the follower unit's current density and length."""
-    return Device("nmos", plan.rc_w, follower.l_um, follower.current * plan.rc_w / follower.w_um)
+def rc_diode(follower: Device, plan: Plan, scale: float = 1.0) -> Device:
+    """One Rc finger as a diode at the follower unit's current density and length at tt, its
+    current times scale at another corner."""
+    return Device("nmos", plan.rc_w, follower.l_um, scale * follower.current * plan.rc_w / follower.w_um)
 
 
 def diode_vgs(look, device: Device) -> float:
@@ -177,9 +213,9 @@ def diode_vgs(look, device: Device) -> float:
     return operating_point(look, device, vgs).vgs
 
 
-def unit_conductance(look, follower: Device, plan: Plan) -> float:
+def unit_conductance(look, follower: Device, plan: Plan, scale: float = 1.0) -> float:
     """Channel conductance at VDS = 0 of one Rc finger, its gate on the diode."""
-    diode = rc_diode(follower, plan)
+    diode = rc_diode(follower, plan, scale)
     return rc_conductance(look, diode.l_um, diode_vgs(look, diode), diode.current)
 
 
@@ -245,19 +281,19 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
         Part("MB12", stack, ("vs", "vs", "VSS", "VSS")),
         Part("MB6", scaled(n_ref, plan.i_cascode_bias), ("vcp", "ibias", "VSS", "VSS")),
         Part("MB7", p_bias, ("vcp", "vcp", "VDD", "VDD")),
-        Part("MB10", scaled(p_ref, diode.current), ("vrc", "vbp", "VDD", "VDD")),
+        Part("MB10", scaled(p_ref, diode.current * plan.rc_feed), ("vrc", "vbp", "VDD", "VDD")),
         Part("MB11", diode, ("vrc", "vrc", "VSS", "VSS")),
         # the input pair in its own n-well, each device in two halves for a common centroid;
         # the tail also carries the well resistor's current, which a sink takes to ground
-        Part("MPT", scaled(p_ref, plan.i_tail + plan.i_well), ("tp", "vbp", "VDD", "VDD")),
+        Part("MPT", scaled(p_ref, plan.i_tail - plan.tail_ptat + plan.i_well), ("tp", "vbp", "VDD", "VDD")),
         Part("MPA_1", scaled(pair, quarter), ("fa", "inp", "tp", "nw")),
         Part("MPA_2", scaled(pair, quarter), ("fa", "inp", "tp", "nw")),
         Part("MPB_1", scaled(pair, quarter), ("fb", "inn", "tp", "nw")),
         Part("MPB_2", scaled(pair, quarter), ("fb", "inn", "tp", "nw")),
         Part("MW", scaled(n_ref, plan.i_well), ("nw", "ibias", "VSS", "VSS")),
         # folding stage and output
-        Part("MN3", scaled(n_ref, plan.i_fold), ("fa", "ibias", "VSS", "VSS")),
-        Part("MN4", scaled(n_ref, plan.i_fold), ("fb", "ibias", "VSS", "VSS")),
+        Part("MN3", scaled(n_ref, plan.i_fold - plan.tail_ptat / 2), ("fa", "ibias", "VSS", "VSS")),
+        Part("MN4", scaled(n_ref, plan.i_fold - plan.tail_ptat / 2), ("fb", "ibias", "VSS", "VSS")),
         Part("MN5", n_cascode, ("oa", "vcn", "fa", "VSS")),
         Part("MN6", n_cascode, ("a", "vcn", "fb", "VSS")),
         Part("MP3", p_load, ("pa", "oa", "VDD", "VDD")),
@@ -269,16 +305,61 @@ def size(plan: Plan, follower: Device, ib: float, base_f: float) -> A1Sizes:
           for index in range(series)),
         # buffer: NMOS follower, then a PMOS follower onto g whose well sits on its gate, so its
         # VSG is low enough at ff and 125 C for the bottom of the swing
-        Part("MBN", level, ("VDD", "a", "y", "VSS")),
+        Part("MBN", level, ("VDD", "a", "y", "y" if plan.level_well else "VSS")),
         Part("MBNS", scaled(n_ref, plan.i_level), ("y", "ibias", "VSS", "VSS")),
         Part("MBP", buffer, ("VSS", "y", "g", "y")),
         Part("MBPS", scaled(p_ref, plan.i_buffer), ("g", "vbp", "VDD", "VDD")),
+        *ptat_parts(plan, diode.current),
     ]
     for part in parts:
         if part.device.w_um / part.fingers < WIDTH_MIN_UM - 1e-9:
             raise AmplifierError(f"{part.name} would need {part.device.w_um:.3f} um at its gm/ID and length, "
                                  f"under the least width of {WIDTH_MIN_UM} um")
-    return A1Sizes(plan, tuple(parts), cc_cap, well, follower, ib, base_f)
+    core = rppd("XRQ", ("rs", "VSS", "VSS"), plan.ptat_ohms, 0.5) if plan.has_core else None
+    return A1Sizes(plan, tuple(parts), cc_cap, well, follower, ib, base_f, core)
+
+
+# The PTAT core: an NMOS pair in weak inversion at 1 to 8 with the resistor under the wide side,
+# so the resistor carries n·VT·ln(8) and the branch current follows temperature
+PTAT_RATIO = 8
+PTAT_PMOS = (1.0, 4.0)
+PTAT_NMOS = (2.0, 8.0)
+# the start-up: a small source from vbp into ns, pulled down by the core's vn once it runs
+START_SOURCE = (0.15, 16.0)
+START_SENSE = (1.0, 1.0)
+START_PULL = (0.15, 2.0)
+# the sinks' PTAT line: a diode at this density, fed by one unit of the core's PMOS
+SINK_LINE = (0.5, 8.0)
+
+
+def ptat_parts(plan: Plan, rc_current: float) -> list[Part]:
+    """The core with its start-up, and its copies into the tail, the sinks and Rc's diode."""
+    if not plan.has_core:
+        return []
+    unit_p = Device("pmos", PTAT_PMOS[0], PTAT_PMOS[1], plan.i_ptat)
+    unit_n = Device("nmos", PTAT_NMOS[0], PTAT_NMOS[1], plan.i_ptat)
+    parts = [
+        Part("MQP1", unit_p, ("vn", "vp", "VDD", "VDD")),
+        Part("MQP2", unit_p, ("vp", "vp", "VDD", "VDD")),
+        Part("MQN1", unit_n, ("vn", "vn", "VSS", "VSS")),
+        *(Part(f"MQN2_{index + 1}", unit_n, ("vp", "vn", "rs", "VSS")) for index in range(PTAT_RATIO)),
+        Part("MQS3", Device("pmos", *START_SOURCE, 5e-9), ("ns", "vbp", "VDD", "VDD")),
+        Part("MQS2", Device("nmos", *START_SENSE, 5e-9), ("ns", "vn", "VSS", "VSS")),
+        Part("MQS1", Device("nmos", *START_PULL, 1e-12), ("vp", "ns", "VSS", "VSS")),
+    ]
+    if plan.ptat_units:
+        # copies of the PMOS unit finger for finger, so the ratio holds at every corner
+        line = Device("nmos", SINK_LINE[0], SINK_LINE[1], plan.i_ptat)
+        parts += [
+            Part("MPTQ", scaled(unit_p, plan.tail_ptat), ("tp", "vp", "VDD", "VDD"), plan.ptat_units),
+            Part("MQDP", unit_p, ("vsp", "vp", "VDD", "VDD")),
+            Part("MQD", line, ("vsp", "vsp", "VSS", "VSS")),
+            Part("MQSA", scaled(line, plan.tail_ptat / 2), ("fa", "vsp", "VSS", "VSS")),
+            Part("MQSB", scaled(line, plan.tail_ptat / 2), ("fb", "vsp", "VSS", "VSS")),
+        ]
+    if plan.rc_ptat:
+        parts.append(Part("MQR", scaled(unit_n, rc_current * plan.rc_ptat), ("vrc", "vn", "VSS", "VSS")))
+    return parts
 
 
 def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A1Sizes:
@@ -291,7 +372,9 @@ def design_sizes(design: spec.DesignSpec, plan: Plan | None = None) -> A1Sizes:
 def netlist(sizes: A1Sizes, source: str) -> str:
     lines = [f"* {CELL}: written by dowse.cells.a1 from {source}, do not edit",
              f".subckt {CELL} {' '.join(PORTS)}", *transistor_lines(sizes.parts),
-             resistor_line(sizes.well), capacitor_line(sizes.cc_cap), f".ends {CELL}"]
+             resistor_line(sizes.well),
+             *([resistor_line(sizes.ptat_resistor)] if sizes.ptat_resistor else []),
+             capacitor_line(sizes.cc_cap), f".ends {CELL}"]
     return "\n".join(lines) + "\n"
 
 
@@ -318,6 +401,7 @@ class Figures:
     rc_cg_hz: float
     g_low: float
     g_high: float
+    g_ceiling: float
     a_low: float
     a_high: float
     gain_db: float
@@ -348,15 +432,40 @@ def rc_conductance(look, length: float, vgs: float, unit_current: float) -> floa
     return unit_current * low / (1 - q) * -math.log(q) / 0.05 / diode
 
 
+# rppd's first-order temperature coefficient in the kit's model, per kelvin
+RPPD_TC1 = 170e-6
+
+
+def ptat_factor(corner_name: str) -> float:
+    """The PTAT core's current at this corner over its current at tt.
+
+    The core's resistor carries n·VT·ln(8), so the current goes with the absolute temperature over
+    the resistor at the corner's rppd case and temperature; n is taken as constant.
+    """
+    corner, typical = kit.CORNERS[corner_name], kit.CORNERS["tt"]
+    kelvin = (corner.temp + 273.15) / (typical.temp + 273.15)
+    resistance = (a2.RPPD_SHEET[corner.res] / a2.RPPD_SHEET[typical.res]
+                  * (1 + RPPD_TC1 * (corner.temp - typical.temp)))
+    return kelvin / resistance
+
+
+def rc_scale(plan: Plan, corner_name: str) -> float:
+    """Rc's diode current at this corner over its current at tt: the fixed feed less the PTAT part."""
+    return (plan.rc_feed - plan.rc_ptat * ptat_factor(corner_name)) / (plan.rc_feed - plan.rc_ptat)
+
+
 def pair_current(sizes: A1Sizes, corner_name: str, level: float) -> float:
-    """The pair's share of the tail at this common-mode level: the tail's current at its headroom
-    above the forward-biased pair, less the well resistor's."""
+    """The pair's share of the tail at this common-mode level: the fixed tail's current at its
+    headroom above the forward-biased pair, less the well resistor's, and the PTAT copy."""
     corner = kit.CORNERS[corner_name]
     pmos = lookups(corner)["pmos"]
     plan = sizes.plan
     vsg = forward_vgs(pmos, sizes.pair_side, 0.3, plan.forward_v)
     tail = sizes.part("MPT").device
-    return min(loops.tail_current(pmos, tail, corner.vdd - level - vsg) - plan.i_well, plan.i_tail)
+    headroom = corner.vdd - level - vsg
+    fixed = min(loops.tail_current(pmos, tail, headroom) - plan.i_well, plan.i_tail - plan.tail_ptat)
+    ptat = plan.tail_ptat * ptat_factor(corner_name) * min(max(headroom, 0.0) / 0.05, 1.0)
+    return fixed + ptat
 
 
 def pair_gm(sizes: A1Sizes, corner_name: str, level: float) -> float:
@@ -420,14 +529,17 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
 
     # follower unit and Rc, read at this corner
     m1 = operating_point(nmos, sizes.follower, max(corner.vdd - X_DROP - level, 0.1), 0.0)
-    rc = sizes.rc_series / (sizes.rc_fingers * unit_conductance(nmos, sizes.follower, plan))
+    rc = sizes.rc_series / (sizes.rc_fingers * unit_conductance(nmos, sizes.follower, plan,
+                                                                rc_scale(plan, corner_name)))
 
-    # buffer: gains and poles of both followers
-    level_point = operating_point(nmos, sizes.part("MBN").device, 0.5, 0.3)
+    # buffer: gains and poles of both followers; MBN in its own well has no body effect
+    level_vsb = 0.0 if plan.level_well else 0.3
+    level_point = operating_point(nmos, sizes.part("MBN").device, 0.5, level_vsb)
     level_sink = operating_point(nmos, sizes.part("MBNS").device, 0.3)
     out = operating_point(pmos, sizes.part("MBP").device, 0.3)
     out_source = operating_point(pmos, sizes.part("MBPS").device, 0.3)
-    level_gain = level_point.gm / (level_point.gm + level_point.gmb + level_point.gds + level_sink.gds)
+    body = 0.0 if plan.level_well else level_point.gmb
+    level_gain = level_point.gm / (level_point.gm + body + level_point.gds + level_sink.gds)
     out_gain = out.gm / (out.gm + out.gds + out_source.gds)
     buffer_gain = level_gain * out_gain
     gates = (m + 2) * m1.cgg + out_source.cdd + out.cdd + loads["gate"]
@@ -471,8 +583,10 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
     g_low = level - swing + m1.vgs
     g_high = level + swing + m1.vgs
     out_low = operating_point(pmos, sizes.part("MBP").device, 0.3, 0.0)
-    level_low = operating_point(nmos, sizes.part("MBN").device, 0.5, max(g_low - out_low.vgs, 0.0))
-    level_high = operating_point(nmos, sizes.part("MBN").device, 0.5, g_high - out_low.vgs)
+    level_low = operating_point(nmos, sizes.part("MBN").device, 0.5,
+                                0.0 if plan.level_well else max(g_low - out_low.vgs, 0.0))
+    level_high = operating_point(nmos, sizes.part("MBN").device, 0.5,
+                                 0.0 if plan.level_well else g_high - out_low.vgs)
     a_low = g_low - out_low.vgs + level_low.vgs
     a_high = g_high - out_low.vgs + level_high.vgs
 
@@ -487,7 +601,63 @@ def figures(sizes: A1Sizes, corner_name: str, level: float, m: int, base_f: floa
         t2=worst_t2, t1=worst_t1, rc_ohm=rc,
         rc_zero_hz=1 / (2 * math.pi * rc * cc), follower_pole_hz=m1.gm / (2 * math.pi * c),
         f_buffer=f_buffer, f_level=f_level, f_fold=f_fold, rc_cg_hz=fast.rc_cg_pole_hz,
-        g_low=g_low, g_high=g_high, a_low=a_low, a_high=a_high, gain_db=gain_db, slow=slow)
+        g_low=g_low, g_high=g_high, g_ceiling=g_ceiling(sizes, corner_name), a_low=a_low, a_high=a_high,
+        gain_db=gain_db, slow=slow)
+
+
+def g_ceiling(sizes: A1Sizes, corner_name: str) -> float:
+    """The top of g that A1 can drive: a one VDSsat of the load mirror and of its cascode below
+    VDD, less MBN's VGS, plus MBP's VSG."""
+    corner = kit.CORNERS[corner_name]
+    look = lookups(corner)
+    nmos, pmos = look["nmos"], look["pmos"]
+    plan = sizes.plan
+    load = operating_point(pmos, sizes.part("MP4").device, 0.1)
+    cascode = operating_point(pmos, sizes.part("MP6").device, 0.1)
+    a_top = corner.vdd - load.vdsat - cascode.vdsat
+    level = sizes.part("MBN").device
+    vgs = operating_point(nmos, level, corner.vdd - a_top + 0.3, 0.0).vgs
+    if not plan.level_well:
+        # the bulk sits on VSS, so the body effect grows with y; two passes settle it
+        for _ in range(2):
+            vgs = operating_point(nmos, level, corner.vdd - a_top + vgs, max(a_top - vgs, 0.0)).vgs
+    out = operating_point(pmos, sizes.part("MBP").device, 0.3, 0.0)
+    return a_top - vgs + out.vgs
+
+
+# The choices weighed in the A1 repair (design review DR-35, DR-37 and DR-38): the A1 that landed
+# before it, each of the three changes alone, and the three together, which is the plan
+LANDED = dict(i_tail=2.0e-6, i_fold=1.5e-6, i_buffer=2.0e-6, level_gm_id=25.0, ptat_units=0, rc_ptat=0.0,
+              rc_feed=1.0, level_well=False)
+CHOICES = {
+    "landed": LANDED,
+    "Rc follows gm1": dict(LANDED, rc_ptat=0.4, rc_feed=1.4),
+    "PTAT share": dict(LANDED, i_tail=1.8e-6, i_fold=1.4e-6, ptat_units=5),
+    "MBN own well": dict(LANDED, level_gm_id=23.0, level_well=True),
+    "all three": {},
+}
+
+
+def weigh(design: spec.DesignSpec, loads: dict[str, float] | None = None, out=None) -> dict[str, dict]:
+    """Figures of each choice at every corner, printed as a table."""
+    out = out or sys.stdout
+    rule = dc_rule(design)
+    found = {}
+    print(f"{'choice':15s} {'corner':13s} {'fu MHz':>6s} {'ratio':>5s} {'T2 deg':>6s} {'T1 deg':>6s} "
+          f"{'errH':>5s} {'g top V':>7s} {'M1 needs':>8s} {'uA':>5s}", file=out)
+    for name, change in CHOICES.items():
+        plan = replace(Plan(), **change)
+        sizes = design_sizes(design, plan)
+        by_corner = corner_figures(design, sizes, loads)
+        tt = by_corner["tt"].ratio
+        for corner_name, f in by_corner.items():
+            level = rule.level(kit.CORNERS[corner_name].vdd)
+            print(f"{name:15s} {corner_name:13s} {f.fu_least / 1e6:6.2f} {f.ratio:5.2f} {f.t2.margin_deg:6.1f} "
+                  f"{f.t1.margin_deg:6.1f} {f.h_error_deg:5.2f} {f.g_ceiling:7.3f} {f.g_high:8.3f} "
+                  f"{sizes.supply * 1e6:5.2f}", file=out)
+        found[name] = {"sizes": sizes, "figures": by_corner, "ratio_departure": ratio_departure(by_corner)}
+        print(f"{name:15s} the ratio departs from tt by {ratio_departure(by_corner):.0%} at most", file=out)
+    return found
 
 
 # The search of the zero's ratio and the crossover
@@ -617,6 +787,11 @@ def report(design: spec.DesignSpec, out=None, loads: dict[str, float] | None = N
         for item in paths(design, sizes, loads):
             print(f"{item.corner:13s} {item.t1_deg:6.1f} {item.a2_ideal_deg:6.1f} {item.plan_row_deg:6.1f} "
                   + " ".join(f"{item.without[node]:6.1f}" for node in NODES), file=out)
+    print("The choices weighed in the repair of A1 at the corners, at the DC level, "
+          f"{wired}: A1's fu, the zero's ratio, both margins, the error of H at 100 kHz, the top of g "
+          "that A1 can drive against what M1 needs at the top of the swing, and the supply by design",
+          file=out)
+    weigh(design, loads, out)
     if not searched:
         return 0
     print(f"Search of the zero's ratio and T2's crossover at tt, {wired}: the worst corner's error of H "
@@ -648,15 +823,15 @@ FU_TOLERANCE = 0.10
 GAIN_TOLERANCE_DB = 3.0
 PHASE_TOLERANCE_DEG = 2.0
 SUPPLY_TOLERANCE = 0.05
-SIM_LINE = re.compile(r"^(a1|a1loop) (\w+): (.*)$")
+SIM_LINE = re.compile(r"^(a1|a1loop|a1thd|a1start) (\w+): (.*)$")
 
 
 def compare(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float] | None = None,
             view: str = "schematic") -> list[Row]:
     """Rows of the bench against the prediction from the tables, and against the one with the
     extracted wiring where loads are given. The view names the prediction each row is held to."""
-    tables = _rows(design, sizes, runs, None)
-    extracted_rows = None if loads is None else _rows(design, sizes, runs, loads)
+    tables = _rows(design, sizes, runs, None) + a1thd.rows(runs)
+    extracted_rows = None if loads is None else _rows(design, sizes, runs, loads) + a1thd.rows(runs)
     return merged(tables, extracted_rows, view)
 
 
