@@ -47,6 +47,8 @@ EA23 s23 0 vc3 0 1
 op
 let top = v(vdd)
 set top_v = $&top
+let dc_level = v(lvl)
+set level_v = $&dc_level
 let supply = -i(vdd) * 1e6 / 3
 echo "a1_supply_ua = $&supply"
 
@@ -66,10 +68,27 @@ let out_high = vecmax(out)
 echo "a1_out_low_v = $&out_low"
 echo "a1_out_high_v = $&out_high"
 
-* common-mode range: where vc follows IP within 5 mV
-dc vip3 0 $top_v 2m
-let error = abs(v(vc3) - v(ip3))
-meas dc a1_cm_low_v when error=5m fall=1
-meas dc a1_cm_high_v when error=5m rise=last
+* common-mode range: where the follow error vc - IP stays within 0.5 mV of its tangent at the DC
+* level. The offset and the slope of a finite gain are a straight line, which does not distort.
+* The tangent comes from IP 10 mV either side of the level, swept on its own so that the points
+* fall exactly there, and carries over to the full sweep in variables.
+let below = $level_v - 10m
+set below_v = $&below
+let above = $level_v + 10m
+set above_v = $&above
+dc vip3 $below_v $above_v 10m
+let error = v(vc3) - v(ip3)
+let offset = error[1]
+let slope = (error[2] - error[0]) / 20m
+set offset_v = $&offset
+set slope_v = $&slope
+echo "a1_cm_offset_v = $offset_v"
+echo "a1_cm_slope = $slope_v"
+
+dc vip3 0 $top_v 1m
+let error = v(vc3) - v(ip3)
+let departure = abs(error - $offset_v - $slope_v * (v(ip3) - $level_v))
+meas dc a1_cm_low_v when departure=0.5m fall=last from=0 to=$level_v
+meas dc a1_cm_high_v when departure=0.5m rise=1 from=$level_v
 .endc
 .end

@@ -33,37 +33,49 @@ its own, nw. The rppd resistor XRW (1.1 MOhm) from the tail node tp to nw carrie
 MW sinks, so the well sits 275 mV below the tail. The forward-biased well lowers the pair's
 threshold enough for the input to reach the top of the swing, so the cell needs no second pair
 and no constant-gm switch. The pair's gm changes by less than 10% over the swing at slow_cold
-and fast_hot_low (``test_pair_gm_flat_over_the_swing``). The tail MPT carries 2.25 uA, of which
-2 uA goes through the pair and 0.25 uA through the well resistor.
+and fast_hot_low (``test_pair_gm_flat_over_the_swing``). The pair carries 1.8 uA at tt. The tail
+MPT gives 1.3 uA of it and the well's 0.25 uA from vbp, and MPTQ, five 1/4 um fingers on the
+PTAT core's vp, gives 0.5 uA that grows with temperature.
 
-The pair folds into NMOS sinks of 1.5 uA (MN3, MN4, L = 8 um) with NMOS cascodes (MN5, MN6, on
-vcn) and a low-voltage cascoded PMOS mirror (MP3 to MP6, cascodes on vcp) that gives the
-single-ended output a. The tail current flows into the fold sinks, and nothing is steered to
-ground, so each branch above the sinks carries 0.5 uA.
+The pair folds into NMOS sinks (MN3, MN4, L = 8 um) with NMOS cascodes (MN5, MN6, on vcn) and a
+low-voltage cascoded PMOS mirror (MP3 to MP6, cascodes on vcp) that gives the single-ended
+output a. Each sink is 1.15 uA from ibias and 0.25 uA from the PTAT line vsp (MQSA, MQSB), so
+the sinks take the tail's PTAT share with it and each branch above them carries 0.5 uA at tt.
 
-Every current comes from the diode MB1 on ibias. MB2 and MB3 make vbp with 0.25 uA, and vbp
-drives the tail, the vcn branch (MB4 into MB5 on the stack MB12), the Rc bias (MB10) and the
+Every fixed current comes from the diode MB1 on ibias. MB2 and MB3 make vbp with 0.25 uA, and
+vbp drives the tail, the vcn branch (MB4 into MB5 on the stack MB12), the Rc bias (MB10) and the
 buffer's source (MBPS). The vcp branch (MB6 into the long diode MB7) and the NMOS sinks mirror
 ibias directly. Each cascode bias branch carries 0.1 uA.
 
-The compensation is Cc in series with Rc from a to ground. Cc is a 1.531 pF cmim (31.95 um
-square) from a to rc. Rc is two devices in series (MRC_1, MRC_2), each of five 0.5/2 um
-fingers, in triode with their gates on vrc. The diode MB11 (0.5/2 um at 0.1 uA) sets vrc, and
-it runs at the current density of a 2/2 um follower unit at 0.4 uA. In weak inversion a
-finger's conductance at VDS = 0 then follows its diode current over UT, as the follower's gm1
-does, so the zero 1/(Rc·Cc) keeps its place against the follower pole gm1/C over the corners.
+The PTAT core is a pair of NMOS in weak inversion at 1 to 8 (MQN1, a 2/8 um diode, and eight
+more like it, MQN2, over the 760 kOhm rppd XRQ), under a PMOS mirror (MQP1, MQP2, 1/4 um). XRQ
+carries n·VT·ln 8, so the core's 0.1 uA at tt follows the absolute temperature over XRQ's value
+(``dowse.cells.a1.ptat_factor``). A start-up pulls vp down while vn is low: MQS3, a 0.15/16 um
+PMOS on vbp, lifts ns, and ns turns on MQS1 from vp to ground until vn turns on MQS2 and pulls
+ns down. One unit of the core's PMOS (MQDP) feeds the sinks' line, the diode MQD on vsp.
 
-The buffer shifts a down and drives g. An NMOS follower (MBN, 0.75 uA, sink MBNS) takes a to y,
-and a PMOS follower (MBP, 14.92/0.5 um in four fingers, 2 uA from MBPS) takes y to g. MBP's
-n-well sits on y, its own gate, which forward-biases its source junction by its VSG and lowers
-its threshold. That keeps its VSG low enough at ff and 125 C for g to reach the bottom of the
-swing. Only MBN's gate loads the compensation node.
+The compensation is Cc in series with Rc from a to ground. Cc is a 1.225 pF cmim (28.58 um
+square) from a to rc. Rc is one device (MRC_1) of two 0.5/2 um fingers, in triode with its gate
+on vrc. The diode MB11 (0.5/2 um) sets vrc, and at tt it runs at the current density of a 2/2 um
+follower unit at 0.4 uA. MB10 feeds it 1.4 times that current from vbp, and MQR, on the core's
+vn, takes 0.4 times of it off again, as a PTAT current. The diode's current therefore falls at
+125 C and rises at -40 C, so Rc's conductance follows the follower's gm1 and the zero
+1/(Rc·Cc) keeps its place against the follower pole gm1/C over the corners (DR-35).
 
-The buffer's 2 uA is set by the pole it must keep clear of T1's crossover. With the extracted
+The buffer shifts a down and drives g. An NMOS follower (MBN, 1.14/0.5 um at 0.75 uA, sink MBNS)
+takes a to y, and a PMOS follower (MBP, 14.92/0.5 um in four fingers, 1.7 uA from MBPS) takes y
+to g. MBN sits in an isolated p-well with its bulk on y, so it has no body effect and y, and with
+it g, reaches higher at the top of the swing (DR-37). MBP's n-well sits on y, its own gate, which
+forward-biases its source junction by its VSG and lowers its threshold. That keeps its VSG low
+enough at ff and 125 C for g to reach the bottom of the swing. Only MBN's gate loads the
+compensation node.
+
+The buffer's current is set by the pole it must keep clear of T1's crossover. With the extracted
 wiring the model puts the output follower's pole at 28.7 to 46.0 MHz and the level shift's at
 37.4 to 57.6 MHz, against T1 crossing at 3.0 to 5.3 MHz (doc/a1/model.txt). Twice the buffer
 current gained 1.8 degrees of T1 in a working run (see Attempts at T1), which the supply share
-does not pay for.
+does not pay for. 1.7 uA instead of 2 uA cost 0.5 degrees of T1 in another, and keeps the cell
+inside its share at fast_hot, where the PTAT parts grow (see Repair at the corners).
 
 Sizes
 -----
@@ -97,7 +109,10 @@ Every device is sized at tt and 27 C from its current and gm/ID.
    * - vcn stack
      - 20
      - 4
-   * - level shift and buffer output
+   * - level shift
+     - 23
+     - 0.5
+   * - buffer output
      - 25
      - 0.5
    * - vcp diode
@@ -110,8 +125,11 @@ C/(ratio·gm1·Cc). Rc takes the fewest fingers and devices within 10% of that v
 least gate along it, and Cc is then set again so that the ratio holds with the Rc so drawn. The
 DC level of IP is 0.3462 VDD, with 23.9 mV of margin (doc/a1/model.txt).
 
-By design the cell draws 7.05 uA, against its 8 uA share of the supply row (architecture,
-Current budget). ``test_supply_by_design_within_budget`` holds the sum.
+By design the cell draws 6.89 uA at tt, against its 8 uA share of the supply row
+(architecture, Current budget). ``test_supply_by_design_within_budget`` and
+``test_supply_counts_the_ptat_core`` hold the sum. The PTAT parts grow by about half at 125 C, and
+the fixed ones with the supply at 1.32 V, so the bench's figure at fast_hot is the one to
+watch.
 
 .. list-table::
    :header-rows: 1
@@ -122,20 +140,22 @@ Current budget). ``test_supply_by_design_within_budget`` holds the sum.
      - 0.5
    * - vbp branch
      - 0.25
-   * - tail
-     - 2
+   * - tail, of it 0.5 PTAT
+     - 1.8
    * - well resistor
      - 0.25
    * - fold branches, 2 x 0.5
      - 1
    * - cascode biases, 2 x 0.1
      - 0.2
-   * - Rc diode
-     - 0.1
+   * - Rc diode's feed
+     - 0.14
+   * - PTAT core, two branches, and the sinks' PTAT line
+     - 0.3
    * - level shift
      - 0.75
    * - buffer
-     - 2
+     - 1.7
 
 The model
 ---------

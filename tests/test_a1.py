@@ -598,3 +598,17 @@ def test_chosen_holds_the_ratio_within_a_tenth_of_tt(design):
     assert found["all three"]["ratio_departure"] <= 0.10
     # Rc's tracking is what holds the ratio; without it the ratio moves by more
     assert found["landed"]["ratio_departure"] > 0.10
+
+
+def start_runs(parked, worst):
+    figures = {"a1start_rail_nodes": (parked, parked), "a1start_worst_node_mv": (worst, worst)}
+    return {name: dict(figures) for name in kit.CORNERS}
+
+
+@pytest.mark.parametrize("parked, worst, holds", [(0, a1.START_TOLERANCE_MV, True),
+                                                  (0, a1.START_TOLERANCE_MV * 1.01, False),
+                                                  (1, 0.0, False)])
+def test_start_row_at_its_limits(sizes, design, parked, worst, holds):
+    rows = [row for row in a1._rows(design, sizes, start_runs(parked, worst), None) if row.key == "dowse:sizing:a1_start"]
+    assert len(rows) == len(kit.CORNERS)
+    assert all(row.holds == holds for row in rows)

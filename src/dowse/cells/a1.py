@@ -327,7 +327,7 @@ PTAT_NMOS = (2.0, 8.0)
 # the start-up: a small source from vbp into ns, pulled down by the core's vn once it runs
 START_SOURCE = (0.15, 16.0)
 START_SENSE = (1.0, 1.0)
-START_PULL = (0.15, 2.0)
+START_PULL = (0.15, 8.0)
 # the sinks' PTAT line: a diode at this density, fed by one unit of the core's PMOS
 SINK_LINE = (0.5, 8.0)
 
@@ -823,6 +823,8 @@ FU_TOLERANCE = 0.10
 GAIN_TOLERANCE_DB = 3.0
 PHASE_TOLERANCE_DEG = 2.0
 SUPPLY_TOLERANCE = 0.05
+# After the supply ramp every node of A1 must come back to its operating point within this
+START_TOLERANCE_MV = 1.0
 SIM_LINE = re.compile(r"^(a1|a1loop|a1thd|a1start) (\w+): (.*)$")
 
 
@@ -885,6 +887,11 @@ def _rows(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float]
                             f"{low[0]:.3f}-{high[0]:.3f}",
                             low[0] <= level - headroom.PEAK_V and high[0] >= level + headroom.PEAK_V,
                             key="dowse:sizing:a1_input_range"))
+        parked, worst = band("a1start_rail_nodes"), band("a1start_worst_node_mv")
+        if parked and worst:
+            rows.append(Row(name, "start-up: nodes at a rail, worst node off its operating point, mV",
+                            f"0, {START_TOLERANCE_MV:g}", f"{parked[1]:.0f}, {worst[1]:.3g}",
+                            parked[1] == 0 and worst[1] <= START_TOLERANCE_MV, key="dowse:sizing:a1_start"))
         low, high = band("a1_out_low_v"), band("a1_out_high_v")
         if low and high:
             rows.append(Row(name, "output range covers g, V", f"{f.g_low:.3f}-{f.g_high:.3f}",
