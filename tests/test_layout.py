@@ -349,9 +349,12 @@ def farthest_from_taps(item, taps):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_taps(plans, cell):
-    plan = plans[cell]
+    check_taps(plans[cell])
+
+
+def check_taps(plan):
     for index, row in enumerate(plan["rows"]):
-        items = sorted((item for item in plan["instances"] if item.get("row") == index),
+        items = sorted((item for item in plan["instances"] if item.get("row") == index and item["role"] != "well"),
                        key=lambda item: item["at"][0])
         assert items[0]["role"] == "tap" and items[-1]["role"] == "tap"
         assert all(not (one["role"] == other["role"] == "tap" and one["nets"] == other["nets"])
@@ -378,6 +381,9 @@ def test_taps(plans, cell):
     (4.12, 0.5, 2, (2.06, 2.06)),
     (11.94, 0.5, 3, (2.94, 3.98)),
     (0.15, 8.0, 1, (8.74, 0.3)),
+    # the kit floors a finger to the 5 nm grid
+    (13.31, 0.5, 4, (3.82, 3.325)),
+    (7.81, 2.0, 3, (7.44, 2.6)),
 ])
 def test_transistor_size(width, length, fingers, size):
     assert floorplan.transistor_size(width, length, fingers) == pytest.approx(size)
@@ -728,6 +734,263 @@ def test_pair_units_differ(old, new):
     assert old in ONE_PAIR
     with pytest.raises(ValueError, match="capmult_a2: the units of MPA and MPB differ"):
         floorplan.amplifier_plan(ONE_PAIR.replace(old, new, 1), um, "capmult_a2")
+
+
+# A1 with its PTAT core, two resistors and MBN in an isolated p-well
+
+A1_CASE = (CASES / "capmult_a1.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def a1_case():
+    return floorplan.amplifier_plan(A1_CASE, um, "capmult_a1", close_wells=True)
+
+
+def activ(item):
+    return [item["at"][0], item["at"][1], item["at"][0] + item["size"][0], item["at"][1] + item["size"][1]]
+
+
+def gap(one, other):
+    """Euclidean distance between two boxes, zero where they meet."""
+    across = max(one[0] - other[2], other[0] - one[2], 0.0)
+    along = max(one[1] - other[3], other[1] - one[3], 0.0)
+    return (across ** 2 + along ** 2) ** 0.5
+
+
+def test_a1_case_every_device_once(a1_case):
+    _, devices = schematic.read(A1_CASE, "capmult_a1")
+    assert len(devices) == 52
+    floorplan.check_once("capmult_a1", devices, a1_case["instances"])
+    by_name = {item["name"]: item for item in a1_case["instances"] if item["role"] in ("device", "cap", "resistor")}
+    for device in devices:
+        assert by_name[device.name]["nets"] == device.nets
+        assert by_name[device.name]["params"]["w"] == um(device.w)
+        assert by_name[device.name]["params"]["l"] == um(device.l)
+    assert by_name["MPTQ"]["params"]["ng"] == 5 and by_name["MRC_1"]["params"]["ng"] == 2
+    assert by_name["RQ"]["params"] == {"w": "0.500u", "l": "38.670u", "b": 37, "ps": "0.180u"}
+
+
+def test_a1_case_pair_and_taps(a1_case):
+    order = row_order(a1_case, "MPA_1")
+    assert [item["name"] for item in order[1:7]] == [
+        "DUMMY_MPA_1", "MPA_1", "MPB_1", "MPB_2", "MPA_2", "DUMMY_MPA_2"]
+    floorplan.check_pair(a1_case["instances"], "MPA", "MPB")
+    check_taps(a1_case)
+
+
+def test_a1_case_nothing_overlaps(a1_case):
+    items = [item for item in a1_case["instances"] if item["role"] not in ("tap", "well")]
+    for index, one in enumerate(items):
+        for other in items[index + 1:]:
+            a, b = outer(one), outer(other)
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (one["name"], other["name"])
+    left, bottom, right, top = a1_case["outline"]
+    for item in a1_case["instances"]:
+        box = outer(item)
+        assert left - 1e-9 <= box[0] and box[2] <= right + 1e-9
+        assert bottom - 1e-9 <= box[1] and box[3] <= top + 1e-9
+
+
+def test_a1_case_area(a1_case):
+    # CC on a shelf under the rows, RW and RQ stacked beside them; the three in one stack took 7,017 um2
+    macros = {item["name"]: item for item in a1_case["instances"] if item["role"] in ("cap", "resistor")}
+    right = a1_case["slots"][1]
+    assert macros["CC"]["at"][1] + macros["CC"]["box"][3] < min(row["y"] for row in a1_case["rows"])
+    assert max(macros["CC"]["pins"].values()) <= right
+    assert all(macros[name]["at"][0] + macros[name]["box"][0] > right for name in ("RW", "RQ"))
+    assert floorplan.area(a1_case["outline"]) == pytest.approx(6263.5, abs=0.1)
+
+
+def test_isolated_well(a1_case):
+    wells = [item for item in a1_case["instances"] if item["role"] == "well"]
+    assert [(well["pcell"], well["nets"]) for well in wells] == [("isolbox", {"tie": "VDD", "well": "y"})]
+    well = wells[0]
+    inner = activ(well)
+    ring = outer(well)
+    assert well["params"] == {"l": um(inner[2] - inner[0] + 2 * floorplan.RING),
+                              "w": um(inner[3] - inner[1] + 2 * floorplan.RING), "cont_ring": "nil"}
+
+    # MBN and a tie on y at each side inside, ISOLATION_MARGIN off the inner edge
+    inside = sorted((item for item in a1_case["instances"] if item is not well and gap(activ(item), ring) == 0.0),
+                    key=lambda item: item["at"][0])
+    assert [item["name"] if item["role"] == "device" else item["role"] for item in inside] == ["tap", "MBN", "tap"]
+    assert [inside[0]["nets"], inside[2]["nets"]] == [{"tie": "y"}] * 2
+    margins = [min(box[0] for box in map(activ, inside)) - inner[0], min(box[1] for box in map(activ, inside)) - inner[1],
+               inner[2] - max(box[2] for box in map(activ, inside)), inner[3] - max(box[3] for box in map(activ, inside))]
+    assert margins == pytest.approx([floorplan.ISOLATION_MARGIN] * 4)
+
+    # every other Activ at least ISOLATION_CLEAR off the ring, the VSS tie beside it at exactly that
+    others = [item for item in a1_case["instances"] if item.get("row") is not None and item is not well
+              and item not in inside]
+    distances = [gap(activ(item), ring) for item in others]
+    assert min(distances) == pytest.approx(floorplan.ISOLATION_CLEAR)
+    row = a1_case["rows"][well["row"]]
+    assert "VDD" in row["sd_tracks"] and row["ring"] == pytest.approx([ring[1] - row["y"], ring[3] - row["y"]])
+
+
+def test_isolated_well_off_bulk():
+    # MBN on the substrate instead draws no ring
+    plan = floorplan.amplifier_plan(A1_CASE.replace("XMBN VDD a y y", "XMBN VDD a y VSS"), um, "capmult_a1")
+    assert not [item for item in plan["instances"] if item["role"] == "well"]
+    assert all("ring" not in row for row in plan["rows"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMBN VDD a y y", "XMBN VDD a y nw", "the bulk of MBN is nw, neither the substrate VSS nor its source y"),
+    ("XMBN VDD a y y", "XMBN VDD a y VDD", "the bulk of MBN is VDD, neither"),
+    ("XMQN2_3 vp vn rs VSS", "XMQN2_3 vp vn rs vn", "the bulk of MQN2_3 is vn, neither the substrate VSS nor its source rs"),
+    (".subckt capmult_a1 inp inn g ibias VDD VSS", ".subckt capmult_a1 inp inn g ibias VSS",
+     "the isolated p-well of y needs its ring on VDD, which is no port"),
+])
+def test_isolated_well_refused(old, new, message):
+    assert old in A1_CASE
+    with pytest.raises(ValueError, match=f"capmult_a1: {message}"):
+        floorplan.amplifier_plan(A1_CASE.replace(old, new, 1), um, "capmult_a1")
+
+
+@pytest.mark.parametrize("size, message", [
+    ("w=0.15u l=1u ng=1", None),
+    ("w=0.14u l=1u ng=1", "MB5: fingers of 0.14 um, under the kit's least width of 0.15 um"),
+    ("w=0.32u l=1u ng=2", None),
+    ("w=0.31u l=1u ng=2", "MB5: fingers of 0.155 um, under 0.3 um and off the 10 nm grid"),
+])
+def test_narrow_fingers(size, message):
+    line = "XMB5 vcn vcn vs VSS sg13_lv_nmos w=0.15u l=1u ng=1"
+    assert line in A1_CASE
+    text = A1_CASE.replace(line, f"XMB5 vcn vcn vs VSS sg13_lv_nmos {size}")
+    if message is None:
+        floorplan.amplifier_plan(text, um, "capmult_a1")
+    else:
+        with pytest.raises(ValueError, match=message):
+            floorplan.amplifier_plan(text, um, "capmult_a1")
+
+
+def isolated_row(bulks):
+    items = [{**device(f"M{number}", 1.18, bulk), "nets": {"b": bulk}} for number, bulk in enumerate(bulks)]
+    placed, end = floorplan.place_row(items, "nmos", um)
+    return placed, end
+
+
+def test_ring_along_a_row():
+    ring = floorplan.RING + floorplan.ISOLATION_MARGIN
+    placed, end = isolated_row(["VSS", "y"])
+    well = next(item for item in placed if item["role"] == "well")
+    taps = [item for item in placed if item["role"] == "tap"]
+    assert [tap["nets"]["tie"] for tap in taps] == ["VSS", "VSS", "y", "y"]
+    assert taps[2]["at"][0] == pytest.approx(taps[1]["at"][0] + 1.0 + floorplan.ISOLATION_CLEAR + ring)
+    assert end == pytest.approx(outer(well)[2])
+
+    # the other order: the ring starts the row
+    placed, end = isolated_row(["y", "VSS"])
+    well = next(item for item in placed if item["role"] == "well")
+    taps = [item for item in placed if item["role"] == "tap"]
+    assert outer(well)[0] == pytest.approx(0.0) and taps[0]["at"][0] == pytest.approx(ring)
+    assert taps[2]["at"][0] == pytest.approx(outer(well)[2] + floorplan.ISOLATION_CLEAR)
+    assert end == pytest.approx(taps[-1]["at"][0] + 1.0)
+
+
+def test_two_rings_apart():
+    placed, _ = isolated_row(["y", "z"])
+    rings = sorted((outer(item) for item in placed if item["role"] == "well"), key=lambda box: box[0])
+    assert len(rings) == 2
+    assert rings[1][0] - rings[0][2] == pytest.approx(floorplan.ISOLATION_CLEAR)
+
+
+def pmos_row(wells, kind="pmos"):
+    return {"kind": kind, "wells": wells}
+
+
+@pytest.mark.parametrize("below, above, close, space", [
+    ([("VDD", 0.0, 10.0)], [("VDD", 0.0, 30.0)], True, floorplan.SAME_WELL_SPACE),
+    ([("VDD", 0.0, 10.0)], [("VDD", 0.0, 30.0)], False, floorplan.WELL_GAP),
+    # another net's well within WELL_GAP across, then just past it
+    ([("nw", 0.0, 10.0), ("VDD", 14.0, 30.0)], [("VDD", 13.99, 30.0)], True, floorplan.WELL_GAP),
+    ([("nw", 0.0, 10.0), ("VDD", 14.0, 30.0)], [("VDD", 14.01, 30.0)], True, floorplan.SAME_WELL_SPACE),
+])
+def test_row_space(below, above, close, space):
+    # the same both ways up
+    assert floorplan.row_space(pmos_row(below), pmos_row(above), close) == space
+    assert floorplan.row_space(pmos_row(above), pmos_row(below), close) == space
+
+
+def test_row_space_nmos():
+    row = pmos_row([("VSS", 0.0, 10.0)], "nmos")
+    assert floorplan.row_space(row, row, True) == floorplan.ROW_SPACE["nmos", "nmos"]
+
+
+def test_a1_case_pmos_rows(a1_case):
+    rows = a1_case["rows"]
+    gaps = [(upper["y"] - lower["y"] - lower["height"], floorplan.row_space(lower, upper, True))
+            for lower, upper in zip(rows, rows[1:]) if lower["kind"] == upper["kind"] == "pmos"]
+    assert all(found >= least - 1e-9 for found, least in gaps)
+    assert any(least == floorplan.SAME_WELL_SPACE for _, least in gaps)
+    assert any(least == floorplan.WELL_GAP for _, least in gaps)
+
+
+def test_a2_keeps_its_well_gap(one_pair):
+    assert floorplan.PLANS["capmult_a2"].keywords == {"cell": "capmult_a2"}
+    rows = one_pair["rows"]
+    for lower, upper in zip(rows, rows[1:]):
+        if lower["kind"] == upper["kind"] == "pmos":
+            assert upper["y"] - lower["y"] - lower["height"] >= floorplan.WELL_GAP - 1e-9
+
+
+def band_rows(end=20.0):
+    return [{"kind": "nmos", "end": end, "y": 0.0, "height": 1.0, "gate_tracks": {"a": -0.4},
+             "sd_tracks": {"b": 0.4}}]
+
+
+def test_shelf_limit():
+    resistor = floorplan.resistor_item(schematic.device("XR1 a b VSS rppd w=0.5u l=10u b=1"), um)
+    second = {**resistor, "name": "R2"}
+    placed = floorplan.shelf([resistor, second], band_rows(), True, 20.0)
+    pins = min(placed[1]["pins"].values())
+    assert pins > placed[0]["at"][0] + resistor["box"][2]
+    assert placed[0]["at"][1] + resistor["box"][3] == pytest.approx(
+        floorplan.band_bottom(band_rows()) - floorplan.MACRO_GAP - floorplan.RESISTOR_CLEAR)
+    limit = max(placed[1]["pins"].values())
+    assert floorplan.shelf([resistor, second], band_rows(), True, limit) is not None
+    assert floorplan.shelf([resistor, second], band_rows(), True, limit - 0.01) is None
+
+
+@pytest.mark.parametrize("bends, top", [(2, True), (3, False)])
+def test_pin_heights(bends, top):
+    item = floorplan.resistor_item(schematic.device(f"XR1 a b VSS rppd w=0.5u l=10u b={bends}"), um)
+    entry = {**item, "at": [0.0, 5.0]}
+    heights = floorplan.pin_heights(entry)
+    foot = 5.0 + item["box"][1]
+    head = 5.0 + (item["box"][3] if top else item["box"][1])
+    assert heights == {"a": pytest.approx((foot, foot)), "b": pytest.approx((head, head))}
+
+
+# Ring ties, on the Activ that the kit's isolbox draws where the plan puts it
+
+WELL = {"name": "WELL_0_1", "pcell": "isolbox", "role": "well", "nets": {"tie": "VDD", "well": "y"},
+        "at": [10.0, -0.6], "size": [4.98, 2.34],
+        "shapes": {"activ": [[9.19, -1.41, 15.79, 2.55]]}}
+WELL_ROW = {"sd_tracks": {"y": 2.24, "VDD": 2.7}}
+
+
+def test_ring_ties():
+    cell = gdstk.Cell("capmult_a1")
+    landings = defaultdict(list)
+    route.wire_well(cell, WELL, WELL_ROW, landings, 0.24)
+    sides = [(9.19, 9.76), (15.22, 15.79)]
+    cuts = boxes(cell, 6)
+    assert cuts
+    for cut in cuts:
+        assert any(left + 0.07 - 1e-6 <= cut[0] and cut[2] <= right - 0.07 + 1e-6 for left, right in sides)
+        assert 0.0 <= cut[1] and cut[3] <= 1.14
+    assert {round(x, 3) for x in landings[2.7, "VDD"]} == {9.475, 15.505}
+    vias = boxes(cell, 19)
+    assert sorted(round((via[0] + via[2]) / 2, 3) for via in vias) == [9.475, 15.505]
+    assert all((via[1] + via[3]) / 2 == pytest.approx(2.7) for via in vias)
+
+
+def test_ring_drawn_otherwise():
+    well = {**WELL, "shapes": {"activ": [[9.19, -1.41, 15.79, 2.6]]}}
+    with pytest.raises(RouteError, match="WELL_0_1: the kit drew the ring's Activ"):
+        route.wire_well(gdstk.Cell("capmult_a1"), well, WELL_ROW, defaultdict(list), 0.24)
 
 
 # RC branch

@@ -4,6 +4,7 @@ import math
 import re
 from dataclasses import replace
 from functools import partial
+from itertools import permutations, product
 from pathlib import Path
 
 from dowse.layout import schematic
@@ -179,7 +180,10 @@ CENTROID_TOLERANCE = 0.001
 ROW_WIDTHS = range(12, 61)  # um, tried in turn for the least area
 
 # Fingers under 0.3 um get dog-bone contact pads, and the kit keeps the gate 0.07 um off them.
+# Their width must be a multiple of NARROW_STEP, or the pads get no contacts.
 NARROW_GATE_SPACE = 0.07
+NARROW_STEP = 0.01
+FINGER_LEAST = 0.15
 
 # PMOS neighbours this close merge their pSD, which a wider gap would leave as a notch (pSD.b).
 ROW_GAP = 0.3
@@ -198,6 +202,10 @@ NTAP_STRETCH = 0.07
 WELL_GAP = 4.0
 ROW_SPACE = {("nmos", "nmos"): 1.0, ("nmos", "pmos"): 1.5, ("pmos", "nmos"): 1.5, ("pmos", "pmos"): WELL_GAP}
 
+# Two PMOS rows whose wells face only wells of their own net may come this close, which keeps
+# the nBuLay of two ntap1 above each other 1.5 um apart (NBL.b).
+SAME_WELL_SPACE = 2.2
+
 # Tracks may run over the devices, since Metal2 and Metal1 meet only at vias. The source and
 # drain tracks start just above the row's bottom edge, the gate tracks at the gate bars.
 AMPLIFIER_PITCH = 0.46
@@ -209,6 +217,16 @@ STRIPE_CLEAR = 0.35
 CAP_PIN_SPACE = 1.3
 CAP_RING = 0.6
 SUPPLIES = ("VDD", "VSS")
+SUBSTRATE = "VSS"
+
+# An NMOS with its bulk on its own source sits in an isolated p-well, the kit's isolbox, whose
+# n-type ring and buried layer are tied to RING_NET. The ring keeps ISOLATION_CLEAR from the
+# Activ of other wells, which keeps their N+ Activ 1.1 um off its nBuLay (NBL.e), and WELL_GAP
+# from a PMOS row. Inside, the Activ keeps ISOLATION_MARGIN from the ring, so that the nBuLay,
+# which the PCell draws 0.65 um past the ring's inner edge, encloses it by 1.24 um (nmosi.b).
+RING_NET = "VDD"
+ISOLATION_MARGIN = 0.6
+ISOLATION_CLEAR = 0.7
 
 # Capacitors and resistors keep their pins on the Metal3 slots left of them. A resistor keeps
 # its implants this far from the rows' taps.
@@ -221,8 +239,8 @@ PIN_ROOM = 2.0
 
 
 def transistor_size(w: float, l: float, fingers: int) -> tuple[float, float]:
-    """Length and height of the Activ that the kit's PCell draws."""
-    finger = snap(w / fingers)
+    """Length and height of the Activ that the kit's PCell draws, which floors the finger width to the grid."""
+    finger = snap(grid_floor(w / fingers))
     if finger >= FINGER_CONTACT:
         return device_length(l, fingers), finger
     return snap((fingers + 1) * FINGER_CONTACT + fingers * (l + 2 * NARROW_GATE_SPACE)), FINGER_CONTACT
@@ -281,15 +299,27 @@ def check_nets(cell: str, ports: list[str], devices: list) -> None:
 
 
 def check_substrate(cell: str, devices: list) -> None:
-    """A resistor's bulk is the substrate, which only the NMOS bulk net ties."""
-    substrate = in_order(device.nets["b"] for device in devices if device.pcell == "nmos") or ["VSS"]
+    """Resistors and NMOS on the substrate, or an NMOS on its own source, which gets a well of its own."""
     for device in devices:
-        if device.pcell in schematic.RESISTORS and device.nets["b"] not in substrate:
-            raise ValueError(f"{cell}: the bulk of {device.name} is {device.nets['b']}, "
-                             f"but the substrate is {substrate[0]}")
+        bulk = device.nets.get("b")
+        if device.pcell in schematic.RESISTORS and bulk != SUBSTRATE:
+            raise ValueError(f"{cell}: the bulk of {device.name} is {bulk}, but the substrate is {SUBSTRATE}")
+        if device.pcell == "nmos" and bulk not in (SUBSTRATE, device.nets["s"]):
+            raise ValueError(f"{cell}: the bulk of {device.name} is {bulk}, neither the substrate {SUBSTRATE} nor "
+                             f"its source {device.nets['s']}, and only those two have a p-well to draw")
+
+
+def isolated(kind: str, bulk: str) -> bool:
+    return kind == "nmos" and bulk != SUBSTRATE
 
 
 def amplifier_item(device, um, role: str = "device") -> dict:
+    finger = snap(grid_floor(device.w / device.ng))
+    if finger < FINGER_LEAST - 1e-9:
+        raise ValueError(f"{device.name}: fingers of {finger} um, under the kit's least width of {FINGER_LEAST} um")
+    if finger < FINGER_CONTACT and abs(finger / NARROW_STEP - round(finger / NARROW_STEP)) > 1e-6:
+        raise ValueError(f"{device.name}: fingers of {finger} um, under {FINGER_CONTACT} um and off the "
+                         f"{NARROW_STEP * 1000:.0f} nm grid, which the kit's PCell draws without contacts")
     entry = {"name": device.name, "pcell": device.pcell, "role": role, "nets": dict(device.nets),
              "params": {"w": um(device.w), "l": um(device.l), "ng": device.ng},
              "size": list(transistor_size(device.w, device.l, device.ng))}
@@ -361,28 +391,50 @@ def unbroken(items: list[dict]) -> list[list[dict]]:
     return runs
 
 
+def well_item(members: list[dict], bulk: str, um) -> dict:
+    """The kit's isolbox around the Activ of an isolated well, placed by its inner corner."""
+    left = min(item["at"][0] for item in members) - ISOLATION_MARGIN
+    right = max(item["at"][0] + item["size"][0] for item in members) + ISOLATION_MARGIN
+    bottom = min(item["at"][1] for item in members) - ISOLATION_MARGIN
+    top = max(item["at"][1] + item["size"][1] for item in members) + ISOLATION_MARGIN
+    width, height = snap(right - left), snap(top - bottom)
+
+    # The ring gets no contact ring, whose Metal1 would cut the wires out of the well; the
+    # router contacts the ring's sides instead.
+    return {"pcell": "isolbox", "role": "well", "nets": {"tie": RING_NET, "well": bulk},
+            "params": {"l": um(width + 2 * RING), "w": um(height + 2 * RING), "cont_ring": "nil"},
+            "size": [width, height], "box": [-RING, -RING, snap(width + RING), snap(height + RING)],
+            "at": [snap(left), snap(bottom)]}
+
+
 def place_row(items: list[dict], kind: str, um) -> tuple[list[dict], float]:
-    """Left to right, with a tap at each end of every well and one within TAP_REACH of each run."""
+    """Left to right, with a tap at each end of every well and one within TAP_REACH of each run.
+
+    An NMOS well off the substrate is drawn isolated, inside a ring that the row's end takes in."""
     wells = []
     for item in items:
         if wells and wells[-1][-1]["nets"]["b"] == item["nets"]["b"]:
             wells[-1].append(item)
         else:
             wells.append([item])
-    if kind == "nmos" and len(wells) > 1:
-        raise ValueError(f"NMOS bulks on {len(wells)} nets in one row, and only the substrate is drawn")
 
     placed = []
     x = 0.0
-    for well in wells:
-        if placed:
-            x = snap(x - ROW_GAP + WELL_GAP)
+    end = 0.0
+    for number, well in enumerate(wells):
+        bulk = well[0]["nets"]["b"]
+        apart = isolated(kind, bulk) or (number and isolated(kind, wells[number - 1][0]["nets"]["b"]))
+        if number:
+            x = snap(end + (ISOLATION_CLEAR if apart else WELL_GAP))
+        if isolated(kind, bulk):
+            x = snap(x + RING + ISOLATION_MARGIN)
+        first = len(placed)
 
         # Every tap is as tall as the well's tallest device, so that the nBuLay of an ntap1
         # merges with the one that the deck derives inside a wide well (NBL.b).
         stretch = NTAP_STRETCH if kind == "pmos" else 0.0
         height = snap(max([TAP_MIN_HEIGHT] + [item["size"][1] for item in well]) + 2 * stretch)
-        tap = {"pcell": TAPS[kind], "role": "tap", "nets": {"tie": well[0]["nets"]["b"]},
+        tap = {"pcell": TAPS[kind], "role": "tap", "nets": {"tie": bulk},
                "params": {"w": um(TAP_WIDTH), "l": um(height)}, "size": [TAP_WIDTH, height]}
         x = add_item(placed, tap, x, -stretch)
         last_tap = x - ROW_GAP
@@ -399,15 +451,20 @@ def place_row(items: list[dict], kind: str, um) -> tuple[list[dict], float]:
             for item in run:
                 x = add_item(placed, item, x)
         x = add_item(placed, tap, x, -stretch)
-    return placed, snap(x - ROW_GAP)
+        end = snap(x - ROW_GAP)
+        if isolated(kind, bulk):
+            placed.append(well_item(placed[first:], bulk, um))
+            end = snap(end + ISOLATION_MARGIN + RING)
+    return placed, end
 
 
 def amplifier_rows(cell: str, transistors: dict, width: float, um) -> list[tuple[str, list[dict]]]:
     """Rows no longer than width, bottom first.
 
     Each input pair starts a row of its own type, and the devices of its well follow it, then the
-    smaller wells, then the rest. Devices on one gate net stay side by side. We stack the NMOS rows
-    under their pair row and the PMOS rows over theirs, so that two pairs face each other."""
+    smaller wells, then the rest, and the isolated p-wells last. Devices on one gate net stay side
+    by side. We stack the NMOS rows under their pair row and the PMOS rows over theirs, so that two
+    pairs face each other, and the isolated wells end up in the lowest row, away from the n-wells."""
     pairs = [amplifier_pair(cell, transistors, first, second, um) for first, second in present_pairs(transistors)]
     paired = {item["name"] for pair in pairs for item in pair}
     sections = {}
@@ -416,7 +473,7 @@ def amplifier_rows(cell: str, transistors: dict, width: float, um) -> list[tuple
         others = [device for device in transistors.values() if device.pcell == kind and device.name not in paired]
         wells = in_order([pair[0]["nets"]["b"] for pair in own]
                          + sorted(in_order(device.nets["b"] for device in others),
-                                  key=lambda net: sum(device.nets["b"] == net for device in others)))
+                                  key=lambda net: (isolated(kind, net), sum(device.nets["b"] == net for device in others))))
         rows = [list(pair) for pair in own] or [[]]
         for net in wells:
             members = [device for device in others if device.nets["b"] == net]
@@ -463,7 +520,7 @@ def notches(height: float, slots: int, rows: list[dict]) -> list[tuple[float, fl
     for row in rows:
         bottom = row["y"]
         facing = [other["end"] for other in rows
-                  if other["y"] < bottom + height and other["y"] + other["height"] > row["y"]]
+                  if row_span(other)[0] < bottom + height and row_span(other)[1] > row["y"]]
         farthest = math.ceil(max(facing) / AMPLIFIER_PITCH + 1) * AMPLIFIER_PITCH
         spots.append((snap(farthest + (slots - 1) * AMPLIFIER_PITCH), bottom))
     return spots
@@ -502,7 +559,7 @@ def fit(item: dict, rows: list[dict], placed: list[dict], band: tuple[float, flo
         if bottom < band[0] - 1e-9 or bottom + height > band[1] + 1e-9:
             continue
         ends = [row["end"] + AMPLIFIER_PITCH for row in rows
-                if row["y"] < bottom + height and row["y"] + row["height"] > bottom]
+                if row_span(row)[0] < bottom + height and row_span(row)[1] > bottom]
         ends += [other[2] + PIN_ROOM for other in others
                  if other[1] < bottom + height + MACRO_GAP and other[3] + MACRO_GAP > bottom]
         farthest = math.ceil(max(ends + [0.0]) / AMPLIFIER_PITCH - 1e-9)
@@ -512,13 +569,89 @@ def fit(item: dict, rows: list[dict], placed: list[dict], band: tuple[float, flo
         if nearest > right:
             continue
         entry = stack([item], nearest, bottom)[0]
-        box = extent(entry)
-        if any(box[0] < other[2] + PIN_ROOM and other[0] < box[2] + PIN_ROOM
-               and box[1] < other[3] + MACRO_GAP and other[1] < box[3] + MACRO_GAP
-               for other in others):
+        if any(clash(extent(entry), other) for other in others):
             continue
         places.append(entry)
     return places
+
+
+def clash(box: list[float], other: list[float]) -> bool:
+    """True when two macro extents come closer than PIN_ROOM across or MACRO_GAP up and down."""
+    return (box[0] < other[2] + PIN_ROOM and other[0] < box[2] + PIN_ROOM
+            and box[1] < other[3] + MACRO_GAP and other[1] < box[3] + MACRO_GAP)
+
+
+def macro_gap(macros: list[dict]) -> float:
+    return MACRO_GAP + (RESISTOR_CLEAR if any(item["role"] == "resistor" for item in macros) else 0.0)
+
+
+def shelf(macros: list[dict], rows: list[dict], below: bool, limit: float) -> list[dict] | None:
+    """The macros side by side under or over the rows, each with its pins on the slots just left of it.
+
+    None when a pin would land right of limit."""
+    top = band(rows)[3]
+    placed = []
+    edge = 0.0
+    for item in macros:
+        count = len(macro_nets([item]))
+        nearest = snap((math.ceil(edge / AMPLIFIER_PITCH - 1e-9) + count - 1) * AMPLIFIER_PITCH)
+        if nearest > limit + 1e-9:
+            return None
+        height = item["box"][3] - item["box"][1]
+        bottom = band_bottom(rows) - macro_gap([item]) - height if below else top + macro_gap([item])
+        entry = stack([item], nearest, snap(bottom))[0]
+        placed.append(entry)
+        edge = entry["at"][0] + item["box"][2] + PIN_ROOM
+    return placed
+
+
+def spread(fixed: list[dict], rows: list[dict], beside) -> list[list[dict]]:
+    """The macros split between a stack beside the rows and a shelf under and over them, in every order.
+
+    A stack beside shelves may also line up with the lower shelf's bottom or the upper one's top,
+    and its pin columns keep clear of both. The shelves' pins then stay over the rows' slots."""
+    right, low, high, top = band(rows)
+    middle = (low + high) / 2
+    bottom = band_bottom(rows)
+    choices = []
+    for sides in product(range(3), repeat=len(fixed)):
+        groups = [[item for item, side in zip(fixed, sides) if side == number] for number in range(3)]
+        if not groups[1] and not groups[2]:
+            continue
+        limit = right if groups[0] else math.inf
+        for aside, under, over in product(*(permutations(group) for group in groups)):
+            shelves = [shelf(list(under), rows, True, limit), shelf(list(over), rows, False, limit)]
+            if None in shelves:
+                continue
+            placed = shelves[0] + shelves[1]
+            if not aside:
+                choices.append(placed)
+                continue
+            height = stack_height(list(aside))
+            starts = [middle - height / 2]
+            if under:
+                starts.append(min(entry["at"][1] + entry["box"][1] for entry in shelves[0]))
+            if over:
+                starts.append(max(entry["at"][1] + entry["box"][3] for entry in shelves[1]) - height)
+            for start in in_order(snap(start) for start in starts):
+                column = stack(list(aside), beside(list(aside)), start)
+                reach = bounds_of(column)
+                reach = [reach[0], min(reach[1], bottom), reach[2], max(reach[3], top)]
+                if not any(clash(reach, extent(entry)) for entry in placed):
+                    choices.append(placed + column)
+    return choices
+
+
+def bounds_of(placed: list[dict]) -> list[float]:
+    boxes = [extent(entry) for entry in placed]
+    return [min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes)]
+
+
+def row_span(row: dict) -> tuple[float, float]:
+    """Bottom and top of a row's Activ, or of its isolated wells' rings where they reach farther."""
+    low, high = row.get("ring", (0.0, row["height"]))
+    return row["y"] + min(low, 0.0), row["y"] + max(high, row["height"])
 
 
 def band(rows: list[dict]) -> tuple[float, float, float, float]:
@@ -526,13 +659,18 @@ def band(rows: list[dict]) -> tuple[float, float, float, float]:
     right = max(row["end"] for row in rows)
     low = min(min(row["gate_tracks"].values()) for row in rows)
     high = max(max(row["sd_tracks"].values()) for row in rows)
-    top = max([high + AMPLIFIER_WIRE / 2] + [row["y"] + row["height"] for row in rows])
+    top = max([high + AMPLIFIER_WIRE / 2] + [row_span(row)[1] for row in rows])
     return right, low, high, top
 
 
+def band_bottom(rows: list[dict]) -> float:
+    """Bottom of the lowest track or ring."""
+    return min([band(rows)[1] - AMPLIFIER_WIRE / 2] + [row_span(row)[0] for row in rows])
+
+
 def outline_of(placed: list[dict], rows: list[dict]) -> list[float]:
-    right, low, _, top = band(rows)
-    low -= AMPLIFIER_WIRE / 2
+    right, _, _, top = band(rows)
+    low = band_bottom(rows)
     boxes = [[entry["at"][0] + entry["box"][0], entry["at"][1] + entry["box"][1],
               entry["at"][0] + entry["box"][2], entry["at"][1] + entry["box"][3]] for entry in placed]
     return [0.0, snap(min([low] + [box[1] for box in boxes])), snap(max([right] + [box[2] for box in boxes])),
@@ -570,12 +708,13 @@ def arrangements(macros: list[dict], rows: list[dict]) -> list[list[dict]]:
     loose = sorted((item for item in macros if shielded(item)),
                    key=lambda item: -(item["box"][2] - item["box"][0]) * (item["box"][3] - item["box"][1]))
     height = stack_height(fixed) if fixed else 0.0
-    gap = MACRO_GAP + (RESISTOR_CLEAR if any(item["role"] == "resistor" for item in fixed) else 0.0)
     first = snap((len(macro_nets(fixed)) - 1) * AMPLIFIER_PITCH)
-    bottom = low - AMPLIFIER_WIRE / 2
+    bottom = band_bottom(rows)
     sides = [stack(fixed, beside(fixed), snap(middle - height / 2)),
-             stack(fixed, first, snap(bottom - gap - height)),
-             stack(fixed, first, snap(top + gap))] if fixed else [[]]
+             stack(fixed, first, snap(bottom - macro_gap(fixed) - height)),
+             stack(fixed, first, snap(top + macro_gap(fixed)))] if fixed else [[]]
+    if len(fixed) > 1:
+        sides += spread(fixed, rows, beside)
     for placed in sides:
         placed = list(placed)
         for item in loose:
@@ -588,25 +727,57 @@ def arrangements(macros: list[dict], rows: list[dict]) -> list[list[dict]]:
     return choices
 
 
+def ring_clear(kind: str) -> float:
+    """Space between an isolbox's ring and the Activ, or the ring, of a row of this kind."""
+    return ISOLATION_CLEAR if kind == "nmos" else WELL_GAP
+
+
+def well_spans(placed: list[dict]) -> list[tuple[str, float, float]]:
+    """Net, left and right end of each well along a row."""
+    spans = []
+    for entry in sorted((entry for entry in placed if entry["role"] != "well"), key=lambda entry: entry["at"][0]):
+        net = entry["nets"]["tie"] if entry["role"] == "tap" else entry["nets"]["b"]
+        right = entry["at"][0] + entry["size"][0]
+        if spans and spans[-1][0] == net:
+            spans[-1] = (net, spans[-1][1], right)
+        else:
+            spans.append((net, entry["at"][0], right))
+    return spans
+
+
+def row_space(below: dict, row: dict, close_wells: bool) -> float:
+    if close_wells and below["kind"] == row["kind"] == "pmos" and not any(
+            net != other and left < other_right + WELL_GAP and other_left < right + WELL_GAP
+            for net, left, right in below["wells"] for other, other_left, other_right in row["wells"]):
+        return SAME_WELL_SPACE
+    return ROW_SPACE[below["kind"], row["kind"]]
+
+
 def amplifier_layout(cell: str, ports: list[str], macros: list[dict], rows: list[tuple[str, list[dict]]],
-                     um) -> dict:
+                     um, close_wells: bool = False) -> dict:
     plan_rows = []
     instances = []
     for index, (kind, items) in enumerate(rows):
         placed, end = place_row(items, kind, um)
-        taps = 0
+        counts = {"tap": 0, "well": 0}
         for entry in placed:
             entry["row"] = index
-            if entry["role"] == "tap":
-                taps += 1
-                entry["name"] = f"TAP_{index}_{taps}"
+            if entry["role"] in counts:
+                counts[entry["role"]] += 1
+                entry["name"] = f"{entry['role'].upper()}_{index}_{counts[entry['role']]}"
         instances += placed
-        gate_nets = in_order(entry["nets"]["g"] for entry in placed if entry["role"] != "tap")
+        parts = [entry for entry in placed if entry["role"] != "well"]
+        gate_nets = in_order(entry["nets"]["g"] for entry in parts if entry["role"] != "tap")
         sd_nets = in_order(net for entry in placed
-                           for net in ([entry["nets"]["tie"]] if entry["role"] == "tap"
+                           for net in ([entry["nets"]["tie"]] if entry["role"] in counts
                                        else [entry["nets"]["s"], entry["nets"]["d"]]))
-        plan_rows.append({"kind": kind, "end": end, "height": max(entry["at"][1] + entry["size"][1] for entry in placed),
-                          "gate_nets": gate_nets, "sd_nets": sd_nets})
+        row = {"kind": kind, "end": end, "height": max(entry["at"][1] + entry["size"][1] for entry in parts),
+               "gate_nets": gate_nets, "sd_nets": sd_nets, "wells": well_spans(placed)}
+        rings = [entry for entry in placed if entry["role"] == "well"]
+        if rings:
+            row["ring"] = [min(entry["at"][1] + entry["box"][1] for entry in rings),
+                           max(entry["at"][1] + entry["box"][3] for entry in rings)]
+        plan_rows.append(row)
 
     # rows upwards, each high enough for its gate tracks to clear the row below, and for the wells
     y = 0.0
@@ -615,8 +786,14 @@ def amplifier_layout(cell: str, ports: list[str], macros: list[dict], rows: list
             below = plan_rows[index - 1]
             top = below["y"] + below["height"]
             lowest = max(max(below["sd_tracks"].values()) + BAND_SPACE, top + STRIPE_CLEAR)
-            y = snap(max(lowest + GATE_DROP + (len(row["gate_nets"]) - 1) * AMPLIFIER_PITCH,
-                         top + ROW_SPACE[below["kind"], row["kind"]]))
+            y = max(lowest + GATE_DROP + (len(row["gate_nets"]) - 1) * AMPLIFIER_PITCH,
+                    top + row_space(below, row, close_wells))
+            if "ring" in below:
+                y = max(y, below["y"] + below["ring"][1] + ring_clear(row["kind"]))
+            if "ring" in row:
+                floor = below["y"] + below["ring"][1] if "ring" in below else top
+                y = max(y, floor + ring_clear(below["kind"]) - row["ring"][0])
+            y = snap(y)
         row["y"] = y
         row["gate_tracks"] = {net: snap(y - GATE_DROP - number * AMPLIFIER_PITCH)
                               for number, net in enumerate(row.pop("gate_nets"))}
@@ -625,16 +802,40 @@ def amplifier_layout(cell: str, ports: list[str], macros: list[dict], rows: list
     for entry in instances:
         entry["at"][1] = snap(plan_rows[entry["row"]]["y"] + entry["at"][1])
 
-    # capacitors and resistors, least area
+    # capacitors and resistors, least area, then the shortest rise to the tracks
     best = None
     for placed in arrangements(macros, plan_rows):
         outline = outline_of(placed, plan_rows)
-        if best is None or area(outline) < best[0] - 1e-9:
-            best = (area(outline), placed, outline)
+        rank = (round(area(outline), 6), rise(placed, plan_rows))
+        if best is None or rank < best[0]:
+            best = (rank, placed, outline)
     _, placed, outline = best
     right = max(row["end"] for row in plan_rows)
     return {"cell": cell, "ports": ports, "pitch": AMPLIFIER_PITCH, "wire": AMPLIFIER_WIRE, "rows": plan_rows,
             "slots": [0.0, right], "outline": outline, "instances": instances + placed}
+
+
+def pin_heights(entry: dict) -> dict[str, tuple[float, float]]:
+    """Rough range of heights of each pin of a placed macro: a resistor's heads at its foot, or the
+    second at its top when the bends are even, and a capacitor's anywhere over its plates."""
+    bottom, top = entry["at"][1] + entry["box"][1], entry["at"][1] + entry["box"][3]
+    if entry["role"] == "resistor":
+        far = top if entry["params"]["b"] % 2 == 0 else bottom
+        return {entry["nets"]["plus"]: (bottom, bottom), entry["nets"]["minus"]: (far, far)}
+    return {net: (bottom, top) for net in entry["nets"].values()}
+
+
+def rise(placed: list[dict], rows: list[dict]) -> float:
+    """Length of Metal3 from the macros' pins to the nearest track of their nets."""
+    tracks = {}
+    for row in rows:
+        for net, y in list(row["gate_tracks"].items()) + list(row["sd_tracks"].items()):
+            tracks.setdefault(net, []).append(y)
+    total = 0.0
+    for entry in placed:
+        for net, (low, high) in pin_heights(entry).items():
+            total += min((max(low - y, y - high, 0.0) for y in tracks.get(net, [])), default=0.0)
+    return total
 
 
 def check_once(cell: str, devices: list, instances: list[dict]) -> None:
@@ -653,11 +854,15 @@ def check_once(cell: str, devices: list, instances: list[dict]) -> None:
         raise ValueError(f"{cell}: the plan does not place every device of the netlist exactly once")
 
 
-def amplifier_plan(text: str, um, cell: str) -> dict:
+def amplifier_plan(text: str, um, cell: str, close_wells: bool = False) -> dict:
     ports, devices = schematic.read(text, cell)
     check_nets(cell, ports, devices)
     check_substrate(cell, devices)
     transistors = {device.name: device for device in devices if device.pcell in schematic.TRANSISTORS}
+    wells = in_order(device.nets["b"] for device in transistors.values() if isolated(device.pcell, device.nets["b"]))
+    if wells and RING_NET not in ports:
+        raise ValueError(f"{cell}: the isolated p-well of {', '.join(wells)} needs its ring on {RING_NET}, "
+                         f"which is no port")
     capacitors = [device for device in devices if device.pcell == "cmim"]
     if not capacitors:
         raise ValueError(f"{cell}: 0 capacitors in the netlist, the plan needs one at least")
@@ -666,7 +871,7 @@ def amplifier_plan(text: str, um, cell: str) -> dict:
     # the row width of least area
     best = None
     for width in ROW_WIDTHS:
-        plan = amplifier_layout(cell, ports, macros, amplifier_rows(cell, transistors, width, um), um)
+        plan = amplifier_layout(cell, ports, macros, amplifier_rows(cell, transistors, width, um), um, close_wells)
         left, bottom, right, top = plan["outline"]
         area = (right - left) * (top - bottom)
         if best is None or area < best[0] - 1e-9:
@@ -679,8 +884,8 @@ def amplifier_plan(text: str, um, cell: str) -> dict:
     return plan
 
 
-def amplifier(design, um, cell: str, netlist: Path | None = None):
-    return amplifier_plan(Path(netlist or NETLISTS / f"{cell}.spice").read_text(), um, cell)
+def amplifier(design, um, cell: str, netlist: Path | None = None, close_wells: bool = False):
+    return amplifier_plan(Path(netlist or NETLISTS / f"{cell}.spice").read_text(), um, cell, close_wells)
 
 
 # RC branch: the resistor into the gates of PMOS devices used as a capacitor. The devices sit
@@ -837,9 +1042,11 @@ def rc(design, um, netlist: Path | None = None):
     return rc_plan(Path(netlist or NETLISTS / "capmult_rc.spice").read_text(), um)
 
 
+# A2 keeps the full WELL_GAP between its PMOS rows, so that its layout stays the one that its
+# benches after extraction were run on.
 PLANS = {"capmult_caps": caps, "capmult_followers": followers,
-         "capmult_a1": partial(amplifier, cell="capmult_a1"), "capmult_a2": partial(amplifier, cell="capmult_a2"),
-         "capmult_rc": rc}
+         "capmult_a1": partial(amplifier, cell="capmult_a1", close_wells=True),
+         "capmult_a2": partial(amplifier, cell="capmult_a2"), "capmult_rc": rc}
 
 
 def plan(cell: str, design, um):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 
-from dowse.layout.floorplan import GRID, snap
+from dowse.layout.floorplan import GRID, ISOLATION_MARGIN, snap
 
 LAYERS = {
     "nwell": (31, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
@@ -65,6 +65,16 @@ def row_of(cell, layer, x0, x1, y, size, space):
     for index in range(count):
         start = (left + index * (cut + gap)) * GRID
         rect(cell, layer, start, y - size / 2, start + size, y + size / 2)
+
+
+def column_of(cell, layer, x, y0, y1, size, space):
+    """Cuts of one size in a column centred between y0 and y1, on the grid."""
+    room, cut, gap = steps(y1 - y0), steps(size), steps(space)
+    count = max(1, (room + gap) // (cut + gap))
+    bottom = steps(y0) + (room - count * cut - (count - 1) * gap) // 2
+    for index in range(count):
+        start = (bottom + index * (cut + gap)) * GRID
+        rect(cell, layer, x - size / 2, start, x + size / 2, start + size)
 
 
 # capacitor array
@@ -221,6 +231,29 @@ def wire_transistor(cell, device, row, landings, width):
         drop_to_track(cell, stripe, row["sd_tracks"], nets["d"] if index % 2 else nets["s"], landings, width)
 
 
+# The isolbox's ring Activ runs 0.24 um to 0.81 um outside the inner edge of its NWell ring.
+RING_ACTIV = (0.24, 0.81)
+RING_PAD = 0.28
+
+
+def wire_well(cell, well, row, landings, width):
+    """Contacts on both sides of an isolbox's ring, level with the devices, each up to the ring net's track."""
+    x, y = well["at"]
+    inner_width, inner_height = well["size"]
+    outer = RING_ACTIV[1]
+    expected = [x - outer, y - outer, x + inner_width + outer, y + inner_height + outer]
+    drawn = bounds(well["shapes"]["activ"])
+    if any(abs(value - want) > 1e-6 for value, want in zip(drawn, expected)):
+        raise RouteError(f"{well['name']}: the kit drew the ring's Activ at {drawn}, the plan expects {expected}")
+    low, high = y + ISOLATION_MARGIN, y + inner_height - ISOLATION_MARGIN
+    middle = sum(RING_ACTIV) / 2
+    for centre in (x - middle, x + inner_width + middle):
+        column_of(cell, "cont", centre, low + 0.07, high - 0.07, CONT, CONT_SPACE)
+        pad = [snap(centre - RING_PAD / 2), low, snap(centre + RING_PAD / 2), high]
+        rect(cell, "metal1", *pad)
+        drop_to_track(cell, pad, row["sd_tracks"], well["nets"]["tie"], landings, width)
+
+
 def wire_tap(cell, tap, row, landings, width):
     drop_to_track(cell, bounds(tap["shapes"]["metal1"]), row["sd_tracks"], tap["nets"]["tie"], landings, width)
 
@@ -347,6 +380,8 @@ def route_amplifier(cell, plan):
             wire_transistor(cell, device, row, landings, width)
         elif device["role"] == "tap":
             wire_tap(cell, device, row, landings, width)
+        elif device["role"] == "well":
+            wire_well(cell, device, row, landings, width)
         elif device["role"] in ("cap", "resistor"):
             macros.append(device)
     if not any(device["role"] == "cap" for device in macros):
