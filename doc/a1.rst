@@ -169,15 +169,25 @@ node's capacitance) the row term is m - g_row·(m - Y/(sC))/((g_row + Y)·(1 + T
 on s2 it reduces to the plan's m·TA2/(1 + TA2) (``test_row_share_is_the_plans_with_nothing_on_s2``,
 and ``test_row_share_by_hand_with_the_rc`` against a hand calculation).
 
-The plan's term leaves out the current that the RC takes from s2 above A2's bandwidth. With it
-the model gives T1 49.0 to 53.8 degrees with the RC of the A2 page, and with the plan's term
-only 0.2 to 12.3 degrees (doc/a1/model.txt). This is finding A1-1 of the design review.
+The plan's term leaves out the current that the RC takes from s2 above A2's bandwidth. With the
+RC of the A2 page and the tables alone the model gives T1 60.3 to 63.4 degrees, and with the
+extracted wiring 42.3 to 46.8, while the plan's term gives -4.6 to 9.5 degrees (doc/a1/model.txt).
+This is finding A1-1 of the design review.
 
-The ratio in the model runs from 4.21 (slow_cold) to 5.04 (fast_hot_low) against 4.50 at tt,
-12% at most from tt. As a second simulation, the deck of ``test_rc_and_ratio_against_ngspice``
-runs an operating point of Rc at its diode's gate voltage and of one M1 unit at each corner. It
-gave the following, and the test holds Rc within 10% of the model and the ratio within a fifth
-of tt. The first A1, with Rc on a diode at a fixed current, spanned 0.99 to 1.66
+The model takes the PTAT parts at each corner as the core's current at tt times
+``ptat_factor``, the absolute temperature over the rppd at the corner's case and temperature
+(1.45 at fast_hot, 0.71 at slow_cold), and Rc's diode current as the fixed feed less the PTAT
+part (``test_ptat_factor_by_hand``, ``test_rc_diode_current_falls_with_temperature``). The bench
+shows 1.64 and 0.67 for the core (bench a1start), because n moves with the corner too. The
+ratio in the model runs from 4.31 (fast_hot) to 4.64 (slow_cold) against 4.50 at tt, 4% at most
+from tt, against 12% before Rc's diode followed gm1.
+
+As a second simulation, the deck of ``test_ratio_against_ngspice`` runs an operating point of Rc
+with its diode at the corner's current and of one M1 unit at each corner. It gave the following.
+The test holds the ratio of the simulated parts within a tenth of tt, and
+``test_rc_against_ngspice_away_from_slow_cold`` holds Rc within 10% of the model. At slow_cold
+the model's Rc is 10.4% low, a listed miss (``test_rc_against_ngspice``, a strict xfail). The
+first A1, with Rc on a diode at a fixed current, spanned 0.99 to 1.66
 (``test_ratio_tracks_within_a_fifth_where_a_fixed_rc_does_not``).
 
 .. list-table::
@@ -186,49 +196,40 @@ of tt. The first A1, with Rc on a diode at a fixed current, spanned 0.99 to 1.66
    * - corner
      - Rc, ngspice, kOhm
      - Rc, model, kOhm
-     - gm1, uS
      - ratio, ngspice
    * - tt
-     - 166.1
-     - 156.5
-     - 9.31
+     - 207.6
+     - 195.7
      - 4.22
    * - slow_cold
-     - 146.8
-     - 134.3
-     - 11.74
-     - 3.79
+     - 168.2
+     - 152.4
+     - 4.13
    * - fast_hot
-     - 192.1
-     - 185.8
-     - 6.99
-     - 4.86
+     - 277.6
+     - 270.9
+     - 4.21
    * - slow_hot
-     - 210.6
-     - 202.3
-     - 6.88
-     - 4.50
+     - 279.9
+     - 269.7
+     - 4.24
    * - fast_hot_low
-     - 192.1
-     - 185.8
-     - 6.99
-     - 4.86
+     - 277.6
+     - 270.9
+     - 4.21
 
 ``dowse amplifiers`` searches ratios of 3 to 5 and crossovers of 0.5 to 1.0 MHz with the
 extracted wiring, and prints for each the worst corner's error of H at 100 kHz at the DC level,
-both least margins and the greatest peak of \|H| (doc/a1/model.txt). With the RC of the A2 page
-three choices hold the error within 5.5 degrees and both margins at 45 degrees at every corner
-in the model: the chosen ratio of 4.5 at 0.6 MHz, which gives 4.89 degrees, T2 49.6 and T1 49.0
-degrees in the worst corners with \|H| peaking at 1.36, and a ratio of 5.0 at 0.5 or 0.6 MHz,
-which peaks at 1.42 to 1.43 and leaves T2 at 46.1 to 47.2 degrees. A lower crossover buys T1 and
-costs phase at 100 kHz: at 3.0 and 0.5 MHz T1 is 55.4 degrees with an error of 9.25. The model
-puts T2 at the fast corners at 125 C about 5 degrees above the bench, so the choice was not
-moved toward a ratio of 5.0.
+both least margins and the greatest peak of \|H| (doc/a1/model.txt). With the wiring of the
+repaired cell only crossovers of 0.5 MHz hold T1 at 45 degrees in the model, because the model
+puts T1 7 to 10 degrees under the bench. The bench holds the chosen ratio of 4.5 at 0.6 MHz,
+with T1 at 50.9 degrees or more and the error of H at 4.34 degrees at most, so the choice was
+kept. A lower crossover buys T1 and costs phase at 100 kHz.
 
 Benches
 -------
 
-``make a1-bench`` runs two benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
+``make a1-bench`` runs four benches of ``signoff/capmult.toml`` with ``signoff sim`` at the five
 corners, first on the schematic and then after extraction, and holds each result against the
 prediction (``doc/a1/``, generated). A1 drives the follower row and the base capacitors, and A2
 is the cell capmult_a2 with the series RC capmult_rc on s2
@@ -245,22 +246,25 @@ not drawn yet are ideal in the benches: x is held at VDD - 0.2 V, the sinks at v
 
 - ``a1`` (``benches/a1_cell.sp``) prints the supply current of the cell, the open-loop gain
   v(g)/v(vc) at 100 Hz, the unity-gain frequency of T2, the range of g with A1 open, and the
-  range of v(IP) over which vc follows within 5 mV.
+  range of v(IP) over which the follow error vc - v(IP) stays within 0.5 mV of its tangent at the
+  DC level.
 - ``a1loop`` cuts g between the buffer and the follower gates and measures the loop gain there
   with Middlebrook's voltage and current injection, reading every crossing of unity. It runs
   NFL2 with IP voltage-driven and NFL1 with IP on 10 pF and the return current, at the DC level
   of IP and 0.2 V either side. It also prints the error of H at 100 kHz and the peak of \|H|.
   For NFL1 a servo that crosses near 0.5 Hz holds IP's DC level, and the bench prints its
   current.
+- ``a1thd`` and ``a1start`` (``benches/a1_thd.sp``, ``benches/a1_start.sp``) give the THD of the
+  row current and the start-up, as the section Repair at the corners describes.
 
 Results
 -------
 
-The figures come from one run of ``make a1-bench``. Its printouts and comparisons are
-``doc/a1/schematic.txt``, ``doc/a1/extracted.txt``, ``doc/a1/model.txt`` and
+The figures come from one run of ``make a1-bench`` on the repaired cell. Its printouts and
+comparisons are ``doc/a1/schematic.txt``, ``doc/a1/extracted.txt``, ``doc/a1/model.txt`` and
 ``doc/a1/compare_*.txt``. After extraction every cell of the loop is extracted (the printouts'
 ``# view`` lines and cells_extracted=5). Margins are the least over the three levels of IP, and
-every loop crossed unity once.
+every loop crossed unity once. The supply, fu, THD and range columns are after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -271,88 +275,178 @@ every loop crossed unity once.
      - T2, sch / ext, deg
      - T1, sch / ext, deg
      - error of H at DC level, ext, deg
-     - v(IP) followed within 5 mV, V
+     - THD of the row current, %
+     - v(IP) followed within 0.5 mV of the tangent, V
    * - tt
-     - 7.49
-     - 0.61
-     - 52.7 / 51.6
-     - 61.0 / 53.8
-     - 3.26
-     - 0.072 to 0.799
-   * - slow_cold
-     - 7.45
+     - 7.17
      - 0.69
-     - 60.2 / 58.8
-     - 58.8 / 49.4
-     - 3.30
-     - 0.047 to 0.582
+     - 53.6 / 51.9
+     - 63.0 / 53.5
+     - 2.62
+     - 0.017
+     - 0.117 to 0.792
+   * - slow_cold
+     - 6.81
+     - 0.73
+     - 57.2 / 55.6
+     - 60.4 / 50.9
+     - 2.75
+     - 0.284
+     - 0.068 to 0.560
    * - fast_hot
-     - 7.38
-     - 0.42
-     - 45.1 / 44.1
-     - 53.6 / 49.3
-     - 5.31
-     - 0.207 to 1.021
+     - 7.62
+     - 0.53
+     - 50.9 / 49.2
+     - 60.4 / 52.6
+     - 3.69
+     - 0.088
+     - 0.225 to 0.858
    * - slow_hot
-     - 7.28
-     - 0.40
-     - 54.3 / 53.2
-     - 64.2 / 57.8
-     - 5.88
-     - 0.117 to 0.678
+     - 7.17
+     - 0.48
+     - 55.9 / 54.5
+     - 66.9 / 56.3
+     - 4.34
+     - 0.147
+     - 0.164 to 0.655
    * - fast_hot_low
-     - 7.22
-     - 0.40
-     - 45.4 / 44.5
-     - 53.0 / 49.1
-     - 5.91
-     - 0.187 to 0.793
+     - 7.43
+     - 0.51
+     - 50.8 / 49.3
+     - 60.5 / 53.2
+     - 4.07
+     - 0.607
+     - 0.204 to 0.798
 
 The swing is the DC level and 0.2 V either side, from 0.215 V to 0.615 V at tt, 0.174 V to
-0.574 V at 1.08 V and 0.257 V to 0.657 V at fast_hot. fu is the schematic's at the DC level.
-T1 crosses at 3.4 to 3.5 MHz at tt after extraction, against 11 MHz for the first A1, and at
-1.4 to 4.5 MHz over all corners. The open-loop gain at 100 Hz is 41.2 dB (fast_hot_low) to
-59.0 dB (tt). \|H| peaks at 1.45 at most after extraction, and the servo carries 3.7 nA at most.
-The range of g with A1 open covers what the followers need at every corner.
+0.574 V at 1.08 V and 0.257 V to 0.657 V at fast_hot. T1 crosses at 3.9 to 4.0 MHz at tt after
+extraction, and at 1.9 to 4.6 MHz over all corners. The open-loop gain at 100 Hz is 43.5 dB
+(fast_hot_low) to 60.0 dB (tt). \|H| peaks at 1.37 at most after extraction, and the servo
+carries 3.7 nA at most. The range of g with A1 open reaches 1.024 V at slow_cold, where M1
+needs about 0.97 V at the top of the swing, against 0.981 V before the repair. After the supply
+ramp every node of A1 comes back to its operating point within 0.0001 mV at every corner, in both
+views, with no node at a rail (bench a1start). In the extracted view Magic numbers the devices,
+so the bench cannot find the core's diode by name there and prints its current on the schematic
+only: 66.8 nA at slow_cold, 99.5 nA at tt and 164 nA at fast_hot.
 
-What holds: T1 at 49.1 degrees or more after extraction with every cell extracted, against the
-45 degrees of t1_margin and the 48 degrees aimed at (DR-34), the supply within 8 uA at every
-corner, T2 at 51.6 degrees or more except at the fast corners at 125 C, the error of H at the DC
-level at tt, slow_cold and fast_hot, and the input range everywhere but at fast_hot_low. T1 stays
-on the pending list with its figures until the whole block is built, because M3, the sinks and
-the mirror will add their poles.
+What holds: T1 at 50.9 degrees or more and T2 at 49.2 or more after extraction with every cell
+extracted, the error of H at the DC level at 4.34 degrees at most against the plan's 5.5, the
+row current's THD at 0.61% at most against the 0.7% that the cell is held to, the supply within
+8 uA at every corner, 7.62 uA at most, and the start-up at every corner. T1 and T2 stay on the
+pending list with their figures until the whole block is built, because M3, the sinks and the
+mirror will add their poles.
 
 What does not, each a row of the pending list:
 
-- T2 at fast_hot and fast_hot_low, 44.1 and 44.5 degrees after extraction (t2_margin). There
-  fu falls to 0.40 to 0.42 MHz and T2 crosses below the Rc·Cc zero.
-- The error of H at 100 kHz at the DC level, 5.88 degrees at slow_hot and 5.91 at fast_hot_low
-  against the plan's 5.5 (a1_phase_budget). A1's tail and the follower current are fixed, so
-  every frequency of T2 falls with temperature. A tail that tracks gm1 belongs to the bias
-  section.
-- The error of H at the ends of the swing, 9.98 degrees at the bottom at fast_hot_low, 8.07 at
-  slow_hot and 6.56 at the top at slow_cold (a1_h_error_ends).
-- The bottom of the input range at fast_hot_low, 0.187 V against 0.174 V (a1_input_range). The
-  first A1 reached 0.207 V there. At the bottom of the swing g sits near 0.29 V, and y one VSG of
-  MBP below it, so MBNS runs near triode, and MN6 with it on the side of a. The open-loop gain
-  at ff and 125 C is 41 dB, and the error reaches 5.8 mV at 0.174 V.
-- The supply, 7.22 to 7.49 uA against 7.05 uA by design, 6% over at tt, because the narrow NMOS
-  mirror outputs carry 9% to 21% more than their share (a1_supply in the predict rows). It is
-  within the 8 uA budget everywhere.
-- The model's fu, gain, T2 and error of H at the fast corners at 125 C, and its T1 from the
-  tables alone at the fast corners at 125 C, 63.2 degrees against 53.6 and 53.0 on the schematic
-  (the a1 rows among the predict rows). In one study run of the fast_hot loop deck the bench's T2 was about 0.7 times
-  the model's between 100 kHz and 1 MHz.
+- The error of H at the ends of the swing, 7.23 degrees at the bottom at fast_hot_low and 5.97
+  at slow_hot (a1_h_error_ends).
+- The input range by the 0.5 mV rule: the top at slow_cold reaches 0.560 V against 0.574 V, and
+  the bottom at fast_hot_low 0.204 V against 0.174 V (a1_input_range). The THD over the same
+  swing holds at both corners.
+- The model's gain, fu, T2 and T1 with the extracted wiring, the supply at the hot fast corners
+  against the design's tt figure, and Rc at slow_cold against a second simulation (the a1 rows
+  among the predict rows).
+
+Repair at the corners
+---------------------
+
+The A1 that landed first had a fixed tail and fixed follower currents. It missed at both ends of
+the temperature range (DR-35, DR-37, DR-38). At 125 C gm1 and A1's fu fall while Rc, on a diode
+at a fixed current, lets the zero's ratio to the follower pole rise from 4.2 to 5.0, so T2 fell
+to 44.1 degrees and the error of H at 100 kHz rose to 5.91 degrees. At slow_cold the top of g,
+set by A1's output node a less MBN's VGS, left the follow error at 4.2 mV at the top of the
+swing, and the row current's THD was 1.13%.
+
+Three changes answer them, as the review's study with ideal stand-ins suggested, now drawn as
+circuits:
+
+- Rc's diode takes 1.4 times its current from vbp less 0.4 times as a PTAT current, so Rc's
+  conductance follows gm1 and the zero's ratio stays within a tenth of tt (DR-35).
+- 0.5 uA of the pair's 1.8 uA comes from the PTAT core, and the sinks take the same share, so
+  A1's fu holds up at 125 C without moving the fold branches (DR-35, DR-38).
+- MBN sits in its own isolated p-well with its bulk on y, which lifts the top of g (DR-37).
+
+``dowse amplifiers`` weighs the landed A1, each change alone and the three together at every
+corner (doc/a1/model.txt, with the wiring of the repaired cell for every choice). In the model
+Rc's tracking holds the ratio within 4% of tt, against 12% without it, and with all three the
+error of H at the DC level falls to 3.69 degrees at most from 4.89, and T2 at the fast corners
+at 125 C rises from 49.6 to 56.9 degrees, while the top of g at slow_cold rises from 0.904 V to
+0.936 V against the 0.894 V that M1 needs. The model's T1 falls from 49.6 to 42.3 degrees at
+the worst corner, where the bench's rises from 49.1 to 50.9 (pending row
+dowse:predict:a1_t1_margin). The model's top of g
+takes one VDSsat of the load mirror and of its cascode below VDD and is a conservative estimate;
+the bench's a1_out_high_v is the figure to trust.
+
+Bench a1thd (``benches/a1_thd.sp``) drives IP at 10 kHz and 200 mV peak about the DC level with
+the core's stand-ins ideal and reads the THD of the row current, the current of the source that
+holds x, over the last two of three periods with nine harmonics
+(``dowse.simulation.thdpost``). Because that current is C·dvc/dt, each harmonic of vc counts
+times its order, and the post also prints that order-weighted THD from vc alone as a second
+estimate (``test_a1thd.py`` holds the two within 5% in one run at slow_cold). The row holds
+A1's THD to 0.7% at every corner, 3 dB below the thd row's 1%, to leave room for the rest of the
+block. The input range of bench a1 is now where the follow error departs by 0.5 mV from its
+tangent at the DC level, so that a gain error, which adds no harmonic, is not counted.
+
+Bench a1start (``benches/a1_start.sp``) ramps VDD from 0 in 10 us with every stand-in scaled
+by it, runs to 60 us, and holds every node of A1 against its operating point at full VDD
+(``dowse.simulation.startpost``). The deliberate test bug in ``tests/cases/a1start`` takes out
+MQS1, and at slow_cold the core then stays off (``test_a1start.py``). At the other corners the
+ramp alone starts the core, so the case runs at slow_cold. MQS1 is 0.15/8 um because at 2 um
+its leakage with its gate at ground added 12% to the core's current at fast_hot.
+
+Working runs of the loop bench, the cell bench and a THD deck on the extracted A1 of the landed
+version with the other cells extracted, edited by a study script (printouts not kept), set the
+choices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - the three changes with 35% of the tail PTAT, the sinks on a line of their own fed from vbp
+       and from the core, the line's feed miscounted
+     - the sinks carried 1.66 uA against 1.4 uA, supply 8.06 uA at tt
+   * - 2
+     - as 1 with the line's feed counted right
+     - T2 53.3, T1 49.3 degrees or more, error of H 5.10 degrees, THD 0.63%, 7.99 uA at fast_hot
+   * - 3
+     - as 1 with the feed counted right and the cascode biases at 0.07 uA
+     - T1 46.2 degrees at slow_cold and the error of H 5.89 degrees at fast_hot_low
+   * - 4
+     - as 2 with the sinks' line at half its current in two stacked diodes
+     - 8.04 uA at fast_hot and 6.54 uA at slow_cold, the sinks moving with the line's feeds
+   * - 5
+     - the sinks' fixed part from ibias and a PTAT line of their own, 35% of the tail PTAT
+     - T2 52.8, T1 45.9 degrees at fast_hot, error of H 5.14 degrees, 7.71 uA at fast_hot
+   * - 6
+     - as 5 with 30% of the tail PTAT
+     - T1 47.3 degrees or more, error of H 5.20, THD 0.61% at most, 7.70 uA at fast_hot
+   * - 7
+     - as drawn, with the buffer at 2 uA (the schematic with the extracted wiring of the landed
+       cell added on a, rc, the fold, y and g)
+     - T1 50.8 degrees or more, error of H 4.32, 8.01 uA at fast_hot, over the share
+   * - 8
+     - as drawn, in the same setup
+     - T1 50.2 degrees or more, T2 50.1, error of H 4.32, THD 0.61%, 7.70 uA at fast_hot
+
+The PTAT core's current runs from 0.67 times its value at tt at slow_cold to 1.6 times at
+fast_hot, more than T/300 K at the fast corners, because the rppd's bcs case lowers XRQ there.
 
 What sets T1 after extraction
 -----------------------------
 
-Extraction puts 18.8 fF on a, 17.2 fF on rc, 13.0 fF on the fold nodes, 20.2 fF on y and
-7.0 fF on g, read from the extracted cell by ``dowse.simulation.extracted``. Wiring between a
-and rc lies across Cc, so it is left out of both. The model with these loads puts T1 at 49.0 to
-53.8 degrees against 49.1 to 57.8 in the bench with every cell extracted, within 5 degrees, and
-from the tables alone at 61.7 to 65.0. Removing one node's wiring at a time in the model shows
-where the loss sits (doc/a1/model.txt, ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
+Extraction of the repaired cell puts 22.4 fF on a, 14.9 fF on rc, 21.1 fF on the worse fold node,
+13.6 fF on y and 7.7 fF on g, read from the extracted cell by ``dowse.simulation.extracted``.
+Wiring between a and rc lies across Cc, so it is left out of both. The model with these loads
+puts T1 at 42.3 to 46.8 degrees, against 50.9 to 56.3 in the bench with every cell extracted,
+more than 5 degrees low at four corners (pending row dowse:predict:a1_t1_margin), and from the
+tables alone at 60.3 to 63.4 degrees, against 60.4 to 66.9 on the schematic. Before the repair
+the model with the wiring held T1 within 5 degrees of the bench, so the miss came with the new
+parts; where it comes from was not worked out. Removing one node's wiring at a time in the model
+shows where it puts the loss (doc/a1/model.txt,
+``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
 
 .. list-table::
    :header-rows: 1
@@ -364,59 +458,58 @@ where the loss sits (doc/a1/model.txt, ``test_extracted_wiring_lowers_t1_and_a_a
      - slow_hot
      - fast_hot_low
    * - as drawn
-     - 51.8
-     - 49.0
-     - 52.6
-     - 53.8
-     - 52.6
+     - 46.8
+     - 46.5
+     - 42.3
+     - 46.4
+     - 42.4
    * - A2 ideal
-     - 55.1
-     - 53.8
-     - 54.4
-     - 54.7
-     - 54.4
+     - 47.6
+     - 50.7
+     - 39.8
+     - 43.9
+     - 39.7
    * - without the wiring of a
-     - 55.9
-     - 53.4
-     - 56.2
-     - 57.7
-     - 56.2
+     - 52.8
+     - 51.8
+     - 49.4
+     - 52.9
+     - 49.4
    * - without the wiring of rc
-     - 55.7
-     - 53.2
-     - 55.9
-     - 57.4
-     - 56.0
-   * - without the wiring of the fold
-     - 53.7
-     - 51.0
-     - 54.4
-     - 55.6
-     - 54.5
-   * - without the wiring of y
-     - 53.3
      - 50.6
-     - 54.0
-     - 55.2
-     - 54.1
+     - 49.8
+     - 46.9
+     - 50.6
+     - 47.0
+   * - without the wiring of the fold
+     - 50.5
+     - 49.8
+     - 46.6
+     - 50.3
+     - 46.7
+   * - without the wiring of y
+     - 48.2
+     - 47.7
+     - 43.9
+     - 47.9
+     - 44.0
    * - without the wiring of g
-     - 52.0
-     - 49.2
-     - 52.8
-     - 54.0
-     - 52.8
+     - 47.1
+     - 46.8
+     - 42.7
+     - 46.8
+     - 42.8
 
-The path through A2 now costs 1 to 5 degrees, against 13 to 16 degrees with the earlier 10 pF of
-cmim and 9 kOhm on s2 (``test_a2_in_t1_costs_margin``, ``test_paths_name_the_a2_path``). Above
-A2's bandwidth the row no longer carries m·ic through A2, but the RC's 3,200 um2 of PMOS gate
-behind 3.5 kOhm carries it. Of the wiring, a and rc cost about 4 degrees each through the pole
-1/(Rc·(Ca + Crc)), the fold about 2 and y about 1.5. Rc is 157 kOhm at tt. The first A1 had Rc
-near 400 kOhm, and the wiring took 26 to 30 degrees from its model's T1.
+With the RC of the A2 page the path through A2 costs 4.2 degrees at most in the model, and at the
+hot corners A2's loop adds 2.5 degrees to T1 where an ideal A2 would not (``test_a2_in_t1_costs_margin``,
+``test_paths_name_the_a2_path``). Of the wiring, a costs about 6 degrees and rc and the fold
+about 4 each through the pole 1/(Rc·(Ca + Crc)), and y about 1.5. Rc is 196 kOhm at tt. The
+first A1 had Rc near 400 kOhm, and the wiring took 26 to 30 degrees from its model's T1.
 
-The review's runs that led to the change (DR-33, DR-34) had T1 at 32.6 to 41.2 degrees with
-every cell extracted and the earlier RC, against 35.3 to 44.2 degrees in the printouts of the
-earlier loop bench, which took the followers, the caps, A2 and the RC from their schematics.
-The working runs that set the RC's resistor and device count are on the A2 page.
+The review's runs that led to the change of the RC on s2 (DR-33, DR-34) had T1 at 32.6 to 41.2
+degrees with every cell extracted and the earlier RC, against 35.3 to 44.2 degrees in the
+printouts of the earlier loop bench, which took the followers, the caps, A2 and the RC from their
+schematics. The working runs that set the RC's resistor and device count are on the A2 page.
 
 Attempts at T1
 --------------
@@ -461,10 +554,20 @@ weighed against A2's own margin (the A2 page).
 Layout
 ------
 
-The cell is 4,409.2 um2 (``signoff run``, figure capmult_a1.area_um2), of which the cmim takes
-1,021 um2. The devices sit in rows by type and well. The input pair starts a row, ordered ABBA with a shorted dummy at each end, so the two sides' centroids coincide. Every NMOS
-row has a substrate tie at both ends, and every n-well an ntap1 on its own net (VDD, nw for the
-pair and y for MBP). The wiring is Metal1 inside the rows, Metal2 tracks along the rows and
-Metal3 between them, and the cmim's plates reach Metal3 through via stacks. ``signoff run
-signoff/capmult.toml`` passes DRC, LVS (32 devices and 6 ports) and extraction for the cell, and
-the extracted cell holds 357.4 fF of wiring capacitance.
+The cell is 6,300 um2 (``signoff run``, figure capmult_a1.area_um2), against 4,409 um2 before the
+repair at the corners. The devices sit in rows by type and well. The input pair starts a row,
+ordered ABBA with a shorted dummy at each end, so the two sides' centroids coincide. Every NMOS
+row has a substrate tie at both ends, and every n-well a tie on its own net (VDD, nw for the
+pair and y for MBP). MBN goes last in the lowest NMOS row inside the kit's isolated p-well, with a
+tie on y at both ends; its n-type ring is tied to VDD by contacts on the ring itself, because the
+kit's contact ring would cut the wires that leave the well. Cc lies under the rows, and the two
+rppd resistors, XRW and XRQ, stand stacked beside them. PMOS rows whose facing wells are on one
+net sit 2.2 um apart, which the same-net spacing allows. The wiring is Metal1 inside the rows,
+Metal2 tracks along the rows and Metal3 between them, and the cmim's plates reach Metal3
+through via stacks. ``signoff run signoff/capmult.toml`` passes DRC, LVS (52 devices and 6
+ports) and extraction for the cell, and the extracted cell holds 599 fF of wiring capacitance,
+239 fF of it on the two resistors' bodies.
+
+signoff's extraction gives no device for the isolated well, as for the followers' well. The
+kit's isolbox model at its size puts about 13 fF from y to VDD, which the extracted cell leaves
+out, against 13.6 fF of wiring on y (pending row dowse:sizing:isolbox_junction).

@@ -247,13 +247,14 @@ land, and the cell names the test or run that will cover the finding.
        11 MHz, and a quarter of the first Rc. The margins are summed with the node capacitances
        of the extracted cell.
      - A1 has its zero at 4.5 times the follower pole and T2 crossing at 0.6 MHz at tt, with Rc
-       at 157 kOhm. ``make a1-bench`` runs the loop bench at the five corners and three levels on
+       at 196 kOhm. ``make a1-bench`` runs the loop bench at the five corners and three levels on
        the schematic and after extraction, and prints beside it a prediction with the node
        capacitances that ``dowse.simulation.extracted`` reads from the extracted cell (the A1
-       page, doc/a1/model.txt). With every cell extracted T1 is 49.1 to 57.8 degrees and crosses
-       at 1.4 to 4.5 MHz, and the error of H at 100 kHz at the DC level is 3.26 to 5.91 degrees.
+       page, doc/a1/model.txt). With every cell extracted T1 of the repaired A1 (DR-35) is 50.9
+       to 58.4 degrees and crosses at 1.9 to 4.6 MHz, and the error of H at 100 kHz at the DC
+       level is 2.62 to 4.34 degrees.
        ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most`` holds the loss on a and rc.
-       Rows t1_margin, a1_phase_budget and a1_h_error_ends stay pending. Not built yet: the
+       Rows t1_margin and a1_h_error_ends stay pending. Not built yet: the
        phase rows at 100 kHz.
    * - DR-20
      - DR-18 took the A2 term as m·gm1/\|A2|. A controlled source of 63 dB that drove s2 as a
@@ -358,12 +359,13 @@ land, and the cell names the test or run that will cover the finding.
      - medium
      - The model takes each corner's own ratio, with the wcs and bcs capacitors, and Rc is
        biased so that the ratio holds within about 20%.
-     - Rc's diode runs at the follower unit's current density, so the ratio in the model spans
-       4.21 to 5.04 against 4.50 at tt (doc/a1/model.txt). An ngspice operating point of Rc and
-       M1 gives 3.79 to 4.86, within a fifth of tt (``test_rc_and_ratio_against_ngspice``,
-       ``test_ratio_tracks_within_a_fifth_where_a_fixed_rc_does_not``). T2 of the re-sized A1
-       after extraction is 44.1 degrees at fast_hot and 44.5 at fast_hot_low and 51.5 or more
-       elsewhere, with \|H| peaking at 1.45 at most (``make a1-bench``, row t2_margin).
+     - Rc's diode runs at the follower unit's current density at tt, and since the repair of
+       DR-35 its current falls with temperature, so the ratio in the model spans 4.31 to 4.64
+       against 4.50 at tt (doc/a1/model.txt). An ngspice operating point of Rc and M1 gives 4.13
+       to 4.24, within a tenth of tt (``test_ratio_against_ngspice``,
+       ``test_ratio_tracks_within_a_fifth_where_a_fixed_rc_does_not``). T2 after extraction is
+       49.2 degrees or more, with \|H| peaking at 1.37 at most (``make a1-bench``, row
+       t2_margin).
    * - DR-26
      - A mirror pole at 3 MHz lags 1.91 degrees at 100 kHz, past its 1.5 degree share, and the
        first mirror's pole of 2.44 MHz at 125 C lags 2.35 degrees.
@@ -423,6 +425,20 @@ land, and the cell names the test or run that will cover the finding.
        RC's capacitance and gate current over the swing (bench rc), held against ``dowse a2``
        (``doc/a2/compare_*.txt``). capmult_rc is 4,102 um2 (``signoff run``). The working runs
        of resistor and device count are on the A2 page.
+   * - DR-35
+     - With A1's tail and the follower current fixed, gm1 falls 25% and A1's fu 31% from tt to
+       fast_hot, and Rc on a fixed diode lets the zero's ratio to the follower pole rise from 4.2
+       to 4.9. T2 fell to 44.1 degrees at fast_hot and the error of H at 100 kHz rose to 5.91
+       degrees at fast_hot_low.
+     - medium
+     - Rc's diode takes 1.4 times its current from vbp less 0.4 times as a PTAT current, so Rc
+       follows gm1, and 0.5 uA of the pair's 1.8 uA comes from a weak-inversion PTAT core with
+       the sinks taking the same share (the A1 page, Repair at the corners).
+     - ``make a1-bench`` with every cell extracted: T2 49.2 degrees or more, T1 50.9 or more and
+       the error of H at the DC level 4.34 degrees at most at the five corners and three levels.
+       ``dowse amplifiers`` weighs the choices (doc/a1/model.txt), and
+       ``test_chosen_holds_the_ratio_within_a_tenth_of_tt`` and ``test_ratio_against_ngspice``
+       hold the ratio within a tenth of tt in the model and in a second simulation (4.13 to 4.24).
    * - DR-36
      - 40 samples put the A2 term's sigma a quarter low: 2.08 and 4.01 nS over samples 1 to 40,
        2.58 and 4.75 nS over 120.
@@ -432,6 +448,31 @@ land, and the cell names the test or run that will cover the finding.
        schematic and after extraction (``doc/a2/terms_*.txt``): 2.72 and 4.88 nS after
        extraction, with the count outside -100 to -80 degrees at 100 Hz (1 and 3 of 120), in
        the pending rows a2_term and phase_yield.
+   * - DR-37
+     - With IP driven at 10 kHz and 200 mV peak and the core ideal, the row current's THD was
+       1.13% at slow_cold and 0.81% at fast_hot_low, against the thd row's 1%, because the top
+       of g, set by A1's output node a less MBN's VGS, left a follow error of 4.2 mV at the top
+       of the swing; the 5 mV range test called the swing covered.
+     - high
+     - MBN sits in an isolated p-well with its bulk on y, and A1's cell benches carry a THD case.
+       The input range is read where the follow error leaves its tangent at the DC level by
+       0.5 mV.
+     - Bench a1thd at five corners in both views (``make a1-bench``): 0.61% at most after
+       extraction, 0.28% at slow_cold, held to 0.7% by the comparison
+       (``dowse.cells.a1thd``), with the order-weighted THD of vc as a second estimate
+       (``tests/test_a1thd.py``). The top of g at slow_cold is 1.024 V. The 0.5 mV range misses
+       at the top at slow_cold and the bottom at fast_hot_low (pending row a1_input_range).
+   * - DR-38
+     - A PTAT tail alone broke slow_cold (the fold branches rose to 0.72 uA and the THD to
+       1.58%), and sinks tracking a fully PTAT tail put A1 at 8.1 uA at 125 C.
+     - high
+     - Only 0.5 uA of the tail is PTAT, the sinks take the same share so the fold branches stay
+       at 0.5 uA at tt, and the buffer runs at 1.7 uA to pay for the core.
+     - ``make a1-bench``: A1 draws 7.62 uA at most (fast_hot, 1.32 V) against its 8 uA, and the
+       THD at slow_cold is 0.28%. Bench a1start ramps the supply from 0 in 10 us at every corner
+       and finds every node back at its operating point with none at a rail; a deliberate test
+       bug without the start-up's pull-down leaves the core off at slow_cold
+       (``tests/test_a1start.py``).
    * - DR-39
      - 3,000 um2 of lv PMOS gate draws about 0.26 uA at the DC level and 0.6 uA at the bottom of
        the swing at fast_hot, and its slope over the swing moved the A2 term at 100 Hz from

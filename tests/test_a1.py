@@ -610,5 +610,5 @@ def start_runs(parked, worst):
                                                   (1, 0.0, False)])
 def test_start_row_at_its_limits(sizes, design, parked, worst, holds):
     rows = [row for row in a1._rows(design, sizes, start_runs(parked, worst), None) if row.key == "dowse:sizing:a1_start"]
-    assert len(rows) == len(kit.CORNERS)
-    assert all(row.holds == holds for row in rows)
+    assert len(rows) == 2 * len(kit.CORNERS)
+    assert all(row.holds for row in rows) == holds

@@ -333,3 +333,15 @@ def test_planted_start_up_fault_shows_at_slow_cold(tmp_path):
     found = run_bench(tmp_path / "run", tree / source)
     core_off = found["a1start_ptat_na"] < 0.1 * found["a1start_ptat_op_na"]
     assert core_off or found["a1start_rail_nodes"] >= 1, found
+
+
+def test_resistor_body_tied_by_rfloat_alone_is_left_out(tmp_path):
+    # the extraction hangs a poly resistor's body on a net of its own with only Rfloat to ground
+    cell = CELL.replace(".ends capmult_a1", "Rfloat0 rs 0 1e15\n.ends capmult_a1")
+    end = {"xa.rs": NODES["xa.rs"] + 6e-3, "xa.a": NODES["xa.a"] + 2e-3}
+    found, notes = run_post(tmp_path, end=end, cell=cell)
+    assert found["a1start_worst_node_mv"] == pytest.approx(2.0)
+    assert any("Rfloat" in note for note in notes)
+    (tmp_path / "plain").mkdir()
+    plain, _ = run_post(tmp_path / "plain", end=end)
+    assert plain["a1start_worst_node_mv"] == pytest.approx(6.0)

@@ -52,6 +52,8 @@ def gain_table(design, sizes, gains, past: float) -> str:
         if name == "tt":
             gain += a1.GAIN_TOLERANCE_DB + past
         lines.append(f"a1 {name}: a1_gain_db={gain:.6f}")
+        # the comparison asks for bench a1thd at every corner; its row holds here
+        lines.append(f"a1thd {name}: a1_thd_pct=0.1")
     runs = common.read_runs("\n".join(lines) + "\n", a1.SIM_LINE)
     return printed(a1.compare(design, sizes, runs))
 
@@ -67,9 +69,11 @@ def holding(design, sizes, gains):
 
 
 def test_model_tables_carry_the_key(missing, holding):
-    assert [row.holds for row in gate.read_table(missing)] == [name != "tt" for name in kit.CORNERS]
+    gains = [row for row in gate.read_table(missing) if row.key == GAIN_KEY]
+    assert [row.holds for row in gains] == [name != "tt" for name in kit.CORNERS]
     assert all(row.holds for row in gate.read_table(holding))
-    assert {row.key for row in gate.read_table(missing) + gate.read_table(holding)} == {GAIN_KEY}
+    assert {row.key for row in gate.read_table(missing) + gate.read_table(holding)} == {GAIN_KEY,
+                                                                                        "dowse:sizing:a1_thd"}
 
 
 def test_miss_past_the_tolerance_without_its_pending_row_fails(missing):

@@ -889,9 +889,10 @@ def _rows(design: spec.DesignSpec, sizes: A1Sizes, runs, loads: dict[str, float]
                             key="dowse:sizing:a1_input_range"))
         parked, worst = band("a1start_rail_nodes"), band("a1start_worst_node_mv")
         if parked and worst:
-            rows.append(Row(name, "start-up: nodes at a rail, worst node off its operating point, mV",
-                            f"0, {START_TOLERANCE_MV:g}", f"{parked[1]:.0f}, {worst[1]:.3g}",
-                            parked[1] == 0 and worst[1] <= START_TOLERANCE_MV, key="dowse:sizing:a1_start"))
+            rows.append(Row(name, "start-up: nodes parked at a rail", "0", f"{parked[1]:.0f}",
+                            parked[1] == 0, key="dowse:sizing:a1_start"))
+            rows.append(Row(name, "start-up: worst node off its operating point, mV", f"{START_TOLERANCE_MV:g}",
+                            f"{worst[1]:.4f}", worst[1] <= START_TOLERANCE_MV, key="dowse:sizing:a1_start"))
         low, high = band("a1_out_low_v"), band("a1_out_high_v")
         if low and high:
             rows.append(Row(name, "output range covers g, V", f"{f.g_low:.3f}-{f.g_high:.3f}",

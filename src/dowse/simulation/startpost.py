@@ -74,13 +74,15 @@ def node_names(plot: dict[str, np.ndarray], bench: Bench) -> list[str]:
     return names
 
 
-def diode_in_cell(netlist: Path, bench: Bench) -> bool:
-    """Whether the cell's subcircuit in the netlist that the deck ran holds the diode by name."""
+def read_cell(netlist: Path, bench: Bench) -> tuple[bool, set[str]]:
+    """Whether the cell's subcircuit in the netlist that the deck ran holds the diode by name, and
+    the nets that the extraction ties down by an Rfloat resistor alone, the bodies of its poly
+    resistors. Those have no DC path, so their operating point says nothing."""
     try:
         text = netlist.read_text()
     except OSError as error:
         raise StartPostError(f"{netlist}: {error.strerror or error}") from None
-    body, inside, found = [], False, False
+    body, inside, found, floating = [], False, False, set()
     for card in spice.cards(text, StartPostError):
         fields = card.split()
         keyword = fields[0].lower()
@@ -92,11 +94,13 @@ def diode_in_cell(netlist: Path, bench: Bench) -> bool:
             inside = False
         elif inside:
             body.append(keyword)
+            if keyword.startswith("rfloat") and len(fields) >= 3:
+                floating.update(field.lower() for field in fields[1:3] if field != "0")
     if not found:
         raise StartPostError(f"{netlist}: no subcircuit {bench.cell}")
     if inside:
         raise StartPostError(f"{netlist}: {bench.cell} has no .ends")
-    return bench.diode.lower() in body
+    return bench.diode.lower() in body, floating
 
 
 def diode_vector(plot: dict[str, np.ndarray], bench: Bench) -> str | None:
@@ -135,7 +139,10 @@ def figures(op_path: Path, tran_path: Path, netlist: Path, bench: Bench) -> tupl
         raise StartPostError(f"{tran_path}: the supply is not at its operating-point value of {full:.4g} V "
                              f"over the last {SETTLE_S * 1e6:g} us of the run")
 
-    names = node_names(op, bench)
+    in_cell, floating = read_cell(netlist, bench)
+    names = [name for name in node_names(op, bench) if name[2:-1].split(".")[-1].lower() not in floating
+             or not name.startswith(f"v({bench.instance}.")]
+    skipped = len(node_names(op, bench)) - len(names)
     missing = [name for name in names if name not in tran]
     if missing:
         raise StartPostError(f"{tran_path}: no vector {', '.join(missing)}")
@@ -164,10 +171,11 @@ def figures(op_path: Path, tran_path: Path, netlist: Path, bench: Bench) -> tupl
     notes = [f"worst node {worst}: {end[worst]:.4f} V at the end, {start[worst]:.4f} V at the operating point",
              f"greatest drift over the last {SETTLE_S * 1e6:g} us: {drift}"]
     notes += [f"parked: {text}" for text in parked]
+    if skipped:
+        notes.append(f"left out {skipped} nets tied down by Rfloat alone, the bodies of poly resistors")
 
     # The diode is looked up by name in both the netlist and the run, and the two must agree, so that
     # a renamed model cannot pass for a cell without the core.
-    in_cell = diode_in_cell(netlist, bench)
     in_op, in_tran = diode_vector(op, bench), diode_vector(tran, bench)
     if in_cell and not (in_op and in_tran):
         raise StartPostError(f"{bench.cell} holds {bench.diode}, but the run saved no current for it")

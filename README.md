@@ -24,12 +24,14 @@ another) and installs Dowse there with its test and doc extras. It does so again
 crossing, the DC rule of IP and the predicted loop margins, `doc/study.rst`) and runs its two
 second simulations. It is not part of `make` and takes about a minute.
 
-`make a1-bench` runs A1's own bench and loop bench with `signoff sim` at the five corners, on
-the schematic and after extraction, and holds them against the two predictions of
+`make a1-bench` runs A1's own bench, its loop bench, the THD of the follower row's current and
+a start-up from a supply ramp with `signoff sim` at the five corners, on the schematic and after
+extraction, and holds them against the two predictions of
 `dowse amplifiers`: one from the gm/ID tables alone for the schematic bench, and one with the
 wiring capacitance of the extracted cell (`signoff extract`) for the bench after extraction
 (`doc/a1.rst`). In the extracted view it extracts every cell of the loop first, so that the loop
-bench runs with every cell extracted. It takes about 15 minutes and is not part of `make test`.
+bench runs with every cell extracted. It took about 7 minutes on 8 cores and is not part of
+`make test`.
 `make a2-bench` does the same for A2 and its RC on s2 with `dowse a2` (`doc/a2.rst`), with the
 benches of the RC alone and of a supply fall, and adds the offset over 40 mismatch samples, the
 conductance that A2 adds at IP over 120 samples at tt and slow_cold, and `dowse a2cases`, which
