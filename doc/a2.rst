@@ -449,7 +449,8 @@ cost margin at the fast corners. Attempt 5 is the repair on this page.
    * - 5
      - cascodes at 0.5 um, load mirror at 1.5 um, Cc 25 fF, 3.5 kOhm into 3,200 um2 of PMOS gate
        (after extraction, every cell extracted)
-     - fu 0.83 to 2.38 MHz, least margin 47.2 degrees, T1 49.1 degrees or more (the A1 page)
+     - fu 0.83 to 2.38 MHz, least margin 47.2 degrees, T1 49.1 degrees or more with the A1 of
+       that time (50.9 or more after A1's repair at the corners, the A1 page)
 
 What holds and what does not
 ----------------------------

@@ -308,9 +308,10 @@ land, and the cell names the test or run that will cover the finding.
        (``make a2-bench``, the A2 page). A1's loop fixture carries capmult_a2 and capmult_rc on
        s2 (``benches/a1_loop.sp``, ``test_loop_fixture_carries_the_a2_cell``), and ``dowse
        amplifiers`` takes the row's share with the RC (finding A1-1,
-       ``test_row_share_by_hand_with_the_rc``). With every cell extracted T1 is 49.1 to 57.8
-       degrees (``make a1-bench``, the A1 page), and the model puts 1 to 5 degrees of the loss
-       on the path through A2 (``test_a2_in_t1_costs_margin``). Row t1_margin stays pending
+       ``test_row_share_by_hand_with_the_rc``). With every cell extracted T1 was 49.1 to 57.8
+       degrees with the A1 of that time, and is 50.9 to 58.4 after the repair of DR-35
+       (``make a1-bench``, the A1 page), and the model puts 4.2 degrees at most of the loss on
+       the path through A2 (``test_a2_in_t1_costs_margin``). Row t1_margin stays pending
        until the whole block is built.
    * - DR-23
      - The A2 term also holds m·gm1·dVos/dVcm. With 2 mV in series with the + gates of the NMOS
@@ -410,7 +411,7 @@ land, and the cell names the test or run that will cover the finding.
        ``test_schematic_view_refuses_extracted_netlist``,
        ``test_netlist_of_mixed_views_refused`` and ``test_views_run_as_signoff_runs_them``. The
        rerun of ``make a1-bench`` prints cells_extracted=5 at every corner, with T1 49.1 to 57.8
-       degrees (the A1 page).
+       degrees, and 50.9 to 58.4 after the repair of DR-35 (the A1 page).
    * - DR-34
      - A faster A2 cannot hold T1: its fold and mirror poles near 10 to 13 MHz lag it near T1's
        crossover, and A2 at 3.4 to 3.9 uA gave T1 34.0 degrees. The capacitor on s2 sets T1, and
@@ -421,7 +422,7 @@ land, and the cell names the test or run that will cover the finding.
        the DC level of the worst corner. A2's cascodes at L = 0.5 um, its load mirror at
        L = 1.5 um and Cc at 25 fF.
      - ``make a1-bench`` with every cell extracted: T1 49.1 degrees or more at five corners and
-       three levels, one crossing each. ``make a2-bench``: A2's margin 47.2 degrees or more, the
+       three levels, one crossing each, and 50.9 or more after the repair of DR-35. ``make a2-bench``: A2's margin 47.2 degrees or more, the
        RC's capacitance and gate current over the swing (bench rc), held against ``dowse a2``
        (``doc/a2/compare_*.txt``). capmult_rc is 4,102 um2 (``signoff run``). The working runs
        of resistor and device count are on the A2 page.
