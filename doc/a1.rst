@@ -444,7 +444,10 @@ puts T1 at 42.3 to 46.8 degrees, against 50.9 to 56.3 in the bench with every ce
 more than 5 degrees low at four corners (pending row dowse:predict:a1_t1_margin), and from the
 tables alone at 60.3 to 63.4 degrees, against 60.4 to 66.9 on the schematic. Before the repair
 the model with the wiring held T1 within 5 degrees of the bench, so the miss came with the new
-parts; where it comes from was not worked out. Removing one node's wiring at a time in the model
+parts. Where it comes from was not worked out. One candidate: the model counts every coupling
+capacitor on a node as a load to ground, and the new layout couples 10 fF from fb to vrc, 3.0 fF
+from a to ibias and 2.2 fF from y to vp, all to bias nodes that are not held at these
+frequencies. Removing one node's wiring at a time in the model
 shows where it puts the loss (doc/a1/model.txt,
 ``test_extracted_wiring_lowers_t1_and_a_and_rc_cost_most``).
 
