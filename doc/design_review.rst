@@ -503,7 +503,8 @@ Findings of later work
 
 These findings came up while A2 and A1 were built and were worked through kit decks. The third
 round of the plan's review has since taken A2-1 up as DR-20 of the table above. A2-2 and A2-3
-came up in the A2 repair, and A1-1 in the A1 repair.
+came up in the A2 repair, A1-1 in the A1 repair, and C-1 in a first study of the core's
+boosters.
 
 .. list-table::
    :header-rows: 1
@@ -568,6 +569,20 @@ came up in the A2 repair, and A1-1 in the A1 repair.
      - ``test_row_share_is_the_plans_with_nothing_on_s2``, ``test_row_share_by_hand_with_the_rc``
        and ``test_row_share_held_by_a_strong_a2``. The model holds T1 within 5 degrees of the
        bench with every cell extracted (``make a1-bench``, doc/a1/compare_extracted.txt).
+   * - C-1
+     - At 125 C the kit's lv PMOS drain junction, almost all of it the gate-edge part, is close
+       to ohmic: 0.22 nS for a 2 um drain from 0.1 V to 1 V of reverse bias at ff, about 0.11 nS
+       per um of drain width (0.094 at ss), and 2 pS or less at tt (``junction_fast_hot.sp`` in
+       ``doc/review/sources``). A study of boosters for the PMOS sources measured 2.5 to 3.4 nS
+       at IN at the hot corners, against the 1 nS the study held it to, and 7.4 to 12.5 nS at x,
+       most of it that junction. An lv NMOS drain of 2.2 um at ff and 125 C gave 1.2 pS in one operating point.
+     - high
+     - None yet. No booster removes it, because it ties the output to the n-well. By the same
+       rate M3's 20 um drain on IP would add about 2.2 nS at 125 C against its 1 nS share; that
+       figure is an estimate from the rate, not a run. The regulated sources and M3 must keep
+       their drain width on the output small, or the budget must carry the junction.
+     - Not covered yet: the benches of the regulated sources and of node x, which come with the
+       issues of the core.
 
 Second review of the plan
 -------------------------
