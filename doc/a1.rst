@@ -21,7 +21,7 @@ writes its netlist (``views/capmult_a1.spice``, generated) and layout.
    * - g
      - buffer output, the gate line of M1, MR and M2
    * - ibias
-     - 0.5 uA sunk into a diode, from which every current and bias of the cell is mirrored
+     - 0.5 uA sunk into a diode, from which every fixed current and bias of the cell is mirrored
    * - VDD, VSS
      - supply
 
