@@ -396,6 +396,42 @@ land, and the cell names the test or run that will cover the finding.
        crossing with ``dowse.simulation.loopdata`` (``tests/test_loopdata.py``, with a resonant
        loop that crosses three times). Every A2 loop crosses once on the schematic and after
        extraction, with 20 fF on each PMOS booster and 10 fF on each NMOS booster (finding A2-3).
+   * - DR-28
+     - A common-source NMOS booster holds the sink's bottom node at its own VGS, 143 mV at ff
+       and 125 C and 332 mV at slow_cold. At slow_cold the vc sink's cascode then had 42 mV
+       across it, the vc sink measured 2.52 nS against its 0.15 nS share and gave -23.4 dB of
+       THD over the 10 kHz swing. A common-gate booster has the wrong sign and latched.
+     - high
+     - A booster whose input sits at 100 mV: a PMOS-input folded cascode into a PMOS
+       common-source stage, as the review's booster study found, with the pair at a quarter of
+       the fold cascodes' current for its gain margin.
+     - A working study (``doc/review/boosters``, an ideal 100 mV reference and 10 nA bias) holds
+       the bottom at 99.85 to 99.98 mV for the vc and IP sinks at the five corners, with 16.5 and
+       13.6 dB of gain margin at least and a clean start from a supply ramp. Referred to its own
+       current the vc sink's harmonics are -31.4 dB at slow_hot and -33.2 dB at fast_hot_low.
+       Not built yet: the cells and their benches.
+   * - DR-29
+     - A one-transistor booster gives 25 to 36 dB, where the vc sink needs 49 to 54 dB at the DC
+       level (57 dB at 0.274 V and 125 C) for 6.7 GOhm. At fast_hot the vc sink measured 0.94
+       nS, which alone takes the 10 degrees at 100 Hz.
+     - high
+     - Boosters of two stages, 60 dB or more below their dominant pole, inside the 1 uA of the
+       seven (about 140 nA each).
+     - The same study gives 63.3 dB or more below the dominant pole with the PMOS gds budgeted
+       (55.5 to 60.4 dB at 100 Hz, above the loop's dominant pole), 27.6 pS at most for the vc
+       sink and 288 pS for the IP sink at the DC level (48.7 and 505 pS budgeted), at 100.5 to
+       112.8 nA per booster. Not built yet: the cells and their benches.
+   * - DR-30
+     - At the bottom of the swing at 1.08 V even a 60 dB booster leaves the vc sink at 1.30 nS,
+       8.7 times its share, while its current stays flat to -81 dB.
+     - medium
+     - V_sink is set by the flatness over the swing, and the share is held at the DC level,
+       where the phase rows are measured.
+     - The window study's flat rule is this rule: the current moves by at most 0.3% of the peak
+       signal current over the swing, and the conductance at mid-swing, the DC level, meets the
+       share (the design study page, ``test_headroom.py``). The study of the boosters measured
+       0.024 nA of spread over the swing for the vc sink and the share held at the DC level.
+       Not built yet: the cells' benches over the swing.
    * - DR-33
      - The a1loop bench is a command bench on capmult_a1, so signoff hands it A1's extracted
        netlist alone, and its command took the followers, the caps, A2 and the RC from their

@@ -168,6 +168,14 @@ rule. A fixed 0.374 V does as well. On the share rule the same level is 45 mV sh
 the cascode of the IP sink leaves saturation near 0.28 V at 125 C. That rule is not the plan's
 window, and it is printed so the sizing stage can see how far the sinks are from it.
 
+The review has since settled the rule (DR-30): V_sink is set by the flatness over the swing, and
+the share is held at the DC level, where the phase rows are measured. That is the flat rule, so
+the chosen DC rule stands. It takes every sink's booster at 60 dB. A working study of the
+boosters for the vc and IP sinks (``doc/review/boosters``) reached 63.3 dB or more below the
+loop's dominant pole with the PMOS output conductance budgeted, with the share held at the DC
+level at every corner. The rule is to be checked again against the drawn cells and their
+benches.
+
 The reference's least supply, VDD_MIN = VGS + 2 VSAT, with the VGS of the M1 unit and the VSDsat
 of IX, comes to 0.44 to 0.53 V over the five corners.
 
