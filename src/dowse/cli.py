@@ -2,7 +2,7 @@
 
 import sys
 
-from dowse.cells import a1, a2, a2cases, followers, gate
+from dowse.cells import a1, a2, a2cases, followers, gate, sinks
 from dowse.devices import sweep
 from dowse.simulation import loopbench
 from dowse.study import design, loopsim, windowsim
@@ -17,6 +17,7 @@ COMMANDS = {
     "loopsim": loopsim.main,
     "netlist": followers.main,
     "route": route.main,
+    "sinks": sinks.main,
     "study": design.main,
     "tables": sweep.main,
     "windowsim": windowsim.main,

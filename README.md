@@ -42,6 +42,10 @@ A2's input well. It took 10 minutes on 8 cores.
 tolerance with no `dowse:predict` or `dowse:sizing` row of `signoff/pending` naming it, or when a
 pending row's compared rows all hold.
 
+`dowse sinks designs/capmult_m9.toml` sizes the regulated NMOS sinks at vc, vr and IP with their
+boosters, after the working study in `doc/review/boosters`, and prints their model at every
+corner; `--netlist DIR` writes their netlists. They are not drawn or signed off yet.
+
 `make bench` times the gm/ID lookup and the three reports on the array path against the scalar
 reference path and writes `doc/bench.txt`.
 
