@@ -409,7 +409,9 @@ land, and the cell names the test or run that will cover the finding.
        the bottom at 99.85 to 99.98 mV for the vc and IP sinks at the five corners, with 16.5 and
        13.6 dB of gain margin at least and a clean start from a supply ramp. Referred to its own
        current the vc sink's harmonics are -31.4 dB at slow_hot and -33.2 dB at fast_hot_low.
-       Not built yet: the cells and their benches.
+       ``dowse sinks`` sizes the vc, vr and IP sinks after that design, and
+       ``tests/test_sinks.py`` runs the written vc sink at tt and fast_hot_low (bottom at 99.98
+       and 99.88 mV). Not built yet: the drawn cells and their benches.
    * - DR-29
      - A one-transistor booster gives 25 to 36 dB, where the vc sink needs 49 to 54 dB at the DC
        level (57 dB at 0.274 V and 125 C) for 6.7 GOhm. At fast_hot the vc sink measured 0.94
