@@ -1316,3 +1316,137 @@ def test_route_rc_refused(rc_plan, change, message):
     change(placed)
     with pytest.raises(RouteError, match=message):
         route.route_rc(gdstk.Cell("capmult_rc"), placed)
+
+
+# Regulated sinks: the bottom device and cascode with their booster, placed by the amplifier plan
+
+SINKS = {cell: CASES / f"{cell}.spice" for cell in ("capmult_sink", "capmult_ip_sink")}
+
+
+@pytest.fixture(scope="module")
+def sinks():
+    design = spec.load(DESIGN)
+    return {cell: floorplan.PLANS[cell](design, um, netlist=path) for cell, path in SINKS.items()}
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_every_device_once(sinks, cell):
+    ports, devices = schematic.read(SINKS[cell].read_text(), cell)
+    plan = sinks[cell]
+    assert plan["cell"] == cell and plan["ports"] == ports == ["d", "vb", "vref", "ibst", "VDD", "VSS"]
+    assert len(devices) == 23
+    floorplan.check_once(cell, devices, plan["instances"])
+    placed = defaultdict(list)
+    for item in plan["instances"]:
+        if item["role"] in ("device", "cap"):
+            placed[item.get("device", item["name"])].append(item)
+    for device in devices:
+        assert all(item["nets"] == device.nets for item in placed[device.name])
+        assert all(item["params"]["l"] == um(device.l) for item in placed[device.name])
+    assert [item["pcell"] for item in placed["CC"]] == ["cmim"]
+
+
+def test_sink_cascode_in_parts(sinks):
+    # 11 fingers of l = 4 um would reach 24 um from a tap, so the IP sink's cascode goes in two parts
+    parts = sorted((item for item in sinks["capmult_ip_sink"]["instances"] if item.get("device") == "MCAS"),
+                   key=lambda item: item["name"])
+    assert [(item["name"], item["params"]["ng"]) for item in parts] == [("MCAS.1", 6), ("MCAS.2", 5)]
+    assert all(item["size"][0] / 2 + floorplan.ROW_GAP <= floorplan.LATCH_UP_REACH for item in parts)
+    whole = next(item for item in sinks["capmult_sink"]["instances"] if item["name"] == "MCAS")
+    assert whole["params"]["ng"] == 1 and "device" not in whole
+
+
+@pytest.mark.parametrize("fingers, parts", [(8, [8]), (9, [5, 4])])
+def test_sink_cascode_reach(fingers, parts):
+    text = SINKS["capmult_ip_sink"].read_text().replace("w=22u l=4u ng=11", f"w={2 * fingers}u l=4u ng={fingers}")
+    plan = floorplan.amplifier_plan(text, um, "capmult_ip_sink", close_wells=True)
+    cascode = sorted((item for item in plan["instances"] if item.get("device", item["name"]) == "MCAS"),
+                     key=lambda item: item["name"])
+    assert [item["params"]["ng"] for item in cascode] == parts
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_inside_outline(sinks, cell):
+    plan = sinks[cell]
+    left, bottom, right, top = plan["outline"]
+    for item in plan["instances"]:
+        box = outer(item)
+        assert left - 1e-9 <= box[0] and box[2] <= right + 1e-9, item["name"]
+        assert bottom - 1e-9 <= box[1] and box[3] <= top + 1e-9, item["name"]
+    items = [item for item in plan["instances"] if item["role"] not in ("tap", "well")]
+    for index, one in enumerate(items):
+        for other in items[index + 1:]:
+            a, b = outer(one), outer(other)
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (one["name"], other["name"])
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_taps(sinks, cell):
+    plan = sinks[cell]
+    check_taps(plan)
+
+    # every well along a row opens and closes with a tap on its own net
+    for index, row in enumerate(plan["rows"]):
+        items = sorted((item for item in plan["instances"] if item.get("row") == index),
+                       key=lambda item: item["at"][0])
+        if row["kind"] == "nmos":
+            assert {items[0]["pcell"], items[-1]["pcell"]} == {"ptap1"}
+            assert items[0]["nets"] == items[-1]["nets"] == {"tie": "VSS"}
+        for net, left, right in row["wells"]:
+            inside = [item for item in items if left - 1e-9 <= item["at"][0] <= right + 1e-9]
+            assert inside[0]["role"] == inside[-1]["role"] == "tap"
+            assert inside[0]["nets"] == inside[-1]["nets"] == {"tie": net}
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_own_well(sinks, cell):
+    # MNBD sits in an n-well of its own on nbc, WELL_GAP from the VDD wells along its row
+    plan = sinks[cell]
+    row = plan["rows"][next(item["row"] for item in plan["instances"] if item["name"] == "MNBD")]
+    spans = {net: (left, right) for net, left, right in row["wells"]}
+    assert set(spans) == {"nbc", "VDD"}
+    assert spans["VDD"][0] - spans["nbc"][1] == pytest.approx(floorplan.WELL_GAP)
+    assert sum(net == "nbc" for other in plan["rows"] for net, _, _ in other["wells"]) == 1
+
+
+@pytest.mark.parametrize("cell, size", [("capmult_sink", 1905.3), ("capmult_ip_sink", 2242.9)])
+def test_sink_area(sinks, cell, size):
+    plan = sinks[cell]
+    assert floorplan.area(plan["outline"]) == pytest.approx(size, abs=0.1)
+    assert plan["outline"] == floorplan.amplifier_plan(SINKS[cell].read_text(), um, cell, close_wells=True)["outline"]
+    cap = next(item for item in plan["instances"] if item["role"] == "cap")
+    assert cap["at"][0] > max(row["end"] for row in plan["rows"])
+
+
+def test_sinks_registered():
+    assert route.ROUTERS["capmult_sink"] is route.ROUTERS["capmult_ip_sink"] is route.route_amplifier
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMBOT a vb VSS VSS", "XMBOT a vb VSS vb", "{cell}: the bulk of MBOT is vb"),
+    ("XMNB1 nby nb VSS VSS sg13_lv_nmos w=1u l=16u ng=1\n", "", "{cell}: net nby reaches one terminal only"),
+    ("XCC g f2 cap_cmim w=12u l=12u\n", "", "{cell}: 0 capacitors"),
+    ("XMP5 s5 m1 VDD VDD sg13_lv_pmos w=0.3u l=12u ng=1", "XMP5 s5 m1 VDD VDD sg13_lv_pmos w=0.29u l=12u ng=2",
+     "MP5: fingers of 0.145 um"),
+])
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_refused(cell, old, new, message):
+    text = SINKS[cell].read_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message.format(cell=cell)):
+        floorplan.amplifier_plan(text.replace(old, new), um, cell, close_wells=True)
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_least_finger(cell):
+    text = SINKS[cell].read_text().replace("VDD sg13_lv_pmos w=0.3u l=12u ng=1", "VDD sg13_lv_pmos w=0.3u l=12u ng=2")
+    plan = floorplan.amplifier_plan(text, um, cell, close_wells=True)
+    narrow = [item for item in plan["instances"] if item["name"] in ("MP5", "MP6", "MP9")]
+    assert [item["size"][1] for item in narrow] == [floorplan.FINGER_CONTACT] * 3
+
+
+@pytest.mark.parametrize("cell", SINKS)
+def test_sink_netlist_of_other_cell(cell):
+    other = "capmult_ip_sink" if cell == "capmult_sink" else "capmult_sink"
+    with pytest.raises(schematic.SchematicError, match=cell):
+        floorplan.amplifier_plan(SINKS[other].read_text(), um, cell)

@@ -1046,7 +1046,9 @@ def rc(design, um, netlist: Path | None = None):
 # benches after extraction were run on.
 PLANS = {"capmult_caps": caps, "capmult_followers": followers,
          "capmult_a1": partial(amplifier, cell="capmult_a1", close_wells=True),
-         "capmult_a2": partial(amplifier, cell="capmult_a2"), "capmult_rc": rc}
+         "capmult_a2": partial(amplifier, cell="capmult_a2"), "capmult_rc": rc,
+         "capmult_sink": partial(amplifier, cell="capmult_sink", close_wells=True),
+         "capmult_ip_sink": partial(amplifier, cell="capmult_ip_sink", close_wells=True)}
 
 
 def plan(cell: str, design, um):

@@ -544,7 +544,8 @@ def route_rc(cell, plan):
 
 
 ROUTERS = {"capmult_caps": route_caps, "capmult_followers": route_followers,
-           "capmult_a1": route_amplifier, "capmult_a2": route_amplifier, "capmult_rc": route_rc}
+           "capmult_a1": route_amplifier, "capmult_a2": route_amplifier, "capmult_rc": route_rc,
+           "capmult_sink": route_amplifier, "capmult_ip_sink": route_amplifier}
 
 
 def main(argv=None):

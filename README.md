@@ -44,7 +44,10 @@ pending row's compared rows all hold.
 
 `dowse sinks designs/capmult_m9.toml` sizes the regulated NMOS sinks at vc, vr and IP with their
 boosters, after the working study in `doc/review/boosters`, and prints their model at every
-corner; `--netlist DIR` writes their netlists. They are not drawn or signed off yet.
+corner; `--netlist DIR` writes their netlists. `make` builds them and their layouts as the cells
+capmult_sink and capmult_ip_sink, which signoff's DRC, LVS and extraction cover, and
+`make sinks-bench` runs their benches at the five corners in both views and holds them against
+the model (`doc/sinks.rst`, about 4 minutes).
 
 `make bench` times the gm/ID lookup and the three reports on the array path against the scalar
 reference path and writes `doc/bench.txt`.
