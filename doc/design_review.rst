@@ -409,9 +409,12 @@ land, and the cell names the test or run that will cover the finding.
        the bottom at 99.85 to 99.98 mV for the vc and IP sinks at the five corners, with 16.5 and
        13.6 dB of gain margin at least and a clean start from a supply ramp. Referred to its own
        current the vc sink's harmonics are -31.4 dB at slow_hot and -33.2 dB at fast_hot_low.
-       ``dowse sinks`` sizes the vc, vr and IP sinks after that design, and
-       ``tests/test_sinks.py`` runs the written vc sink at tt and fast_hot_low (bottom at 99.98
-       and 99.88 mV). Not built yet: the drawn cells and their benches.
+       ``dowse sinks`` sizes the vc, vr and IP sinks after that design, drawn as capmult_sink and
+       capmult_ip_sink. ``make sinks-bench`` after extraction: the bottom at 99.85 to 99.98 mV,
+       one crossing each with 80.2 degrees and 12.8 dB of margin at least, a clean start at
+       every corner, and the vc sink's harmonics counted m + 1 times at -31.0 dB at slow_hot and
+       -32.7 dB at fast_hot_low (pending row dowse:sizing:sink_thd). Not built yet: the sources
+       and the sink at IN, and the benches of the core.
    * - DR-29
      - A one-transistor booster gives 25 to 36 dB, where the vc sink needs 49 to 54 dB at the DC
        level (57 dB at 0.274 V and 125 C) for 6.7 GOhm. At fast_hot the vc sink measured 0.94
@@ -422,7 +425,10 @@ land, and the cell names the test or run that will cover the finding.
      - The same study gives 63.3 dB or more below the dominant pole with the PMOS gds budgeted
        (55.5 to 60.4 dB at 100 Hz, above the loop's dominant pole), 27.6 pS at most for the vc
        sink and 288 pS for the IP sink at the DC level (48.7 and 505 pS budgeted), at 100.5 to
-       112.8 nA per booster. Not built yet: the cells and their benches.
+       112.8 nA per booster. ``make sinks-bench`` after extraction: 69.0 dB or more at 0.1 Hz
+       with the kit's PMOS gds, 26.6 pS at most for the vc sink and 278 pS for the IP sink, at
+       100.6 to 112.8 nA; the gain with the PMOS gds budgeted is modelled by ``dowse sinks``
+       (63.3 dB or more in the study), not simulated in the bench.
    * - DR-30
      - At the bottom of the swing at 1.08 V even a 60 dB booster leaves the vc sink at 1.30 nS,
        8.7 times its share, while its current stays flat to -81 dB.
@@ -432,8 +438,8 @@ land, and the cell names the test or run that will cover the finding.
      - The window study's flat rule is this rule: the current moves by at most 0.3% of the peak
        signal current over the swing, and the conductance at mid-swing, the DC level, meets the
        share (the design study page, ``test_headroom.py``). The study of the boosters measured
-       0.024 nA of spread over the swing for the vc sink and the share held at the DC level.
-       Not built yet: the cells' benches over the swing.
+       0.024 nA of spread over the swing for the vc sink and the share held at the DC level, and
+       bench sinks gives 0.26 nA at most for both cells after extraction.
    * - DR-33
      - The a1loop bench is a command bench on capmult_a1, so signoff hands it A1's extracted
        netlist alone, and its command took the followers, the caps, A2 and the RC from their
