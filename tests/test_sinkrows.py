@@ -251,3 +251,17 @@ def test_vc_sink_harmonics_count_m_plus_one_times(thd, holds):
 def test_copies_must_be_a_count(copies):
     with pytest.raises(CellError, match="copies"):
         sinkrows.rows(read_runs(printout(), sinkrows.SIM_LINE), MODEL, copies=copies)
+
+
+def test_bench_replicas_follow_the_sized_bottom_devices():
+    # the deck's replicas are written by hand, so they are held to the bottom devices here
+    from pathlib import Path
+
+    from dowse import spec
+    from dowse.cells.common import um
+    sizes = sinks.design_sizes(spec.load("designs/capmult_m9.toml"))
+    deck = Path("benches/sink_cell.sp").read_text()
+    for name, cell in (("XRvc", sizes.sink), ("XRip", sizes.ip_sink)):
+        bottom = next(part for part in cell.parts if part.name == "MBOT")
+        line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+        assert f"w={um(bottom.width)} l={um(bottom.device.l_um)} ng={bottom.fingers}" in line, line
