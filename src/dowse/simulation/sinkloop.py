@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from dowse.simulation import distortion, spice
-from dowse.simulation.injection import LoopSimError, middlebrook
+from dowse.margins import LoopError
+from dowse.simulation import distortion, loopdata, spice
+from dowse.simulation.injection import LoopSimError, middlebrook, sampled_margin
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -29,11 +30,10 @@ class SinkLoopError(Exception):
 
 def read_ratio(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Frequency and complex ratio from the three columns that wrdata writes with wr_singlescale."""
-    data = np.array(spice.read_columns(path, 3, SinkLoopError))
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise SinkLoopError(f"{path}: frequencies must be positive and rising")
-    return frequency, data[:, 1] + 1j * data[:, 2]
+    try:
+        return loopdata.read_loop(path)
+    except loopdata.LoopDataError as error:
+        raise SinkLoopError(str(error)) from None
 
 
 def loop_gain(tv_path: Path, ti_path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -61,28 +61,24 @@ def crossings(frequency: np.ndarray, values: np.ndarray, level: float) -> list[t
 
 
 def margins(frequency: np.ndarray, loop: np.ndarray) -> dict[str, float]:
-    """Least phase margin over every crossing of unity and least gain margin over every crossing
-    of -180 degrees, with the phase unwrapped from the low end."""
-    if np.any(loop == 0) or not np.all(np.isfinite(loop)):
-        raise SinkLoopError("the loop gain is zero or not finite at some frequency")
+    """Least phase margin over every crossing of unity, read by the project's margin code, and
+    least gain margin over every crossing of -180 degrees, with the phase unwrapped from the low
+    end."""
+    if not np.all(np.isfinite(loop)):
+        raise SinkLoopError("the loop gain is not finite at some frequency")
+    try:
+        phase_margin = sampled_margin(frequency, loop)
+    except (LoopError, LoopSimError) as error:
+        raise SinkLoopError(str(error)) from None
     gain_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if gain_db[0] <= 0:
-        raise SinkLoopError(f"the loop gain is below unity at {frequency[0]:g} Hz")
-
-    def interpolated(values, at, index):
-        share = math.log(at / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
-        return float(values[index] + share * (values[index + 1] - values[index]))
-
-    unity = crossings(frequency, gain_db, 0.0)
-    if not unity:
-        raise SinkLoopError("the loop gain never crosses unity")
-    phase_margins = [180 + interpolated(phase, at, index) for at, index in unity]
     turns = crossings(frequency, phase, -180.0)
-    gain_margins = [-interpolated(gain_db, at, index) for at, index in turns]
-    worst = int(np.argmin(phase_margins))
-    found = {"pm_deg": min(phase_margins), "fu_hz": unity[worst][0], "unity_crossings": float(len(unity)),
-             "phase_crossings": float(len(turns))}
+    gain_margins = []
+    for at, index in turns:
+        share = math.log(at / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
+        gain_margins.append(-float(gain_db[index] + share * (gain_db[index + 1] - gain_db[index])))
+    found = {"pm_deg": phase_margin.margin_deg, "fu_hz": phase_margin.worst_hz,
+             "unity_crossings": float(phase_margin.count), "phase_crossings": float(len(turns))}
     if gain_margins:
         found["gm_db"] = min(gain_margins)
         found["f180_hz"] = turns[int(np.argmin(gain_margins))][0]
