@@ -6,18 +6,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dowse import cli, kit, spec
+from dowse import cli, kit
 from dowse.cells import a1, common
 from dowse.equations import loops
 from dowse.simulation import spice
 from dowse.cells.a1 import AmplifierError, Plan
 
 DESIGN = "designs/capmult_m9.toml"
-
-
-@pytest.fixture(scope="module")
-def design():
-    return spec.load(DESIGN)
 
 
 @pytest.fixture(scope="module")

@@ -10,21 +10,10 @@ from dowse.cells import a2, common
 from dowse.cells.a2 import A2Error, Plan
 from dowse.simulation import spice
 from dowse.equations import headroom
-from dowse.equations.core import first_sizes
 
 DESIGN = "designs/capmult_m9.toml"
 CELLS = [Path("build/netlist") / f"{name}.spice"
          for name in ("capmult_followers", "capmult_caps", "capmult_rc", "capmult_a2")]
-
-
-@pytest.fixture(scope="module")
-def design():
-    return spec.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def core(design):
-    return first_sizes(design)
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dowse import cli, kit, spec
+from dowse import cli, kit
 from dowse.cells import a1, common, gate
 from dowse.cells.common import Row
 from dowse.cells.gate import GateError
@@ -28,11 +28,6 @@ def flagged(reasons, key) -> bool:
 
 
 # A1's open-loop gain held to the model's own prediction, just inside and just past its tolerance
-
-@pytest.fixture(scope="module")
-def design():
-    return spec.load(DESIGN)
-
 
 @pytest.fixture(scope="module")
 def sizes(design):

@@ -1,15 +1,13 @@
-import math
 import re
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from dowse import cli, kit, spec
+from dowse import cli, kit
 from dowse.cells import common, sinks
 from dowse.cells.a2 import within_factor
 from dowse.cells.sinks import Plan, SinkError
-from dowse.equations.core import first_sizes
 from dowse.simulation import spice
 
 DESIGN = "designs/capmult_m9.toml"
@@ -24,16 +22,6 @@ STUDY = {"MPB1": (1, 8, 1), "MPB2": (1, 8, 1), "MPB3": (1, 8, 1), "MPB4": (1, 8,
 # The simulated conductance at the DC level is held to the model within this factor.
 CONDUCTANCE_FACTOR = 3.0
 BOTTOM_TOLERANCE_MV = 5.0
-
-
-@pytest.fixture(scope="module")
-def design():
-    return spec.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def core(design):
-    return first_sizes(design)
 
 
 @pytest.fixture(scope="module")
