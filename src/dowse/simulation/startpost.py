@@ -140,9 +140,10 @@ def figures(op_path: Path, tran_path: Path, netlist: Path, bench: Bench) -> tupl
                              f"over the last {SETTLE_S * 1e6:g} us of the run")
 
     in_cell, floating = read_cell(netlist, bench)
-    names = [name for name in node_names(op, bench) if name[2:-1].split(".")[-1].lower() not in floating
+    every = node_names(op, bench)
+    names = [name for name in every if name[2:-1].split(".")[-1].lower() not in floating
              or not name.startswith(f"v({bench.instance}.")]
-    skipped = len(node_names(op, bench)) - len(names)
+    skipped = len(every) - len(names)
     missing = [name for name in names if name not in tran]
     if missing:
         raise StartPostError(f"{tran_path}: no vector {', '.join(missing)}")

@@ -11,7 +11,7 @@ harmonics of the vc sink are the weak point (see What fails or is weak).
 
 ## Topology and sizes
 
-The sink is the regulated cascode of the brief: bottom device on a bias gate, cascode with L = 4
+The sink is the regulated cascode of the plan (architecture, The block): bottom device on a bias gate, cascode with L = 4
 um whose gate the booster drives, output at 0.3462·VDD. Currents are at tt on the vc sink.
 
 | device | kind | W/L (um), fingers | current | role |
@@ -135,8 +135,8 @@ No run showed an oscillation after the ramp. At slow_hot the bottom node was sti
   -85.7 dB at slow_hot, and the 6x6 um capacitor -60.6 dB. Note that the vc sink's current error
   reaches IP multiplied by m+1, like its conductance. Referred to the vc sink's own share of the IP
   current (126 nA) these figures are 20 dB higher, -31.4 and -33.2 dB, which would fail the thd
-  row's -40 dB. The brief's reference of 1.26 uA is used in the table, and the thd row should be
-  judged with the block.
+  row's -40 dB. The table refers them to the IP current's fundamental of 1.26 uA without the
+  factor m+1; the comparison of the drawn cell counts it (doc/sinks.rst).
 - Saturation margins are thin in places: at fast_hot_low the pair has 153 mV across it against
   143 mV of vdss, and xnb1 runs at 58 mV against 254 mV on the fold sinks, so the fold current
   rises from 23 nA to 27 nA. At tt the mirror cascode xp8 sits at its vdss (107 against 106 mV)
