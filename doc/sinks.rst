@@ -47,8 +47,9 @@ and the second stage's sink have L = 16 um for gain with the PMOS output conduct
 Each booster draws 90 nA by design, inside the 140 nA that the seven boosters' 1 uA gives each.
 
 These choices come from a working study with ideal bias (``doc/review/boosters``), which met
-every requirement at the five corners except the vc sink's harmonics at the slow and fast
-corners at 125 C (DR-28, DR-29).
+every requirement that it ran at the five corners except the vc sink's harmonics at slow_hot and
+fast_hot_low (DR-28, DR-29). The study did not run the IP sink's harmonics, which also miss the
+thd row at 125 C and 1.08 V.
 
 The model
 ---------
@@ -152,11 +153,14 @@ conductance 1.1 to 1.6 times under the bench and the gain 0.7 to 2.4 dB over it,
 comparison's factor of 3 and 6 dB. After the supply ramp the bottom sits within 0.15 mV of
 100 mV at every corner, with 0.36 mV of drift over the last 10 us at slow_hot, a slow settle.
 
-What does not hold is the vc sink's harmonics at 125 C and 1.08 V: -31.0 dB at slow_hot and
--32.7 dB at fast_hot_low against the thd row's -40 dB (pending row dowse:sizing:sink_thd). At the
-bottom of the swing the cascode leaves saturation and the booster, which crosses unity near
-45 kHz, cannot follow. In the working study an ideal 60 dB booster gave -65.7 dB there and a
-6 um cmim -40.6 dB, but the smaller cmim cost the IP sink its margins.
+What does not hold is the harmonics of both cells at 125 C and 1.08 V (pending row
+dowse:sizing:sink_thd). The vc sink's, counted m + 1 times, are -31.0 dB at slow_hot and
+-32.7 dB at fast_hot_low against the thd row's -40 dB. The IP sink's own harmonics, counted once
+because the cell sits on IP itself, fail the row at the same two corners. The table has no
+figure for them, because sinkstart drives only capmult_sink's drain. In both cells the cascode
+leaves saturation at the bottom of the swing and the booster, which crosses unity at 42 kHz or
+more, cannot follow. In the working study an ideal 60 dB booster gave the vc sink -65.7 dB there
+and a 6 um cmim -40.6 dB, but the smaller cmim cost the IP sink its margins.
 
 Layout
 ------
