@@ -122,10 +122,13 @@ changed, it also passed DRC and LVS in ``signoff run signoff/capmult.toml --only
 One thing the extraction leaves out. Magic gives no device for the kit's isolbox, so the
 junctions of the well (bw to VDD over the well's area, and VDD to VSS under the n buried layer)
 are missing from the extracted netlist, which carries only 9 fF of wiring between bw and VDD.
-The kit models these junctions in its ``isolbox`` subcircuit. A1's benches load g with the
-follower row's schematic, which has no well junctions either. The benches of the whole block
-must add the kit's isolbox model beside the extracted cell, and the item stands on the pending
-list under ``dowse:sizing:isolbox_junction``.
+The kit models these junctions in its ``isolbox`` subcircuit. A1's and A2's benches carry the
+follower row as its schematic or its extracted netlist, and neither has the well's junctions. The
+benches of the whole block must add the kit's isolbox model beside the extracted cell, and the
+item stands on the pending list under ``dowse:sizing:isolbox_junction``. With bw on vc the
+junction from bw to VDD adds to C and not to C', so with it added the drawn cells already put
+Ceq at IP above the row's 115 pF at slow_hot and slow_cold, on top of the wcs cmim's rise
+(pending row ``capmult:spec:ceq_ip``).
 
 Neither cell is judged against a row of the specification yet, because the rows belong to the
 whole block.
