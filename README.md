@@ -3,7 +3,9 @@
 Dowse sizes active capacitance multipliers on IHP SG13G2 at 1.2 V. The block it builds is the
 grounded-to-floating multiplier of Bonteanu's converter ("A Circuit Solution for the Conversion
 of a Grounded Capacitor to a Floating Capacitor", sections 2 and 3). The first one is m = 9 on a
-grounded 10 pF cmim, so its terminals see Ceq = (m + 1) C = 100 pF. From a short design file
+grounded 10 pF cmim, so its terminals IP and IN see Ceq = (m + 1) C = 100 pF. IP must carry
+10 pF or more to ground (Cext), the condition of the specification's t1_margin and kick rows,
+and with less the input loop can oscillate. From a short design file
 (`designs/capmult_m9.toml`) Dowse writes the netlists, testbenches and layouts, and `signoff`
 judges them after extraction over corners and mismatch.
 
